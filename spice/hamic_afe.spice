@@ -1,0 +1,58 @@
+* hamic_afe: the HAMIC recording channel, the level above the leaf cells (architecture, "Block diagram").
+*
+* Capacitively coupled amplifier: Cs = 20 pF from each input, Cf = 1 pF in feedback, gain Cs/Cf = 20
+* (26 dB). The pseudo-resistors across Cf (x to out) and from y to vref set the DC and the high-pass corner;
+* S_RX and S_RY short them during a reset (settle) window after each mode change (design review R3).
+* Nine transmission gates route the inputs: MEA (mea to inn, ref to inp), CC (we to inn, iout to we,
+* ref to inp), TEST (DAC through we into the on-chip 100 kOhm at inn; inp to vss).
+* The cells here are the leaves (spice/hamic_*.spice); this file only wires them and adds the wire loads
+* that a leaf loses when it is drawn: 20 fF on x and y, 50 fF on the other routed signal nets.
+*
+* hamic_afe_open is the channel with its loop open at the OTA's output: oo is the OTA's output pin and
+* out the net it drives (Cf, the feedback pseudo-resistor, S_RX, S_COL). Only the loop bench uses it, to
+* insert its probe; hamic_afe below ties oo to out and is the channel every other bench and level uses.
+
+.subckt hamic_afe_open vdd vss iref vref mea we ref col oo out
++ en_mea en_we en_cc en_ref en_tst en_col en_rst
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+* bias: iref into its NMOS diode; gates for the OTA; 20 nA sunk from the DAC's reference
+Xbias iref vbp vbn vbnc vbpc idac vdd vss hamic_bias
+* amplifier: inp = y (reference side), inn = x (feedback side)
+Xota  y x oo vdd vss vbp vbn vbnc vbpc hamic_ota
+Xcaps inn x out inp y vref hamic_caps
+Xprx  x out vss hamic_pr
+Xpry  y vref vss hamic_pr
+* reset switches (en_rst): close across the pseudo-resistors during the settle window; the low-leakage
+* gate, since they sit on the TOhm-class nodes x and y
+Xsrx  x out en_rst vdd vss hamic_tg_lk
+Xsry  y vref en_rst vdd vss hamic_tg_lk
+* input routing: hamic_tg where Ron is in the signal path (S_MEA, S_REF, S_COL), hamic_tg_lk where only
+* leakage matters (S_WE and S_CC carry the DAC current, S_TR and S_TREF sit at vss)
+Xsmea mea inn en_mea vdd vss hamic_tg
+Xswe  we inn en_we vdd vss hamic_tg_lk
+Xscc  iout we en_cc vdd vss hamic_tg_lk
+Xsref ref inp en_ref vdd vss hamic_tg
+Xstr  inn rt en_tst vdd vss hamic_tg_lk
+Xstrf inp vss en_tst vdd vss hamic_tg_lk
+Xrt   rt vss vss hamic_rtest
+* output to the column line
+Xscol out col en_col vdd vss hamic_tg
+* current-clamp DAC: unit k to iout when tk = 1, to dump (vss) when tk = 0
+Xdac  t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 iout vss idac vdd vss hamic_dac
+* estimated routing (removed per leaf once it is drawn and extracted)
+Cw_x   x    vss 20f
+Cw_y   y    vss 20f
+Cw_inn inn  vss 50f
+Cw_inp inp  vss 50f
+Cw_oo  oo   vss 50f
+Cw_io  iout vss 50f
+Cw_rt  rt   vss 50f
+.ends hamic_afe_open
+
+.subckt hamic_afe vdd vss iref vref mea we ref col
++ en_mea en_we en_cc en_ref en_tst en_col en_rst
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+Xch vdd vss iref vref mea we ref col out out
++ en_mea en_we en_cc en_ref en_tst en_col en_rst
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hamic_afe_open
+.ends hamic_afe

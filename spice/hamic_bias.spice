@@ -1,0 +1,84 @@
+* hamic_bias: bias of the HAMIC channel from the bench reference current (first cut).
+* Ports: iref (500 nA pushed in from vdd by the bench, into an NMOS diode), vbp (tail gate, plain
+*        PMOS mirror), vbn (sink gate line of the cascoded NMOS mirrors), vbnc (NMOS cascode gate),
+*        vbpc (gate of the OTA's PMOS load cascodes), idac (cascoded NMOS mirror output: sinks
+*        20 nA from the DAC's PMOS reference diode, 0.3 to 0.5 V below vdd), vdd, vss.
+* Design: the iref diode is a replica of the OTA sinks (3 x 10 um in series, 1.375 um fingers, 1:11);
+* every vbn mirror uses the same 1.375 um x 10 um segment, so the ratios hold across corners.
+* vbn reaches its gates through a 100 kOhm rhigh (no DC current), which with the sinks' gate
+* capacitance low-passes the reference noise. Three 250 nA branches (1:2 of the diode) make vbp
+* (PMOS diode, 1:32 of the tail), vbnc and vbpc. vbnc and vbpc come from a cascode replica (same
+* current density as the OTA's cascodes) stacked on a triode device with its gate on the same node
+* (Sooch bias): the OTA sinks then sit at about VDSsat + 0.05 V, the load mirror near VDSsat.
+* idac is one 1.375 um segment wide and 38 segments long against the diode's 2 x 3: 1:25.3.
+* Own current: 500 nA iref + 3 x 250 nA + 20 nA (idac) = 1.27 uA.
+.subckt hamic_bias iref vbp vbn vbnc vbpc idac vdd vss
+* iref diode: nmos_tt L=10: 0.5 uA in 2 x 1.375 um, 3 in series: ID/W=5.5e-7 A/um a segment, gm/ID 10, VDSsat 0.19 V
+XMN0A iref iref n0a vss sg13_lv_nmos w=2.75u l=10u ng=2
+XMN0B n0a iref n0b vss sg13_lv_nmos w=2.75u l=10u ng=2
+XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
+* 100 kOhm rhigh (73 squares at about 1.36 kOhm/sq) from the diode to the vbn gate line
+XRB iref vbn vss rhigh w=0.5e-6 l=36e-6 b=0 m=1
+* branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail (3.75 um finger)
+XMC3 vbp vbnc a3 vss sg13_lv_nmos w=0.25u l=5u
+XMN3A a3 vbn n3a vss sg13_lv_nmos w=1.375u l=10u
+XMN3B n3a vbn n3b vss sg13_lv_nmos w=1.375u l=10u
+XMN3C n3b vbn vss vss sg13_lv_nmos w=1.375u l=10u
+* pmos_tt L=1 gm/ID=25 (same density as the tail)
+XMPB vbp vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
+* branch 2 (vbnc): 250 nA from a PMOS on vbp (1:1 of the diode) into an NMOS cascode replica (W/L 1:6
+* of the OTA cascode at 1:6 of its current) over a triode stack (gate on vbnc, sized by simulation:
+* folding nodes at 0.26 V tt, 0.27 V ss_cold, 0.26 V ff_hot)
+XMP2 vbnc vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
+XMCB vbnc vbnc b2 vss sg13_lv_nmos w=0.25u l=5u
+XMB2A b2 vbnc b2s vss sg13_lv_nmos w=0.15u l=10u
+XMB2B b2s vbnc vss vss sg13_lv_nmos w=0.15u l=10u
+* branch 4 (vbpc): 250 nA sink (uncascoded: vbpc is only 0.23 V at ss_cold) pulls the PMOS cascode
+* replica (0.4 um x 2 um, 1:6 of the OTA's load cascode) over a triode PMOS with its gate on vbpc
+* (sized by simulation: load-mirror VSD 0.25 V tt, 0.24 V ss_cold, 0.27 V ff_hot)
+XMN4A vbpc vbn n4a vss sg13_lv_nmos w=1.375u l=10u
+XMN4B n4a vbn n4b vss sg13_lv_nmos w=1.375u l=10u
+XMN4C n4b vbn vss vss sg13_lv_nmos w=1.375u l=10u
+XMPCB vbpc vbpc b4 vdd sg13_lv_pmos w=0.4u l=2u
+XMPB4 b4 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u
+* idac, 20 nA: cascode on vbnc over 38 x (1.375 um x 9.87 um) in series on vbn (W/L 1:25 of the diode)
+XMIC idac vbnc ai0 vss sg13_lv_nmos w=0.3u l=2u
+XMI1 ai0 vbn ai1 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI2 ai1 vbn ai2 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI3 ai2 vbn ai3 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI4 ai3 vbn ai4 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI5 ai4 vbn ai5 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI6 ai5 vbn ai6 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI7 ai6 vbn ai7 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI8 ai7 vbn ai8 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI9 ai8 vbn ai9 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI10 ai9 vbn ai10 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI11 ai10 vbn ai11 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI12 ai11 vbn ai12 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI13 ai12 vbn ai13 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI14 ai13 vbn ai14 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI15 ai14 vbn ai15 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI16 ai15 vbn ai16 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI17 ai16 vbn ai17 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI18 ai17 vbn ai18 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI19 ai18 vbn ai19 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI20 ai19 vbn ai20 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI21 ai20 vbn ai21 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI22 ai21 vbn ai22 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI23 ai22 vbn ai23 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI24 ai23 vbn ai24 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI25 ai24 vbn ai25 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI26 ai25 vbn ai26 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI27 ai26 vbn ai27 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI28 ai27 vbn ai28 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI29 ai28 vbn ai29 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI30 ai29 vbn ai30 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI31 ai30 vbn ai31 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI32 ai31 vbn ai32 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI33 ai32 vbn ai33 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI34 ai33 vbn ai34 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI35 ai34 vbn ai35 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI36 ai35 vbn ai36 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI37 ai36 vbn ai37 vss sg13_lv_nmos w=1.375u l=9.87u
+XMI38 ai37 vbn vss vss sg13_lv_nmos w=1.375u l=9.87u
+.ends hamic_bias

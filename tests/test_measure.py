@@ -1,0 +1,259 @@
+"""Tests of the measurement code on synthetic data whose answers are known in closed form."""
+import numpy as np
+import pytest
+
+from measure import corners, inl, loop, noise_split, segments, steps, wrdata
+
+
+def schedule(levels, first=1e-3, half=1e-3, ramp=10e-9):
+    """A piecewise-constant code: 0 until `first`, then each level for `half`."""
+    t, c = [0.0], [0.0]
+    now, prev = first, 0.0
+    for lvl in levels:
+        t += [now, now + ramp]
+        c += [prev, float(lvl)]
+        prev, now = float(lvl), now + half
+    t.append(now)
+    c.append(prev)
+    return np.array(t), np.array(c)
+
+
+def sample(tk, ck, rng, n=20000):
+    """Resample the code on a non-uniform grid, as a simulator's time points."""
+    grid = np.sort(np.concatenate((np.linspace(tk[0], tk[-1], n), rng.uniform(tk[0], tk[-1], n // 4), tk)))
+    return grid, np.interp(grid, tk, ck)
+
+
+def highpass(t, x, tau):
+    """First-order high-pass (time constant tau) of x on the grid t, exact for piecewise-linear input."""
+    y = np.zeros_like(x)
+    for k in range(1, len(t)):
+        a = np.exp(-(t[k] - t[k - 1]) / tau)
+        if t[k] == t[k - 1]:
+            y[k] = y[k - 1] + x[k] - x[k - 1]
+        else:
+            y[k] = a * y[k - 1] + (x[k] - x[k - 1]) * (1 - a) * tau / (t[k] - t[k - 1])
+    return y
+
+
+def test_step_ratio_with_droop_and_noise():
+    rng = np.random.default_rng(7)
+    tk, ck = schedule([15, 0] * 3 + [1, 0] * 3)
+    t, code = sample(tk, ck, rng)
+    gain_per_unit = 4e-3
+    v = 0.5 + highpass(t, gain_per_unit * code, tau=0.08) + rng.normal(0, 50e-6, len(t))
+    r, hi, lo = steps.ratio(t, code, v)
+    assert r == pytest.approx(15, rel=0.01)
+    assert hi == pytest.approx(15 * gain_per_unit, rel=0.02)
+    assert lo == pytest.approx(gain_per_unit, rel=0.03)
+
+
+def test_step_ratio_sees_a_wrong_unit():
+    rng = np.random.default_rng(3)
+    tk, ck = schedule([15, 0] * 2 + [1, 0] * 2)
+    t, code = sample(tk, ck, rng)
+    # the unit for code 1 is 10 % weak: the ratio must come out near 15 / 0.9
+    v = np.where(code > 1.5, 4e-3 * code, 3.6e-3 * code)
+    r, _, _ = steps.ratio(t, code, v)
+    assert r == pytest.approx(15 / 0.9, rel=0.005)
+
+
+def test_steps_need_both_sizes():
+    tk, ck = schedule([15, 0, 15, 0])
+    with pytest.raises(ValueError):
+        steps.ratio(tk, ck, ck)
+
+
+def test_edges_on_a_flat_code_are_none_and_ratio_raises():
+    t = np.linspace(0, 1e-2, 100)
+    assert segments.edges(t, np.zeros_like(t)) == []
+    with pytest.raises(ValueError):
+        steps.ratio(t, np.zeros_like(t), np.zeros_like(t))
+
+
+def test_mean_over_outside_the_waveform_raises():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        segments.mean_over(t, t, 0.5, 1.5)
+
+
+def bandpass(f, gain, f_hp, f_lp):
+    s = 1j * f
+    return gain * (s / f_hp) / (1 + s / f_hp) / (1 + s / f_lp)
+
+
+def test_band_corners_of_a_known_bandpass():
+    f = np.logspace(-2, 7, 361)
+    g, hp, lp = corners.band(f, bandpass(f, 20.0, 2.0, 50e3))
+    assert g == pytest.approx(20 * np.log10(20.0), abs=0.01)
+    assert hp == pytest.approx(2.0, rel=0.01)
+    assert lp == pytest.approx(50e3, rel=0.01)
+
+
+def test_band_corners_from_magnitude_only():
+    f = np.logspace(-1, 6, 200)
+    h = np.abs(bandpass(f, 10.0, 5.0, 20e3))
+    g, hp, lp = corners.band(f, h)
+    assert (hp, lp) == (pytest.approx(5.0, rel=0.01), pytest.approx(20e3, rel=0.01))
+
+
+def test_band_corner_outside_the_sweep_raises():
+    f = np.logspace(1, 4, 50)  # 10 Hz to 10 kHz: the 50 kHz corner is not in it
+    with pytest.raises(ValueError):
+        corners.band(f, bandpass(f, 20.0, 0.5, 50e3))
+
+
+def test_band_rejects_malformed_input():
+    with pytest.raises(ValueError):
+        corners.band([1, 2], [1, 1])
+    with pytest.raises(ValueError):
+        corners.band(np.array([10.0, 1e3, 100.0, 1e5]), np.ones(4))
+    with pytest.raises(ValueError):
+        corners.band(np.logspace(0, 5, 10), np.zeros(10))
+
+
+def dac_transient(currents, seg=50e-6, ramp=10e-9, rng=None):
+    t, c, i = [0.0], [0.0], [currents[0]]
+    for k in range(1, len(currents)):
+        t += [k * seg, k * seg + ramp]
+        c += [k - 1, k]
+        i += [currents[k - 1], currents[k]]
+    t.append(len(currents) * seg)
+    c.append(len(currents) - 1)
+    i.append(currents[-1])
+    tt, cc = np.array(t), np.array(c)
+    grid = np.sort(np.concatenate((np.linspace(0, tt[-1], 8000), tt)))
+    ii = np.interp(grid, tt, np.array(i))
+    if rng is not None:
+        ii = ii + rng.normal(0, 1e-12, len(grid))
+    return grid, np.interp(grid, tt, cc), ii
+
+
+def test_inl_of_a_known_bow():
+    k = np.arange(16)
+    bow = 0.3 * np.sin(np.pi * k / 15)  # endpoint fit keeps it: INL max 0.3 LSB
+    currents = -2e-9 * (k + bow) - 5e-12  # sign and offset must not matter
+    t, code, i = dac_transient(currents, rng=np.random.default_rng(1))
+    table = inl.levels(t, code, i)
+    got, dnl, lsb = inl.inl_dnl([table[float(c)] for c in range(16)])
+    assert np.max(np.abs(got)) == pytest.approx(0.3, abs=0.01)
+    assert abs(lsb) == pytest.approx(2e-9, rel=0.01)
+    assert dnl[0] == 0
+
+
+def test_inl_rejects_no_span_and_short_input():
+    with pytest.raises(ValueError):
+        inl.inl_dnl([1.0, 1.0, 1.0])
+    with pytest.raises(ValueError):
+        inl.inl_dnl([1.0, 2.0])
+
+
+def test_inl_rejects_a_code_held_twice():
+    tk, ck = schedule([1, 0, 1], first=50e-6, half=50e-6)
+    with pytest.raises(ValueError):
+        inl.levels(tk, ck, 2e-9 * ck)
+
+
+def two_pole_probe(f, a0=1000.0, p1=10.0, p2=3e5, ro=1e6, rl=3e5):
+    """Probe readings for a transconductor loop a(f) = gm beta with output resistance ro and load rl,
+    whose true loop gain is a (ro || rl): returns v(oo), v(out) for voltage injection and i(Vi) for
+    current injection, from the closed-form node equations."""
+    s = 1j * f
+    par = ro * rl / (ro + rl)
+    a = a0 / par / ((1 + s / p1) * (1 + s / p2))
+    g = 1 / ro + 1 / rl
+    vx = (1 / ro) / (a + g)
+    vy = vx - 1
+    v = 1 / (a + g)
+    iy = v * (1 / ro + a)
+    return vy, vx, iy, a * par
+
+
+def test_loop_gain_recovers_the_true_loop():
+    f = np.logspace(0, 8, 400)
+    v_oo, v_out, i_vi, truth = two_pole_probe(f)
+    got = loop.loop_gain(v_oo, v_out, i_vi)
+    assert np.allclose(got, truth, rtol=1e-9)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    f = np.logspace(0, 8, 800)
+    a0, p1, p2 = 1000.0, 10.0, 3e5
+    _, _, _, t = two_pole_probe(f, a0=a0, p1=p1, p2=p2)
+    pm, fu = loop.phase_margin(f, t)
+    # |T| = 1 where (1 + x / p1^2)(1 + x / p2^2) = a0^2, x = f^2: the positive root of a quadratic
+    x = max(np.roots([1 / (p1 * p2) ** 2, 1 / p1 ** 2 + 1 / p2 ** 2, 1 - a0 ** 2]).real)
+    fu_exact = float(np.sqrt(x))
+    pm_exact = 180 - np.degrees(np.arctan(fu_exact / p1) + np.arctan(fu_exact / p2))
+    assert fu == pytest.approx(fu_exact, rel=0.01)
+    assert pm == pytest.approx(pm_exact, abs=0.3)
+
+
+def test_phase_margin_needs_a_crossing():
+    f = np.logspace(0, 3, 50)
+    with pytest.raises(ValueError):
+        loop.phase_margin(f, 0.5 / (1 + 1j * f))
+    with pytest.raises(ValueError):
+        loop.phase_margin(f, 100 / (1 + 1j * f / 1e6))
+
+
+def test_wrdata_reads_real_and_complex(tmp_path):
+    p = tmp_path / "a.dat"
+    p.write_text(" frequency v(col) v(col) i(Vi)\n 1 2 3 4\n 10 5 6 7\n")
+    d = wrdata.read(str(p))
+    assert d["frequency"].tolist() == [1, 10]
+    assert d["v(col)"].tolist() == [2 + 3j, 5 + 6j]
+    assert d["i(vi)"].tolist() == [4, 7]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(col)\n",
+    " time v(col)\n 1 2 3\n",
+    " time v(col)\n 1 x\n",
+    " time v(col)\n 1 nan\n",
+    " time\n 1\n",
+])
+def test_wrdata_rejects_malformed_files(tmp_path, text):
+    p = tmp_path / "bad.dat"
+    p.write_text(text)
+    with pytest.raises(ValueError):
+        wrdata.read(str(p))
+
+
+def test_emit_refuses_a_non_finite_figure(capsys):
+    wrdata.emit("gain_db", 26.0)
+    assert capsys.readouterr().out == "gain_db = 26\n"
+    with pytest.raises(ValueError):
+        wrdata.emit("gain_db", float("nan"))
+
+
+NOISE_PRINT = """inoise_total = 4.0e-11
+onoise_total = 1.6e-8
+onoise_total_n.xdut.xafe.xch.xota.xm1.nsg13_lv_pmos = 1.0e-8
+onoise_total_n.xdut.xafe.xch.xota.xm1.nsg13_lv_pmos_flicker = 6.0e-9
+onoise_total_n.xdut.xafe.xch.xota.xm1.nsg13_lv_pmos_idid = 3.0e-9
+onoise_total_n.xdut.xafe.xch.xota.xm1.nsg13_lv_pmos_igig = 1.0e-9
+onoise_total_n.xdut.xafe.xch.xprx.xm1.nsg13_lv_pmos = 4.0e-9
+onoise_total_n.xdut.xafe.xch.xsmea.xm1.nsg13_lv_nmos = 2.0e-9
+onoise_total_rs = 0
+"""
+
+
+def test_noise_split_shares_the_total_by_power():
+    inoise, onoise, parts = noise_split.parse(NOISE_PRINT)
+    shares = noise_split.split(inoise, onoise, parts)
+    total = 1e6 * 4.0e-11 ** 0.5
+    assert shares["OTA flicker"] == pytest.approx(total * (6 / 16) ** 0.5)
+    assert shares["OTA thermal"] == pytest.approx(total * (3 / 16) ** 0.5)
+    assert shares["OTA gate current"] == pytest.approx(total * (1 / 16) ** 0.5)
+    assert shares["pseudo-resistors"] == pytest.approx(total * (4 / 16) ** 0.5)
+    assert shares["switches"] == pytest.approx(total * (2 / 16) ** 0.5)
+    assert sum(v ** 2 for v in shares.values()) == pytest.approx(total ** 2)
+
+
+def test_noise_split_needs_the_device_lines():
+    with pytest.raises(ValueError):
+        noise_split.parse("inoise_total = 1\nonoise_total = 2\n")
+    with pytest.raises(ValueError):
+        noise_split.parse("onoise_total_x = 1\n")
