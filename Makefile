@@ -38,6 +38,7 @@ seq:
 
 # In make test the bench must also find no failure on its own.
 seq-test:
+	@mkdir -p $(BUILD)
 	@$(MAKE) -s seq | tee $(BUILD)/seq.txt
 	@grep -qx 'seq_failures = 0' $(BUILD)/seq.txt
 

@@ -3,8 +3,9 @@
 The enables and the code are read back from the waveform, so the figures follow the deck's schedule:
 - each opening of S_RX / S_RY (en_rst falling) starts a mode's recording; the mode is MEA if en_mea is on,
   TEST if en_tst is on, else CC;
-- rec_<mode>_ms: time from that opening until out last lies more than 10 mV from vref, before the mode's
-  first stimulus (0 when it never leaves);
+- rec_<mode>_ms: time from that opening until out, averaged over one period of the 1 kHz test sine (so
+  that the sine itself does not count), last lies more than 10 mV from vref, before the mode's first
+  stimulus (0 when it never leaves);
 - gain_mea_db, gain_cc_db: lock-in amplitude at 1 kHz of col over the pin (mea, we), over whole periods from
   1 ms after the opening to the first code change or 4 ms;
 - gain_test_db: mean step of col over mean step of inn at the TEST code toggles (as the step bench);
@@ -44,6 +45,15 @@ def lock_in(t, v, t0, t1, f=F_SINE):
     return 2 * np.mean(vv * np.exp(-2j * np.pi * f * grid))
 
 
+def recovery(t, dev, t0, t1, band=10e-3, period=1 / F_SINE):
+    """Time after t0 at which dev, averaged over one period, last lies outside +-band (0 if never)."""
+    grid = np.arange(t0, t1, 1e-6)
+    avg = np.convolve(np.interp(grid, t, dev), np.ones(1000) / 1000, mode="valid")
+    centres = grid[: len(avg)] + period / 2
+    far = np.nonzero(np.abs(avg) > band)[0]
+    return 0.0 if len(far) == 0 else (float(centres[far[-1]]) - t0) * 1e3
+
+
 def reduce(d):
     t = d["time"]
     vdd = float(np.max(d["v(en_rst)"]))
@@ -62,9 +72,7 @@ def reduce(d):
         mine = [e for e in code_edges if t_open < e[0] < t_end]
         later = [e[0] for e in mine]
         stop = min(later[0] if later else float(t[-1]), t_open + 5e-3)
-        sel = (t >= t_open) & (t <= stop)
-        far = np.nonzero(np.abs(out[sel] - vref[sel]) > 10e-3)[0]
-        figures[f"rec_{mode}_ms"] = 0.0 if len(far) == 0 else (float(t[sel][far[-1]]) - t_open) * 1e3
+        figures[f"rec_{mode}_ms"] = recovery(t, out - vref, t_open, stop)
         if mode in ("mea", "cc"):
             pin = d["v(mea)"] if mode == "mea" else d["v(we)"]
             t0 = t_open + 1e-3
@@ -79,7 +87,8 @@ def reduce(d):
                     figures[f"icc{int(level)}_na"] = segments.mean_over(t, d["i(vsw)"], a, b) * 1e9
                 if level in (1, 2):
                     before = segments.mean_over(t, d["v(col)"], te - 2e-3, te)
-                    figures[f"cc_step{int(level)}_mv"] = (segments.mean_over(t, d["v(col)"], a, b) - before) * 1e3
+                    # the channel inverts (col falls as we rises): the response is given as a magnitude
+                    figures[f"cc_step{int(level)}_mv"] = abs(segments.mean_over(t, d["v(col)"], a, b) - before) * 1e3
             make = [x for x in rising(t, d["v(en_cc)"], half) if x < t_open][-1]
             sel = (t >= make) & (t <= make + 100e-6)
             we_before = float(np.interp(make - 1e-6, t, d["v(we)"]))

@@ -1,26 +1,20 @@
-* hamic_pr: balanced series PMOS pseudo-resistor (feedback resistor across Cf, and its twin from y to vref).
-* Ports: a b (the two ends, interchangeable), vss (substrate, for the n-well junction).
-* Design (A 16-Channel CMOS Reconfigurable Recording Unit ..., section 2.3.3): non-tunable PMOS
-* pseudo-resistor, each device diode-connected (gate on its outer node, toward a or b): one polarity
-* conducts as a subthreshold PMOS, the other through the drain-well junction. A mirrored chain on each
-* side makes it symmetric under a <-> b, with no bias. At 0 V across each device gives R = UT / I_off
-* (VSG = 0), so R grows with the number of devices in series and with L/W: 8 devices give 75 GOhm at
-* ff_hot (>= 60 GOhm needed for f_hp <= 3 Hz with Cf = 1 pF at cap bcs), 6.5 TOhm at tt.
-* All eight devices share one n-well on the centre node m; its junction to the substrate is the kit's
-* n-well to p-substrate diode ddnwpsub. Needs .option gmin <= 1e-16: at the default 1e-12 the
-* simulator's gmin across that diode is larger than the junction itself.
+* hamic_pr: balanced series PMOS pseudo-resistor (across Cf, x to out, and its twin from y to vref).
+* Ports: a b (the two ends, interchangeable), vss (substrate: for the n-well junction, see below).
+* First cut, sized at tt for the input pair's gate current (docs/design-log.md, items 2 and 3): that
+* current, about +30 pA into x and y at tt, must leave through this element with a small drop, while
+* its small-signal resistance sets f_hp = 1 / (2 pi r Cf) with Cf = 10 pF.
+* Structure (A 16-Channel CMOS Reconfigurable Recording Unit ..., section 2.3.3): two diode-connected
+* PMOS back to back, gate on the outer node, sources on the common n-well node m: current a -> b runs
+* forward through the b-side device (a subthreshold diode) and through the a-side one at VSG = 0
+* (its off current) and its drain-well junction; symmetric under a <-> b, no bias.
+* Measured on this element alone at tt (hand run, 32 pA forced in): 87 mV drop, 3.3 GOhm small-signal,
+* f_hp 4.8 Hz with Cf = 10 pF. It does not hold at the corners: 0.62 V drop at ss_cold with 17 pA,
+* 0.05 GOhm (f_hp 344 Hz) at ff_hot. A pseudo-resistor biased from a replica is the fix under design.
+* The n-well to substrate junction (the kit's ddnwpsub, about 1 pA at ff_hot for a 12 x 12 um well) is
+* not in this netlist: the sign-off tool refuses that kit subcircuit (signoff/pending, 'tool:' row).
 .subckt hamic_pr a b vss
-* side a: a -> a1 -> a2 -> a3 -> m; W at the kit minimum and L at the 10 um limit for the lowest I_off
-XMa1 a  a  a1 m sg13_lv_pmos w=0.15u l=10u
-XMa2 a1 a1 a2 m sg13_lv_pmos w=0.15u l=10u
-XMa3 a2 a2 a3 m sg13_lv_pmos w=0.15u l=10u
-XMa4 a3 a3 m  m sg13_lv_pmos w=0.15u l=10u
-* side b: the mirror image of side a, for symmetry under a <-> b
-XMb1 b  b  b1 m sg13_lv_pmos w=0.15u l=10u
-XMb2 b1 b1 b2 m sg13_lv_pmos w=0.15u l=10u
-XMb3 b2 b2 b3 m sg13_lv_pmos w=0.15u l=10u
-XMb4 b3 b3 m  m sg13_lv_pmos w=0.15u l=10u
-* n-well m to substrate: 12 um x 12 um estimated for the 8 devices side by side plus the ntap (to be
-* replaced by the drawn well); about 0.7 pA at ff_hot, mostly the perimeter term
-XDW m vss ddnwpsub w=12u l=12u
+* 2 um / 0.13 um: the widest, shortest device whose off current at VSG = 0 (about 60 pA at tt) carries
+* the gate current with margin; longer or narrower devices drop 0.25 to 0.9 V at 32 pA (hand-run sweep)
+XMa a a m m sg13_lv_pmos w=2u l=0.13u
+XMb b b m m sg13_lv_pmos w=2u l=0.13u
 .ends hamic_pr

@@ -1,0 +1,40 @@
+Second design review of the plan
+================================
+
+Cases from the second review of the plan (an issue filed by a person, by reading the plan and the
+specification; nothing was simulated). Each case that held is entered here in short, with the run
+that showed it and what was done. The first review's findings R1 to R8 and the runs that show them
+fixed are in ``docs/review.md``.
+
+Case 1: CC applied its stimulus while the amplifier was shorted
+----------------------------------------------------------------
+
+Held. The plan's sequence applied the code one cycle after the make, inside the 5 ms window in which
+S_RX and S_RY short the feedback pseudo-resistors; the cell's response (about 2 mV at we, 20 pF by
+100 MOhm || 11 MOhm, 0.2 ms) was over before recording began, and the release was hidden the same way.
+
+Fixed in the decode logic and the modes bench:
+
+* ``rtl/hamic_seq.sv`` forces the code to 0 whenever en_rst is on, so in CC the code applies only
+  after S_RX and S_RY have opened; later code changes in CC do not close them. Its Verilator bench
+  checks this for every mode, code and settle state (row ``seq_failures``).
+* ``bench/modes.sp`` applies codes 1, 2 and 15 only after the window, and the rows
+  ``modes_cc_step1`` and ``modes_cc_step2`` ask for the output response at codes 1 and 2: about
+  35 mV each at tt (signoff sim modes, session 1; the inverting channel's col falls).
+* The mode-change state machine itself (break, dead time, make, settle timer) is not built yet; the
+  rule is written into the module's description and the sequencer stands in ``signoff/pending``.
+
+Case 2: the input's DC shift was budgeted only at ff_hot
+---------------------------------------------------------
+
+Held, and worse than the case says. The plan's unbiased pseudo-resistor measured 6.5 TOhm at tt and
+240 TOhm at ss_cold (hand runs of hamic_pr alone), and the input pair's gate current is not 0.3 pA but
+17 to 50 pA net (design log, item 2), so x and y moved by volts. What was done:
+
+* the op bench prints x, y and out against vref and the pair's gate current at every corner (rows
+  ``op_x``, ``op_y``, ``op_out``, limit 100 mV: the gate current times the pseudo-resistance must stay
+  under the OTA's 0.10 V of input common-mode room at all three corners);
+* the first cut's pseudo-resistor is sized for tt (80 mV shift at tt, signoff sim op); the corners
+  miss and stand in ``signoff/pending`` with their figures;
+* the fix the case suggests, a pseudo-resistor biased from a tracking replica so that its resistance
+  stays bounded when cold, is the design under way for the corners.
