@@ -39,25 +39,27 @@ Ccol  col  0 5p
 .ends fx_refs
 
 * Ideal thermometer decoder for the t lines: code is a voltage equal to the code number (0 to 15).
-* t_k = vdd when code >= k, with a smooth threshold at k - 0.5 (a tanh, 0.02 wide) so that edges keep
-* the slope of the code waveform (10 ns edges in the decks). The project's own decoder is rtl/hamic_seq.sv,
-* proved separately by its Verilator bench.
+* t_k = vdd when code >= k, with a smooth threshold at k - 0.5 (a tanh, 0.2 of a code wide: at the
+* integer codes t_k is within 0.01 % of its rail). A threshold ten times steeper turned the code's edges
+* into t edges of tens of picoseconds and stopped 2 of 20 mismatch samples of the step bench with
+* "timestep too small" (design log). The project's own decoder is rtl/hamic_seq.sv, proved separately by
+* its Verilator bench.
 .subckt fx_thermo code t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-B1  t1  0 v = {vdd}*0.5*(1+tanh((v(code)-0.5)*50))
-B2  t2  0 v = {vdd}*0.5*(1+tanh((v(code)-1.5)*50))
-B3  t3  0 v = {vdd}*0.5*(1+tanh((v(code)-2.5)*50))
-B4  t4  0 v = {vdd}*0.5*(1+tanh((v(code)-3.5)*50))
-B5  t5  0 v = {vdd}*0.5*(1+tanh((v(code)-4.5)*50))
-B6  t6  0 v = {vdd}*0.5*(1+tanh((v(code)-5.5)*50))
-B7  t7  0 v = {vdd}*0.5*(1+tanh((v(code)-6.5)*50))
-B8  t8  0 v = {vdd}*0.5*(1+tanh((v(code)-7.5)*50))
-B9  t9  0 v = {vdd}*0.5*(1+tanh((v(code)-8.5)*50))
-B10 t10 0 v = {vdd}*0.5*(1+tanh((v(code)-9.5)*50))
-B11 t11 0 v = {vdd}*0.5*(1+tanh((v(code)-10.5)*50))
-B12 t12 0 v = {vdd}*0.5*(1+tanh((v(code)-11.5)*50))
-B13 t13 0 v = {vdd}*0.5*(1+tanh((v(code)-12.5)*50))
-B14 t14 0 v = {vdd}*0.5*(1+tanh((v(code)-13.5)*50))
-B15 t15 0 v = {vdd}*0.5*(1+tanh((v(code)-14.5)*50))
+B1  t1  0 v = {vdd}*0.5*(1+tanh((v(code)-0.5)*10))
+B2  t2  0 v = {vdd}*0.5*(1+tanh((v(code)-1.5)*10))
+B3  t3  0 v = {vdd}*0.5*(1+tanh((v(code)-2.5)*10))
+B4  t4  0 v = {vdd}*0.5*(1+tanh((v(code)-3.5)*10))
+B5  t5  0 v = {vdd}*0.5*(1+tanh((v(code)-4.5)*10))
+B6  t6  0 v = {vdd}*0.5*(1+tanh((v(code)-5.5)*10))
+B7  t7  0 v = {vdd}*0.5*(1+tanh((v(code)-6.5)*10))
+B8  t8  0 v = {vdd}*0.5*(1+tanh((v(code)-7.5)*10))
+B9  t9  0 v = {vdd}*0.5*(1+tanh((v(code)-8.5)*10))
+B10 t10 0 v = {vdd}*0.5*(1+tanh((v(code)-9.5)*10))
+B11 t11 0 v = {vdd}*0.5*(1+tanh((v(code)-10.5)*10))
+B12 t12 0 v = {vdd}*0.5*(1+tanh((v(code)-11.5)*10))
+B13 t13 0 v = {vdd}*0.5*(1+tanh((v(code)-12.5)*10))
+B14 t14 0 v = {vdd}*0.5*(1+tanh((v(code)-13.5)*10))
+B15 t15 0 v = {vdd}*0.5*(1+tanh((v(code)-14.5)*10))
 .ends fx_thermo
 
 * Switch enables held at one mode (0 or vdd each): instantiate with the ones that are on set to 1, e.g.

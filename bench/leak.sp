@@ -3,6 +3,7 @@ HAMIC leak: zero-code DAC output leakage, CC mode, code 0, we held at 0.20 V
 * and S_WE's junctions and whatever else reaches we. Stated at ff_hot.
 .include bench/cc_held.sp
 Vcd  code 0 0
+Vrst en_rst 0 0
 .control
 op
 let ileak = abs(i(Vwe)) * 1e12

@@ -1,13 +1,17 @@
 HAMIC step: TEST-mode output step ratio, code 15 to code 1, whole channel on transistors, transient
 * TEST mode (S_WE, S_CC, S_TR, S_TREF and S_COL on; S_RX, S_RY open): the DAC drives the on-chip 100 kOhm
-* at inn, 200 uV a unit. No electrodes: mea, we and ref carry only their pads. Settled start (the
-* operating point at code 0), then the t lines toggle 0 / 15 and then 0 / 1 at 500 Hz, three periods each.
+* at inn, 200 uV a unit. No electrodes: mea, we and ref carry only their pads. TEST is entered as the
+* mode-change sequence does: S_RX and S_RY closed (en_rst) for the first 0.6 ms, so x, y and out start
+* at their DC whatever the operating point left (without it, one mismatch sample started with out 0.38 V
+* above vref and drifted through every window), then the t lines toggle 0 / 15 and then 0 / 1 at
+* 500 Hz, three periods each, from 1 ms.
 * measure/steps.py takes each step as the mean after minus the mean before each edge, in settled windows,
 * and the ratio of the mean steps.
 .include bench/fixtures.sp
 .include spice/hamic_afe.spice
 Vdd  vdd 0 {vdd}
-Xen  en_mea en_we en_cc en_ref en_tst en_col en_rst fx_enables we=1 cc=1 tst=1 col=1
+Xen  en_mea en_we en_cc en_ref en_tst en_col rst_held fx_enables we=1 cc=1 tst=1 col=1
+Vrst en_rst 0 pwl(0 {vdd} 0.6m {vdd} 0.60001m 0)
 Vcd  code 0 pwl(
 + 0.00000m 0 1.00000m 0 1.00001m 15 2.00000m 15 2.00001m 0 3.00000m 0 3.00001m 15 4.00000m 15 4.00001m
 + 0 5.00000m 0 5.00001m 15 6.00000m 15 6.00001m 0 7.00000m 0 7.00001m 1 8.00000m 1 8.00001m 0 9.00000m

@@ -10,7 +10,9 @@
 * (PMOS diode, 1:32 of the tail), vbnc and vbpc. vbnc and vbpc come from a cascode replica (same
 * current density as the OTA's cascodes) stacked on a triode device with its gate on the same node
 * (Sooch bias): the OTA sinks then sit at about VDSsat + 0.05 V, the load mirror near VDSsat.
-* idac is one 1.375 um segment wide and 38 segments long against the diode's 2 x 3: 1:25.3.
+* idac is one 1.375 um segment wide and 38 segments of 9.45 um long against the diode's 2 x 3 of 10 um:
+* 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
+* the mirror's and the DAC reference's VDS differences; design log).
 * Own current: 500 nA iref + 3 x 250 nA + 20 nA (idac) = 1.27 uA.
 .subckt hamic_bias iref vbp vbn vbnc vbpc idac vdd vss
 * iref diode: nmos_tt L=10: 0.5 uA in 2 x 1.375 um, 3 in series: ID/W=5.5e-7 A/um a segment, gm/ID 10, VDSsat 0.19 V
@@ -41,44 +43,44 @@ XMN4B n4a vbn n4b vss sg13_lv_nmos w=1.375u l=10u
 XMN4C n4b vbn vss vss sg13_lv_nmos w=1.375u l=10u
 XMPCB vbpc vbpc b4 vdd sg13_lv_pmos w=0.4u l=2u
 XMPB4 b4 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u
-* idac, 20 nA: cascode on vbnc over 38 x (1.375 um x 9.87 um) in series on vbn (W/L 1:25 of the diode)
+* idac, about 20.6 nA: cascode on vbnc over 38 x (1.375 um x 9.45 um) in series on vbn (W/L 1:23.9 of the diode)
 XMIC idac vbnc ai0 vss sg13_lv_nmos w=0.3u l=2u
-XMI1 ai0 vbn ai1 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI2 ai1 vbn ai2 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI3 ai2 vbn ai3 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI4 ai3 vbn ai4 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI5 ai4 vbn ai5 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI6 ai5 vbn ai6 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI7 ai6 vbn ai7 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI8 ai7 vbn ai8 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI9 ai8 vbn ai9 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI10 ai9 vbn ai10 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI11 ai10 vbn ai11 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI12 ai11 vbn ai12 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI13 ai12 vbn ai13 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI14 ai13 vbn ai14 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI15 ai14 vbn ai15 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI16 ai15 vbn ai16 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI17 ai16 vbn ai17 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI18 ai17 vbn ai18 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI19 ai18 vbn ai19 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI20 ai19 vbn ai20 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI21 ai20 vbn ai21 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI22 ai21 vbn ai22 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI23 ai22 vbn ai23 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI24 ai23 vbn ai24 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI25 ai24 vbn ai25 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI26 ai25 vbn ai26 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI27 ai26 vbn ai27 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI28 ai27 vbn ai28 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI29 ai28 vbn ai29 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI30 ai29 vbn ai30 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI31 ai30 vbn ai31 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI32 ai31 vbn ai32 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI33 ai32 vbn ai33 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI34 ai33 vbn ai34 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI35 ai34 vbn ai35 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI36 ai35 vbn ai36 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI37 ai36 vbn ai37 vss sg13_lv_nmos w=1.375u l=9.87u
-XMI38 ai37 vbn vss vss sg13_lv_nmos w=1.375u l=9.87u
+XMI1 ai0 vbn ai1 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI2 ai1 vbn ai2 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI3 ai2 vbn ai3 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI4 ai3 vbn ai4 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI5 ai4 vbn ai5 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI6 ai5 vbn ai6 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI7 ai6 vbn ai7 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI8 ai7 vbn ai8 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI9 ai8 vbn ai9 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI10 ai9 vbn ai10 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI11 ai10 vbn ai11 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI12 ai11 vbn ai12 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI13 ai12 vbn ai13 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI14 ai13 vbn ai14 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI15 ai14 vbn ai15 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI16 ai15 vbn ai16 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI17 ai16 vbn ai17 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI18 ai17 vbn ai18 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI19 ai18 vbn ai19 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI20 ai19 vbn ai20 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI21 ai20 vbn ai21 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI22 ai21 vbn ai22 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI23 ai22 vbn ai23 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI24 ai23 vbn ai24 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI25 ai24 vbn ai25 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI26 ai25 vbn ai26 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI27 ai26 vbn ai27 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI28 ai27 vbn ai28 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI29 ai28 vbn ai29 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI30 ai29 vbn ai30 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI31 ai30 vbn ai31 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI32 ai31 vbn ai32 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI33 ai32 vbn ai33 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI34 ai33 vbn ai34 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI35 ai34 vbn ai35 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI36 ai35 vbn ai36 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI37 ai36 vbn ai37 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI38 ai37 vbn vss vss sg13_lv_nmos w=1.375u l=9.45u
 .ends hamic_bias

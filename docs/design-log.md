@@ -53,3 +53,29 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
    vbpc-branch cascodes had no headroom at ss_cold: removed. idac moved 15 % over corners until every
    mirror used one segment width. Open-loop gain 62 dB at ff_hot (target 70) and output floor 0.453 V
    at ss_cold (budget 0.40) remain open: the sinks and cascodes at gm/ID 10 need about 0.21 V each.
+
+## Session 2
+
+10. **Item 6 was wrong: the DAC units match; the step bench started off its operating point.** The
+    step-ratio spread of session 1 (13.36 to 15.23) came from one mismatch sample (13.35) in which out
+    sat 0.38 V above vref at t = 0 and drifted through every window: the operating point had failed and
+    ngspice's transient fallback left x far from its DC, which only the pseudo-resistor could restore.
+    The other 19 lay within 14.82 to 15.21. Units measured alone (40 separate instances of the unit's
+    source stack in one operating point, mos_tt_mismatch): sigma 0.2 to 0.5 % from 4 to 300 nA. Fix:
+    the step bench enters TEST as the mode-change sequence does, S_RX and S_RY closed for 0.6 ms
+    (hand run of that sample: 14.91). Over 20 samples: 14.84 to 15.20, sigma 0.10 (sigma(unit) about
+    0.7 %). The inl bench had the same fault (one sample read INL 0.97 LSB: Cs carried 7 nA of x's
+    drift into the held we); it now opens with the same 300 us reset: INL at most 0.03 LSB over 20.
+11. **The DAC's unit was 1.94 nA, not 2.0.** Code 15 gave 28.87 nA at tt (modes), outside 30 +- 1 nA.
+    Cause: the idac mirror (1:25.3 by W/L) sank 19.45 nA and the reference copies, drains on idac, sit
+    at another VDS than the units. Fix: the idac mirror's 38 segments from 9.87 to 9.45 um (1:23.9):
+    modes at tt 2.04 / 4.04 / 29.93 nA at codes 1 / 2 / 15; inl 1.98 to 2.02 nA a unit over 20 samples.
+12. **'Timestep too small' at the iref node in the step bench.** With the reset window and the idac
+    trim, 2 of 20 mismatch samples stopped at a code edge, ngspice naming xdut.iref; nothing moves at
+    iref in a run that passes, so the trouble is numerical. Tried on the two samples, each failing:
+    itl4 = 100, trtol = 1, chgtol = 1e-16, abstol = 1e-14, vntol = 1e-7, reltol = 1e-5, gmin 1e-15 and
+    1e-16, rshunt = 1e15, tran step 0.2 us, maximum step 1 us, an ideal resistor for the bias's rhigh,
+    0.5 pF on iref, 1 us code edges. What changed it is the ideal decoder's threshold: a tanh 0.2 of a
+    code wide instead of 0.04 passes 20 of 20 with the decks' 10 ns code edges (signoff sim step), while
+    1 us code edges with that threshold fail 16 of 20. Cause not found; the fixture's threshold is
+    where it stands, and the fragility stays a known risk of the step and modes benches.
