@@ -2,8 +2,9 @@
 with its limit and the figure that `signoff sim ... --corner tt` printed.
 
 Reads the configuration (signoff/hamic.toml and the limits file it includes) and the outputs of the
-bench runs (lines 'BENCH tt: name=value, ...'). A row whose figure is missing from its bench's output is
-printed as 'missing' and makes the exit status 1.
+bench runs: 'BENCH tt: name=value, ...' for the nominal run and 'BENCH tt mismatch: name=lo..hi(sigma s),
+...' for the mismatch samples, which rows with `samples` take. A row whose figure is missing from its
+bench's output is printed as 'missing' and makes the exit status 1.
 """
 import argparse
 import re
@@ -11,7 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-LINE = re.compile(r"^(\w+) (\w+)(?: sample (\d+))?: (.*)$")
+LINE = re.compile(r"^(\w+) (\w+)( mismatch)?: (.*)$")
+RANGE = re.compile(r"^(\S+?)\.\.(\S+?)\(sigma (\S+)\)$")
 
 
 def rows(config):
@@ -24,21 +26,26 @@ def rows(config):
 
 
 def figures(paths):
-    """{bench: {name: [values]}} from signoff sim outputs at tt (all samples)."""
-    out = {}
+    """({bench: {name: value}} of the nominal runs, {bench: {name: (lo, hi, sigma)}} of the mismatch
+    samples), from signoff sim outputs at tt."""
+    nominal, sampled = {}, {}
     for path in paths:
         for line in Path(path).read_text().splitlines():
             m = LINE.match(line.strip())
             if not m or m.group(2) != "tt":
                 continue
-            bench = out.setdefault(m.group(1), {})
-            for item in m.group(4).split(","):
+            for item in m.group(4).split(", "):
                 name, _, value = item.strip().partition("=")
+                if m.group(3):
+                    r = RANGE.match(value.strip())
+                    if r:
+                        sampled.setdefault(m.group(1), {})[name.strip()] = tuple(float(g) for g in r.groups())
+                    continue
                 try:
-                    bench.setdefault(name.strip(), []).append(float(value))
+                    nominal.setdefault(m.group(1), {})[name.strip()] = float(value)
                 except ValueError:
                     continue
-    return out
+    return nominal, sampled
 
 
 def limit(row):
@@ -57,22 +64,23 @@ def main(argv=None):
     parser.add_argument("outputs", nargs="+")
     parser.add_argument("--config", default="signoff/hamic.toml")
     args = parser.parse_args(argv)
-    got = figures(args.outputs)
+    nominal, sampled = figures(args.outputs)
     missing = 0
     print("| row | figure | limit | tt |")
     print("|---|---|---|---|")
     for row in rows(args.config):
         bench, _, name = row["figure"].partition(".")
-        if bench not in got:
+        if bench not in nominal and bench not in sampled:
             continue
-        values = got[bench].get(name)
-        if not values:
+        if "samples" in row:
+            got = sampled.get(bench, {}).get(name)
+            text = f"{got[0]:.4g} to {got[1]:.4g} (sigma {got[2]:.3g}, {row['samples']} samples)" if got else None
+        else:
+            got = nominal.get(bench, {}).get(name)
+            text = f"{got:.4g}" if got is not None else None
+        if text is None:
             text = "missing"
             missing += 1
-        elif len(values) == 1:
-            text = f"{values[0]:.4g}"
-        else:
-            text = f"{min(values):.4g} to {max(values):.4g} ({len(values)} samples)"
         print(f"| {row['name']} | {row['figure']} | {limit(row)} | {text} |")
     return 1 if missing else 0
 

@@ -257,3 +257,15 @@ def test_noise_split_needs_the_device_lines():
         noise_split.parse("inoise_total = 1\nonoise_total = 2\n")
     with pytest.raises(ValueError):
         noise_split.parse("onoise_total_x = 1\n")
+
+
+def test_table_reads_nominal_and_mismatch_lines(tmp_path):
+    from measure import table
+    out = tmp_path / "step.txt"
+    out.write_text("step tt: ratio=14.962, step_low_mv=-4.0711\n"
+                   "step tt mismatch: ratio=14.842..15.195(sigma 0.102), step_low_mv=-4.34..-3.99(sigma 0.09)\n"
+                   "row step_ratio, met on the schematic: 14.9623 at tt\n"
+                   "step ff_hot: ratio=7.1\n")
+    nominal, sampled = table.figures([out])
+    assert nominal == {"step": {"ratio": 14.962, "step_low_mv": -4.0711}}
+    assert sampled["step"]["ratio"] == (14.842, 15.195, 0.102)
