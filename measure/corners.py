@@ -2,7 +2,10 @@
 
 gain_db is |H| at 1 kHz (log-interpolated). The high-pass and low-pass corners are the frequencies below
 and above 1 kHz where |H| has fallen 3.01 dB under its value at 1 kHz, found by log-log interpolation
-between the sweep's points. A sweep that does not reach a corner on either side raises.
+between the sweep's points. band() raises when the sweep does not reach a corner on either side; the
+bench's post (main) then still prints the gain and the corner it found, and names the corner it did not
+find instead of printing a figure for it, so that its row reads 'not measured' while the gain row is
+judged on its value (a channel with its feedback broken has a gain but may have no corner).
 """
 import argparse
 import sys
@@ -29,8 +32,8 @@ def _crossing(f, db, level, side):
                      f"({f[0]:.3g} to {f[-1]:.3g} Hz)")
 
 
-def band(f, h):
-    """Return (gain_db at 1 kHz, f_hp in Hz, f_lp in Hz) for frequencies f and complex or magnitude h."""
+def _checked(f, h):
+    """The sweep as arrays (f, |H| in dB), after checking its shape and values."""
     f = np.asarray(f, dtype=float)
     mag = np.abs(np.asarray(h))
     if f.ndim != 1 or f.shape != mag.shape or len(f) < 3:
@@ -41,8 +44,18 @@ def band(f, h):
         raise ValueError("the sweep must span 1 kHz")
     if np.any(mag <= 0) or not np.all(np.isfinite(mag)):
         raise ValueError("the response must be finite and non-zero")
-    db = 20 * np.log10(mag)
-    gain_db = float(np.interp(np.log10(F_MID), np.log10(f), db))
+    return f, 20 * np.log10(mag)
+
+
+def gain(f, db):
+    """|H| at 1 kHz in dB, log-interpolated."""
+    return float(np.interp(np.log10(F_MID), np.log10(f), db))
+
+
+def band(f, h):
+    """Return (gain_db at 1 kHz, f_hp in Hz, f_lp in Hz) for frequencies f and complex or magnitude h."""
+    f, db = _checked(f, h)
+    gain_db = gain(f, db)
     level = gain_db - 10 * np.log10(2)
     return gain_db, _crossing(f, db, level, -1), _crossing(f, db, level, +1)
 
@@ -53,10 +66,15 @@ def main(argv=None):
     parser.add_argument("--vector", default="v(col)")
     args = parser.parse_args(argv)
     data = wrdata.read(wrdata.run_file(args.file))
-    gain_db, f_hp, f_lp = band(data["frequency"], data[args.vector])
+    f, db = _checked(data["frequency"], data[args.vector])
+    gain_db = gain(f, db)
     wrdata.emit("gain_db", gain_db)
-    wrdata.emit("fhp_hz", f_hp)
-    wrdata.emit("flp_khz", f_lp / 1e3)
+    level = gain_db - 10 * np.log10(2)
+    for name, side, scale in (("fhp_hz", -1, 1.0), ("flp_khz", +1, 1e-3)):
+        try:
+            wrdata.emit(name, _crossing(f, db, level, side) * scale)
+        except ValueError as err:
+            print(f"{name} not measured: {err}")
     return 0
 
 

@@ -1,6 +1,6 @@
 * hamic_afe: the HAMIC recording channel, the level above the leaf cells (architecture, "Block diagram").
 *
-* Capacitively coupled amplifier: Cs = 20 pF from each input, Cf = 1 pF in feedback, gain Cs/Cf = 20
+* Capacitively coupled amplifier: Cs = 200 pF from each input, Cf = 10 pF in feedback, gain Cs/Cf = 20
 * (26 dB). The pseudo-resistors across Cf (x to out) and from y to vref set the DC and the high-pass corner;
 * S_RX and S_RY short them during a reset (settle) window after each mode change (design review R3).
 * Nine transmission gates route the inputs: MEA (mea to inn, ref to inp), CC (we to inn, iout to we,
@@ -15,13 +15,14 @@
 .subckt hamic_afe_open vdd vss iref vref mea we ref col oo out
 + en_mea en_we en_cc en_ref en_tst en_col en_rst
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-* bias: iref into its NMOS diode; gates for the OTA; 20 nA sunk from the DAC's reference
-Xbias iref vbp vbn vbnc vbpc idac vdd vss hamic_bias
+* bias: iref into its NMOS diode; gates for the OTA; about 20 nA sunk from the DAC's reference; vbpr,
+* the gate line of the pseudo-resistors' 7.5 nA follower sinks
+Xbias iref vbp vbn vbnc vbpc idac vbpr vdd vss hamic_bias
 * amplifier: inp = y (reference side), inn = x (feedback side)
 Xota  y x oo vdd vss vbp vbn vbnc vbpc hamic_ota
 Xcaps inn x out inp y vref hamic_caps
-Xprx  x out vss hamic_pr
-Xpry  y vref vss hamic_pr
+Xprx  x out vbpr vdd vss hamic_pr
+Xpry  y vref vbpr vdd vss hamic_pr
 * reset switches (en_rst): close across the pseudo-resistors during the settle window; the low-leakage
 * gate, since they sit on the TOhm-class nodes x and y
 Xsrx  x out en_rst vdd vss hamic_tg_lk

@@ -2,7 +2,8 @@
 * Ports: iref (500 nA pushed in from vdd by the bench, into an NMOS diode), vbp (tail gate, plain
 *        PMOS mirror), vbn (sink gate line of the cascoded NMOS mirrors), vbnc (NMOS cascode gate),
 *        vbpc (gate of the OTA's PMOS load cascodes), idac (cascoded NMOS mirror output: sinks
-*        20 nA from the DAC's PMOS reference diode, 0.3 to 0.5 V below vdd), vdd, vss.
+*        about 20 nA from the DAC's PMOS reference diode, 0.3 to 0.5 V below vdd), vbpr (NMOS gate
+*        line of the pseudo-resistors' 7.5 nA follower sinks), vdd, vss.
 * Design: the iref diode is a replica of the OTA sinks (3 x 10 um in series, 1.375 um fingers, 1:11);
 * every vbn mirror uses the same 1.375 um x 10 um segment, so the ratios hold across corners.
 * vbn reaches its gates through a 100 kOhm rhigh (no DC current), which with the sinks' gate
@@ -13,8 +14,9 @@
 * idac is one 1.375 um segment wide and 38 segments of 9.45 um long against the diode's 2 x 3 of 10 um:
 * 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
 * the mirror's and the DAC reference's VDS differences; design log).
-* Own current: 500 nA iref + 3 x 250 nA + 20 nA (idac) = 1.27 uA.
-.subckt hamic_bias iref vbp vbn vbnc vbpc idac vdd vss
+* vbpr: gate line of the hamic_pr follower sinks, 15 nA from vbp (see below).
+* Own current: 500 nA iref + 3 x 250 nA + 21 nA (idac) + 15 nA (vbpr) = 1.29 uA.
+.subckt hamic_bias iref vbp vbn vbnc vbpc idac vbpr vdd vss
 * iref diode: nmos_tt L=10: 0.5 uA in 2 x 1.375 um, 3 in series: ID/W=5.5e-7 A/um a segment, gm/ID 10, VDSsat 0.19 V
 XMN0A iref iref n0a vss sg13_lv_nmos w=2.75u l=10u ng=2
 XMN0B n0a iref n0b vss sg13_lv_nmos w=2.75u l=10u ng=2
@@ -23,6 +25,13 @@ XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
 XRB iref vbn vss rhigh w=0.5e-6 l=36e-6 b=0 m=1
 * branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail (3.75 um finger)
 XMC3 vbp vbnc a3 vss sg13_lv_nmos w=0.25u l=5u
+* start-up: bypasses the cascode when a3 is low. vbp, vbnc and branch 3 form a loop with a zero-current
+* state (vbp at vdd, vbnc 0.07 V; the simulator's operating point ended there at ss_cold, design log
+* item 13). There vbn is still set by iref, so this device pulls vbp down. In operation a3 sits 0.16 V
+* (ss_cold) to 0.03 V (ff_hot) below vbn: it takes a few nA at most beside the cascode, and the sink
+* stack still sets the branch current. 1 um / 1 um: strong enough to leave the zero state at ss_cold
+* (0.15 um / 10 um was not)
+XMS3 vbp vbn a3 vss sg13_lv_nmos w=1u l=1u
 XMN3A a3 vbn n3a vss sg13_lv_nmos w=1.375u l=10u
 XMN3B n3a vbn n3b vss sg13_lv_nmos w=1.375u l=10u
 XMN3C n3b vbn vss vss sg13_lv_nmos w=1.375u l=10u
@@ -83,4 +92,30 @@ XMI35 ai34 vbn ai35 vss sg13_lv_nmos w=1.375u l=9.45u
 XMI36 ai35 vbn ai36 vss sg13_lv_nmos w=1.375u l=9.45u
 XMI37 ai36 vbn ai37 vss sg13_lv_nmos w=1.375u l=9.45u
 XMI38 ai37 vbn vss vss sg13_lv_nmos w=1.375u l=9.45u
+* vbpr: gate line of the pseudo-resistors' follower sinks (hamic_pr: four sinks of 7.5 nA). 16 units of
+* the vbp diode (3.75 um / 1 um) in series: 1:16 of its 250 nA, 15 nA at every corner (14.8 / 15.1 /
+* 15.4 nA, hand run); into an NMOS diode of four 0.3 um (2 x 0.15 um fingers) / 10 um in series, twice
+* the hamic_pr sink (four 0.15 um / 10 um in series): long and narrow so that its VGS stays above 4 UT
+* at ff_hot (0.17 V) and the sinks, with 0.25 to 0.5 V across them, copy it within 3 % (7.35 / 7.54 /
+* 7.75 nA at ss_cold / tt / ff_hot, in the channel)
+XMR1 r1 vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
+XMR2 r2 vbp r1 vdd sg13_lv_pmos w=3.75u l=1u
+XMR3 r3 vbp r2 vdd sg13_lv_pmos w=3.75u l=1u
+XMR4 r4 vbp r3 vdd sg13_lv_pmos w=3.75u l=1u
+XMR5 r5 vbp r4 vdd sg13_lv_pmos w=3.75u l=1u
+XMR6 r6 vbp r5 vdd sg13_lv_pmos w=3.75u l=1u
+XMR7 r7 vbp r6 vdd sg13_lv_pmos w=3.75u l=1u
+XMR8 r8 vbp r7 vdd sg13_lv_pmos w=3.75u l=1u
+XMR9 r9 vbp r8 vdd sg13_lv_pmos w=3.75u l=1u
+XMR10 r10 vbp r9 vdd sg13_lv_pmos w=3.75u l=1u
+XMR11 r11 vbp r10 vdd sg13_lv_pmos w=3.75u l=1u
+XMR12 r12 vbp r11 vdd sg13_lv_pmos w=3.75u l=1u
+XMR13 r13 vbp r12 vdd sg13_lv_pmos w=3.75u l=1u
+XMR14 r14 vbp r13 vdd sg13_lv_pmos w=3.75u l=1u
+XMR15 r15 vbp r14 vdd sg13_lv_pmos w=3.75u l=1u
+XMR16 vbpr vbp r15 vdd sg13_lv_pmos w=3.75u l=1u
+XMNRA vbpr vbpr nr1 vss sg13_lv_nmos w=0.3u l=10u ng=2
+XMNRB nr1 vbpr nr2 vss sg13_lv_nmos w=0.3u l=10u ng=2
+XMNRC nr2 vbpr nr3 vss sg13_lv_nmos w=0.3u l=10u ng=2
+XMNRD nr3 vbpr vss vss sg13_lv_nmos w=0.3u l=10u ng=2
 .ends hamic_bias

@@ -269,3 +269,18 @@ def test_table_reads_nominal_and_mismatch_lines(tmp_path):
     nominal, sampled = table.figures([out])
     assert nominal == {"step": {"ratio": 14.962, "step_low_mv": -4.0711}}
     assert sampled["step"]["ratio"] == (14.842, 15.195, 0.102)
+
+
+def test_corners_post_prints_the_gain_without_a_missing_corner(tmp_path, capsys):
+    f = np.logspace(-2, 7, 200)
+    h = 10 ** (11.7 / 20) * np.ones_like(f) * (1j * f / 0.5) / (1 + 1j * f / 0.5)
+    path = tmp_path / "ac.dat"
+    rows = ["frequency v(col) v(col)"] + [f"{a:.9e} {b.real:.9e} {b.imag:.9e}" for a, b in zip(f, h)]
+    path.write_text("\n".join(rows) + "\n")
+    assert corners.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(values["gain_db"]) == pytest.approx(11.7, abs=0.01)
+    assert float(values["fhp_hz"]) == pytest.approx(0.5, rel=0.05)
+    assert "flp_khz" not in values
+    assert "flp_khz not measured: no low-pass corner" in out
