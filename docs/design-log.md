@@ -79,3 +79,80 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     code wide instead of 0.04 passes 20 of 20 with the decks' 10 ns code edges (signoff sim step), while
     1 us code edges with that threshold fail 16 of 20. Cause not found; the fixture's threshold is
     where it stands, and the fragility stays a known risk of the step and modes benches.
+13. **The ss_cold failure was the bias block, not the pseudo-resistor.** The op bench prints |x - vref|,
+    and the 0.30 V at ss_cold is x 0.30 V *below* vref. At that point vbp = 0.96 V, vbnc = 0.07 V and
+    the folding nodes sit at 0 V. Cause: vbp, vbnc and branch 3 form a loop with a zero-current state.
+    The simulator's operating point fails at ss_cold, and its transient fallback ends there. Fix: XMS3
+    (NMOS 1/1, drain vbp, gate vbn, source a3) bypasses the branch-3 cascode while a3 is low. In
+    operation its VGS is 0.03 to 0.16 V, so it passes a few nA at most beside the cascode, and the sink
+    stack still sets the 250 nA. A 0.15/10 device was too weak: it left a low-current state at
+    ss_cold (vbnc 0.29 V). (hand runs; signoff sim op ss_cold)
+14. **A gate biased from a vref-referred replica cannot reach 1.6 GOhm.** A PMOS whose gate is fixed
+    and which carries DC current I in saturation has its source set by I. That gives r <= n UT / I:
+    1.1 GOhm at tt (29 pA) and 0.8 GOhm at ff_hot (48 pA), whatever the replica's current. Cause: a
+    fixed gate lets If rise as e^(V/nUT) with the node. Fix: refer each stage's gate to its own source,
+    m, through an NMOS follower. The gate then follows m with a slope of 0.9, and If stays put.
+    (hand analysis, checked on the element alone)
+15. **One follower-biased stage cannot follow the gate current over corners.** The net gate current at
+    x = vref goes 19 / 39.5 / 48 pA (ratio 0.48 : 1 : 1.24). A follower stage at fixed bias has If
+    that goes about 1 : 1 : 2, and ss/tt times ff/tt stays near 1.9 for every geometry. A hand-run
+    sweep of 192 combinations (follower W 0.15 to 4 um, L 0.13 to 2 um; PMOS L 0.5 to 8 um; 2 and
+    8 nA) left at most 2 % margin. In the channel (hand runs with ideal sinks), f_hp reached 17 to
+    23 Hz at ff_hot or 9.5 Hz at ss_cold. Fix: two stages in series with opposite corner behaviour,
+    where the one with the lower If limits. A "soft minimum" was also tried: two followers in parallel
+    on one vg. It fails because sharing the sink current halves If exactly where the two are equal,
+    which is at tt.
+16. **The input pair's gate current falls as x rises**, by 0.03 / 0.13 / 0.6 pA/mV: the drain-overlap
+    part grows. At ff_hot it reaches zero at x = vref + 78 mV. The pseudo-resistor may therefore limit
+    below the gate current: x settles where the two meet. This sets the design windows: tt needs If of
+    at least about 29 pA for a shift under 100 mV, ss_cold needs If - I of at most about 9 pA for
+    2.5 GOhm, and ff_hot tolerates any If under about 45 pA. (hand runs: x and y pinned at vref +
+    delta)
+17. **Lever (b), the folding-node potential, is too weak to use.** The net gate current moves by -1 /
+    -0.2 / -4.5 pA per -10 mV of vbnc at tt / ss_cold / ff_hot. At ff_hot the sink margin is 14 mV, so
+    there is no room. Not used; hamic_bias keeps vbnc as it was.
+18. **The first vbpr mirror gave 25 % more current at ff_hot.** The sinks carried 7.8 / 9.0 / 11.3 nA.
+    Cause: the 1 um / 4 um NMOS diode sat at VGS = 58 mV at ff_hot, under 4 UT, so its current lost
+    14 % to VDS while the sinks (0.25 to 0.5 V across them) did not. The 16-unit PMOS stack itself is
+    flat: 14.8 / 15.1 / 15.4 nA. Fix: long, narrow units, four 0.15/10 in series for a sink and four
+    0.3/10 for the diode. This gives VGS 0.17 V at ff_hot and sinks of 7.35 / 7.54 / 7.75 nA.
+19. **The operating point fails at ss_cold with NMOS follower sinks.** Newton, gmin stepping (dynamic
+    and true) and source stepping all fail. The transient fallback (10 us) then stops in a state that
+    is not DC: x near 0.2 V, with the TOhm nodes still moving. With ideal current sinks it converged.
+    None of these helped: gmin 1e-14 to 1e-15, abstol 1e-14 to 1e-15, itl1, gminsteps, rshunt 1e13,
+    optran with 1 ms steps (NaN), or a weak diode clamp across the cell. Fix, in part:
+    `.nodeset v(c)=0.5` inside hamic_pr, on the node between the two current-limited stages. It is a
+    starting guess; the solution found satisfies every node. With it, op, ac and noise converge at all
+    three corners (no fallback in any run.log). Still open: the TEST-mode operating point (step bench)
+    at ss_cold falls back, in the nominal run and in 4 of 20 mismatch samples. Which nodes the nodeset
+    covers changes the outcome (c alone, c and vg, none) from one deck to another, so the cure is not
+    a better guess. Cause, confirmed: the node c between the two current-limited stages. Stage 2 alone
+    (no c, no nodeset) gives an operating point with no fallback in all four failing decks (op ss_cold,
+    step ss_cold, step samples 3 and 16; hand runs of signoff's decks with the cell replaced). Taking
+    the "lower of two" in series always leaves such a node, and two followers in parallel (item 15)
+    do not give the lower of two. In the whole sign-off run of session 2 (the step bench now opens with
+    its reset window) no bench's operating point fell back; the fragility stays.
+20. **Mismatch: out runs to the floor when pr_x limits below pr_y.** In step mismatch sample 6 at tt,
+    x = y = 0.572 V and out = 0.283 V. y settles where the gate current meets pr_y's If, and the OTA
+    copies y to x. If pr_x's If is lower than that, pr_x saturates and out falls until the OTA's
+    output stage stops it. Cause: with the stages near saturation at tt and ff_hot, the element has
+    almost no resistance to a shortfall in current. Its small devices (follower 0.18 um2, PMOS
+    0.68 um2) give If a spread of tens of percent. The row op_out_mismatch (|out - vref| over 20
+    mismatch samples at tt, op bench) came with this cell: 4.9 to 235 mV, 6 of 20 outside 100 mV.
+    Open, in signoff/pending. Tried, not kept: every device made of four of the same fingers (4x the
+    area, lengths 1.4 / 5.3 um to keep If): the corners held in hand runs, but the op, ac and noise
+    benches at ss_cold fell back to the transient start (item 19); and pr_x made stronger than pr_y
+    (stage 2 L 3.5 um on pr_x): f_hp at ff_hot 11.5 Hz (hand run).
+21. **modes at ff_hot: the MEA pad drifts by 1.5 V/s after S_MEA closes.** The same drift is in the old
+    design (mea 0.063 -> 0.076 V over 10 ms). Cause: S_MEA's NMOS (hamic_tg, 2.4/0.25, gate at 1.32 V)
+    tunnels 0.94 nA from its gate into the channel at ff_hot, which charges the electrode's 1 nF (hand
+    run, op in MEA mode, @[ige]). With the old 340 Hz f_hp the drift was filtered. At 8.8 Hz it reaches
+    out times 20, spoiling the 1 kHz lock-in (gain_mea 13.9 dB) and the recovery (4.5 ms). This is not
+    in hamic_pr; it belongs to hamic_tg (on-state gate current into the electrode).
+
+22. **The planted inputs-swapped fault was not caught.** With the OTA's inputs swapped the ac bench's
+    post found no low-pass corner at tt and ff_hot and exited 1, so the gain row had no value there and
+    the fault check counted an error, not a failure. Cause: measure/corners.py raised for a missing
+    corner and so printed nothing, not even the gain it had. Fix: the post prints the gain and each
+    corner it finds, and names a corner it cannot find ("flp_khz not measured: ..."), which leaves that
+    row without a value (a failure in signoff) and the gain row judged on its value.
