@@ -29,12 +29,21 @@ Case 2: the input's DC shift was budgeted only at ff_hot
 
 Held, and worse than the case says. The plan's unbiased pseudo-resistor measured 6.5 TOhm at tt and
 240 TOhm at ss_cold (hand runs of hamic_pr alone), and the input pair's gate current is not 0.3 pA but
-17 to 50 pA net (design log, item 2), so x and y moved by volts. What was done:
+17 to 48 pA net (design log, item 2), so x and y would move by volts. What was done:
 
 * the op bench prints x, y and out against vref and the pair's gate current at every corner (rows
-  ``op_x``, ``op_y``, ``op_out``, limit 100 mV: the gate current times the pseudo-resistance must stay
-  under the OTA's 0.10 V of input common-mode room at all three corners);
-* the first cut's pseudo-resistor is sized for tt (80 mV shift at tt, signoff sim op); the corners
-  miss and stand in ``signoff/pending`` with their figures;
-* the fix the case suggests, a pseudo-resistor biased from a tracking replica so that its resistance
-  stays bounded when cold, is the design under way for the corners.
+  ``op_x``, ``op_y``, ``op_out``, limit 100 mV: the gate current through the pseudo-resistance must
+  stay under the OTA's 0.10 V of input common-mode room at all three corners);
+* the budget was checked before any resizing of the pair: no pair that meets the noise row tunnels
+  less (design log, item 2), so the pseudo-resistor has to carry tens of pA;
+* a pseudo-resistor biased from a fixed, vref-referred replica cannot do it either: a fixed gate lets
+  the element's current limit rise exponentially with its own node, which caps r near n UT / I, about
+  1 GOhm (design log, item 14). Each stage's gate is instead held one VGS below its own middle node by
+  an NMOS source follower with a 7.5 nA sink from a new bias line, so its current limit stays put when
+  cold; two such stages in series, with opposite trends over the corners, bound it at every corner
+  (``spice/hamic_pr.spice``);
+* result (signoff run, session 2): x and y 52 / 83 / 45 mV above vref at ss_cold / tt / ff_hot, out
+  within 7.6 mV, f_hp 3.5 / 2.8 / 8.8 Hz; the binding rows hold at all three corners;
+* still open and listed: over 20 mismatch samples at tt, out leaves vref by up to 235 mV in 6 samples
+  (row ``op_out_mismatch``): the element works near its current limit and the limit of its small
+  devices spreads (design log, item 20).

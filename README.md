@@ -22,27 +22,32 @@ and stimulus without electrodes.
  hamic_dac <-- t1..t15 (thermometer)       hamic_bias <-- iref: biases the OTA and the DAC units
 ```
 
-## Results (first cut, session 1)
+## Results (session 2)
 
-Figures from `signoff run signoff/hamic.toml`, session 1, on the schematic netlists (no layout yet).
-Only tt is met; ss_cold and ff_hot miss as `signoff/pending` lists.
+Figures from `signoff run signoff/hamic.toml` of session 2 on the schematic netlists (no layout yet);
+rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise, 10 Hz to 10 kHz | <= 8 uVrms | 5.53 | 714 (off its operating point) | see pending |
-| gain at 1 kHz | 25 to 27 dB | 25.98 | not measured | see pending |
-| f_hp | <= 10 Hz | 4.94 | not measured | see pending |
-| f_lp | >= 10 kHz | 59.2 | not measured | see pending |
-| phase margin | >= 60 deg | 88.0 | not measured | see pending |
-| TEST step ratio 15 / 1 | 14.25 to 15.75 | 14.97 | not measured | see pending |
-| supply power | <= 20 uW (tt) | 14.5 | | |
-| DAC INL, worst of 20 mismatch samples (stretch) | <= 0.5 LSB | 0.25 | | |
+| noise, 10 Hz to 10 kHz | <= 8 uVrms | 5.39 | 4.66 | 6.88 |
+| gain at 1 kHz | 25 to 27 dB | 25.98 | 25.98 | 25.96 |
+| f_hp | <= 10 Hz | 2.82 | 3.53 | 8.80 |
+| f_lp | >= 10 kHz | 59.2 | 57.9 | 56.1 |
+| phase margin | >= 60 deg | 88.0 | 89.2 | 87.5 |
+| TEST step ratio 15 / 1 | 14.25 to 15.75 | 14.98 | 14.97 | 14.95 |
+| supply power | <= 20 uW (tt) | 14.56 | | |
+| DAC INL, worst of 20 mismatch samples (stretch) | <= 0.5 LSB | 0.036 | | |
 | zero-code DAC leakage (stretch) | <= 200 pA (ff_hot) | | | 74.6 |
-| model noise agreement | <= 15 % | not built | | |
+| model noise agreement | <= 15 % | not built | not built | not built |
+
+The project's own rows (op, modes, mismatch) are in `signoff/hamic.toml`; those not met are: the OTA's
+sink margin at ss_cold (-23 mV), the MEA-mode gain and recovery at ff_hot (the MEA switch's gate
+current drifts the electrode), and |out - vref| over mismatch at tt (6 of 20 samples over 100 mV).
 
 The plan's budgets did not survive the kit in two places (docs/design-log.md): the input pair's gate
 tunnelling current is about 30 pA, not 0.3 pA, so the capacitors are ten times the plan's (Cs = 200 pF,
-Cf = 10 pF) and the pseudo-resistor had to be resized; and the DAC unit mismatches 2.6 %, not 1 %.
+Cf = 10 pF), and the pseudo-resistor is a two-stage element whose gates are held by source followers,
+so that it carries that current at every corner with a bounded resistance.
 
 ## Using it
 
