@@ -11,7 +11,7 @@ BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
 
-.PHONY: sim test pytest seq seq-test pending gmid clean $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest seq seq-test well pending gmid clean $(addprefix sim-,$(BENCHES))
 
 sim:
 	@$(MAKE) -s -j$(JOBS) $(addprefix sim-,$(BENCHES))
@@ -22,7 +22,7 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	@$(SIGNOFF) sim $(CONFIG) $* --corner tt > $(BUILD)/sim/$*.txt 2>&1 || { cat $(BUILD)/sim/$*.txt; exit 1; }
 
 # The sign-off run's verdict decides; the pending list is printed whatever it is.
-test: pytest seq-test
+test: pytest seq-test well
 	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s pending; exit $$rc
 
 pytest:
@@ -41,6 +41,11 @@ seq-test:
 	@mkdir -p $(BUILD)
 	@$(MAKE) -s seq | tee $(BUILD)/seq.txt
 	@grep -qx 'seq_failures = 0' $(BUILD)/seq.txt
+
+# Stand-in for what the sign-off tool refuses (signoff/pending, hamic_pr:well_junction): the op bench at
+# ff_hot with the pseudo-resistors' n-well junctions added (measure/well.py).
+well:
+	@python3 -m measure.well --out $(BUILD)/well
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -19,7 +19,8 @@
 *           follows the PMOS threshold most closely with temperature).
 * If of each stage measured on that stage alone with its follower at 7.5 nA (hand run, b at 0.5 V).
 * The n-wells sit on m1 and m2 (no bias on a well junction); their junctions to the substrate are not
-* in this netlist (signoff/pending, hamic_pr:well_junction).
+* in this netlist (signoff/pending, hamic_pr:well_junction): `make well` adds them at ff_hot and checks
+* the channel's DC (0.5 pA a cell; x moves by 0.3 mV).
 * c lies between two current-limited stages: the simulator's operating point from an all-zero start
 * fails at ss_cold without a starting guess there. The .nodeset below is that guess only; the solution
 * it leads to satisfies every node's current sum like any other. It does not cure the TEST-mode

@@ -284,3 +284,24 @@ def test_corners_post_prints_the_gain_without_a_missing_corner(tmp_path, capsys)
     assert float(values["fhp_hz"]) == pytest.approx(0.5, rel=0.05)
     assert "flp_khz" not in values
     assert "flp_khz not measured: no low-pass corner" in out
+
+
+def test_well_judge_reads_figures_and_flags_a_shift():
+    from measure import well
+    text = "x_shift_mv = 44.7\ny_shift_mv = 120.5\nout_shift_mv = 7.6\njunction_pa = 0.51\n"
+    got, failed = well.judge(text)
+    assert got["junction_pa"] == pytest.approx(0.51)
+    assert failed == ["y_shift_mv"]
+    with pytest.raises(ValueError):
+        well.judge("x_shift_mv = 1\ny_shift_mv = 1\nout_shift_mv = nan\njunction_pa = 0.5\n")
+    with pytest.raises(ValueError):
+        well.judge("x_shift_mv = 1\n")
+
+
+def test_well_adds_one_junction_per_well():
+    from measure import well
+    cell = ".subckt hamic_pr a b vbpr vdd vss\nXM1A a vg1 m1 m1 p\nXM2A c vg2 m2 m2 p\n.ends hamic_pr\n"
+    out = well.with_wells(cell)
+    assert out.count("ddnwpsub") == 2 and out.index("XDW1") < out.index(".ends hamic_pr")
+    with pytest.raises(ValueError):
+        well.with_wells(cell.replace(" m2 m2 ", " m3 m3 "))

@@ -58,8 +58,10 @@ only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fai
 
 - `make sim`: runs the channel's benches at tt (`signoff sim signoff/hamic.toml BENCH --corner tt`) and
   prints the table of rows with their limits and figures.
-- `make test`: pytest on the measurement code, the decode logic's Verilator bench, the whole
-  `signoff run signoff/hamic.toml`, then prints `signoff/pending`. CI (`.ci/run`) runs it.
+- `make test`: pytest on the measurement code, the decode logic's Verilator bench, `make well` (the
+  op bench at ff_hot with the pseudo-resistors' n-well junctions, which `signoff` refuses in a cell
+  netlist: the stand-in check of `signoff/pending`), the whole `signoff run signoff/hamic.toml`, then
+  prints `signoff/pending`. CI (`.ci/run`) runs it.
 - `make gmid`: regenerates the gm/ID tables and prints the OTA's sizes.
 
 ## Contents

@@ -156,3 +156,9 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     corner and so printed nothing, not even the gain it had. Fix: the post prints the gain and each
     corner it finds, and names a corner it cannot find ("flp_khz not measured: ..."), which leaves that
     row without a value (a failure in signoff) and the gain row judged on its value.
+23. **The n-well junctions, checked outside the sign-off tool.** signoff refuses ddnwpsub (item 5), so
+    `make well` (measure/well.py) runs the op bench at ff_hot with a ddnwpsub on each of hamic_pr's two
+    wells (2 x 5 and 2 x 12 um, estimates before layout): 0.51 pA a cell, x 44.7 mV from vref against
+    45.1 mV without. A first stand-alone deck of the two diodes read 5.3 pA: it ran at ngspice's default
+    gmin, whose 1e-12 S across each of the kit diode's four parts carried the difference (0.18 pA for
+    the smaller well at gmin = 1e-18, as in the project's options).
