@@ -42,8 +42,10 @@ Held, and worse than the case says. The plan's unbiased pseudo-resistor measured
   an NMOS source follower with a 7.5 nA sink from a new bias line, so its current limit stays put when
   cold; two such stages in series, with opposite trends over the corners, bound it at every corner
   (``spice/hamic_pr.spice``);
-* result (signoff run, session 2): x and y 52 / 83 / 45 mV above vref at ss_cold / tt / ff_hot, out
-  within 7.6 mV, f_hp 3.5 / 2.8 / 8.8 Hz; the binding rows hold at all three corners;
-* still open and listed: over 20 mismatch samples at tt, out leaves vref by up to 235 mV in 6 samples
-  (row ``op_out_mismatch``): the element works near its current limit and the limit of its small
-  devices spreads (design log, item 20).
+* result (signoff run, session 2): x and y 35 / 72 / 45 mV above vref at ss_cold / tt / ff_hot, out
+  within 7.4 mV, f_hp 6.2 / 3.8 / 9.0 Hz; the binding rows hold at all three corners;
+* under mismatch the element first let out run to the OTA's floor (6 of 20 samples at tt over 100 mV:
+  it worked at its current limit, and the limit of its small devices spread by 20 to 30 %). Larger
+  composite devices with both stages below their limit bring row ``op_out_mismatch`` to 0.9 to
+  22.7 mV over the 20 samples; still open and listed (``pr_mismatch_margin``): on a second draw
+  some operating points do not converge and one sample reaches 98.8 mV (design log, item 24).

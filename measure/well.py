@@ -7,8 +7,9 @@ deck (bench/op.sp) after it; runs ngspice there and judges x, y and out against 
 (at most 100 mV), printing the junctions' current too (one cell, xprx: the sum over its two wells
 of the kit diode's four parts). Any figure missing or not finite fails.
 
-Wells before layout (estimates; the drawn cell replaces them): each stage's two 0.15 um PMOS share one
-n-well with its tap, stage 1 (1.2 um devices) 2 um x 5 um, stage 2 (4.5 um devices) 2 um x 12 um.
+Wells before layout (estimates; the drawn cell replaces them): each stage's two PMOS of four 0.15 um
+fingers share one n-well with its tap, 3 um wide: stage 1 (26 um devices) 56 um long, stage 2 (6 um
+devices) 16 um long.
 """
 import argparse
 import math
@@ -20,7 +21,7 @@ from pathlib import Path
 
 LEAVES = ["hamic_ota", "hamic_pr", "hamic_caps", "hamic_tg", "hamic_tg_lk", "hamic_bias", "hamic_dac",
           "hamic_rtest"]
-WELLS = ["XDW1 m1 vss ddnwpsub w=2u l=5u", "XDW2 m2 vss ddnwpsub w=2u l=12u"]
+WELLS = ["XDW1 m1 vss ddnwpsub w=3u l=56u", "XDW2 m2 vss ddnwpsub w=3u l=16u"]
 HEADER = """* ff_hot: ff, 1.32 V, 70 C, res bcs, cap bcs, hbt bcs, dio_ff
 .lib {m}/cornerMOSlv.lib mos_ff
 .lib {m}/cornerMOShv.lib mos_ff

@@ -29,20 +29,21 @@ rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise, 10 Hz to 10 kHz | <= 8 uVrms | 5.39 | 4.66 | 6.88 |
+| noise, 10 Hz to 10 kHz | <= 8 uVrms | 4.99 | 4.41 | 6.69 |
 | gain at 1 kHz | 25 to 27 dB | 25.98 | 25.98 | 25.96 |
-| f_hp | <= 10 Hz | 2.82 | 3.53 | 8.80 |
-| f_lp | >= 10 kHz | 59.2 | 57.9 | 56.1 |
+| f_hp | <= 10 Hz | 3.80 | 6.23 | 9.01 |
+| f_lp | >= 10 kHz | 59.2 | 58.0 | 56.0 |
 | phase margin | >= 60 deg | 88.0 | 89.2 | 87.5 |
 | TEST step ratio 15 / 1 | 14.25 to 15.75 | 14.98 | 14.97 | 14.95 |
 | supply power | <= 20 uW (tt) | 14.56 | | |
-| DAC INL, worst of 20 mismatch samples (stretch) | <= 0.5 LSB | 0.036 | | |
+| DAC INL, worst of 20 mismatch samples (stretch) | <= 0.5 LSB | 0.029 | | |
 | zero-code DAC leakage (stretch) | <= 200 pA (ff_hot) | | | 74.6 |
 | model noise agreement | <= 15 % | not built | not built | not built |
 
 The project's own rows (op, modes, mismatch) are in `signoff/hamic.toml`; those not met are: the OTA's
-sink margin at ss_cold (-23 mV), the MEA-mode gain and recovery at ff_hot (the MEA switch's gate
-current drifts the electrode), and |out - vref| over mismatch at tt (6 of 20 samples over 100 mV).
+sink margin at ss_cold (-22 mV), the MEA-mode gain and recovery at ff_hot (the MEA switch's gate
+current drifts the electrode) and the CC step at code 2 at ff_hot (29.9 mV against 30). |out - vref|
+over 20 mismatch samples at tt is 0.9 to 22.7 mV; a second draw is less kind (signoff/pending).
 
 The plan's budgets did not survive the kit in two places (docs/design-log.md): the input pair's gate
 tunnelling current is about 30 pA, not 0.3 pA, so the capacitors are ten times the plan's (Cs = 200 pF,

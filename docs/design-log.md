@@ -158,7 +158,26 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     row without a value (a failure in signoff) and the gain row judged on its value.
 23. **The n-well junctions, checked outside the sign-off tool.** signoff refuses ddnwpsub (item 5), so
     `make well` (measure/well.py) runs the op bench at ff_hot with a ddnwpsub on each of hamic_pr's two
-    wells (2 x 5 and 2 x 12 um, estimates before layout): 0.51 pA a cell, x 44.7 mV from vref against
-    45.1 mV without. A first stand-alone deck of the two diodes read 5.3 pA: it ran at ngspice's default
+    wells (estimates before layout): 0.51 pA a cell with the first cell's small wells; 1.9 pA a cell with
+    item 24's larger devices (3 x 56 and 3 x 16 um), x 43.9 mV from vref against 44.9 mV without. A first stand-alone deck of the two diodes read 5.3 pA: it ran at ngspice's default
     gmin, whose 1e-12 S across each of the kit diode's four parts carried the difference (0.18 pA for
     the smaller well at gmin = 1e-18, as in the project's options).
+24. **The pseudo-resistor ran at its current limit, so mismatch let out run away (item 20).** One stage's
+    current limit If spread 20 % (stage 1) and 29 to 31 % (stage 2), one sigma, over 40 to 60 separate
+    instances in one operating point at tt (hand run): its 0.18 um2 followers alone have about 9 mV of
+    sigma(VT). Fix: every device a composite of the unit geometry (followers 4 in series x 4 in
+    parallel, PMOS four 0.15 um fingers, 26 um long in stage 1 and 6 um in stage 2), which keeps the
+    corner shape of If and cuts its spread to 7 to 9 %; and both stages below their limit at the
+    operating point (stage 1 at 0.83 of If at tt), so that out - vref is the difference of two drops at
+    one current. The .nodeset of item 19 is gone. Figures (signoff run, session 2): op_out_mismatch 0.9
+    to 22.7 mV over 20 samples at tt (was 4.9 to 235 mV, 6 outside); x 35 / 72 / 45 mV above vref at
+    ss_cold / tt / ff_hot; f_hp 6.2 / 3.8 / 9.0 Hz; noise 4.41 / 4.99 / 6.69 uVrms. Tried, not kept:
+    PMOS composites in series (every operating point fell back); parallel followers at 16 times the
+    current (4 of 23 decks fell back); three stages of 13 + 13 + 6 um (every converged sample of two
+    draws within 15 mV, but 7 of 43 decks fell back). Still open: the node between two current-limiting
+    stages makes the operating point a lottery: on a second draw (signoff sim op --seed 2, not a row) 7
+    of 20 samples fell back to the transient start and one converged sample sat at 98.8 mV (stage 1 of
+    pr_x at its limit): signoff/pending, pr_mismatch_margin. The spread floor of 6 to 10 % is not
+    understood: the kit's m copies share one mismatch draw, so the parallel fingers, written with m,
+    do not average in simulation. cc_step2 at ff_hot fell to 29.9 mV (30.1 before): the 1 to 3 ms
+    window droops with f_hp 9.0 Hz there (signoff/pending).
