@@ -40,7 +40,7 @@ Ccol  col  0 5p
 
 * Ideal thermometer decoder for the t lines: code is a voltage equal to the code number (0 to 15).
 * t_k = vdd when code >= k, with a smooth threshold at k - 0.5 (a tanh, 0.2 of a code wide: at the
-* integer codes t_k is within 0.01 % of its rail). A threshold ten times steeper turned the code's edges
+* integer codes t_k is within 0.01 % of its rail). A threshold five times steeper turned the code's edges
 * into t edges of tens of picoseconds and stopped 2 of 20 mismatch samples of the step bench with
 * "timestep too small" (design log). The project's own decoder is rtl/hamic_seq.sv, proved separately by
 * its Verilator bench.

@@ -1,7 +1,7 @@
 HAMIC op: DC of the feedback nodes, the input pair's gate current and saturation margins, MEA mode
 * x, y and out against vref: the gate current of the input pair (tunnelling through its thin oxide) and
-* the pseudo-resistors' well junctions flow through the pseudo-resistors and shift these nodes (design
-* review R4; second design review, case 2). Gate current of a side: the sum over its four instances.
+* the pseudo-resistors' well junctions (not in the signed-off netlist: `make well` adds them) flow through
+* the pseudo-resistors and shift these nodes (design review R4; second design review, case 2). Gate current of a side: the sum over its four instances.
 * Margins: VSD - VDSsat of the tail (design review R8), and the least VDS - VDSsat of the two folding
 * sinks' top devices and the two NMOS cascodes.
 .include bench/mea_pin.sp

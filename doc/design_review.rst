@@ -19,8 +19,9 @@ Fixed in the decode logic and the modes bench:
   after S_RX and S_RY have opened; later code changes in CC do not close them. Its Verilator bench
   checks this for every mode, code and settle state (row ``seq_failures``).
 * ``bench/modes.sp`` applies codes 1, 2 and 15 only after the window, and the rows
-  ``modes_cc_step1`` and ``modes_cc_step2`` ask for the output response at codes 1 and 2: about
-  35 mV each at tt (signoff sim modes, session 1; the inverting channel's col falls).
+  ``modes_cc_step1`` and ``modes_cc_step2`` ask for the output response at codes 1 and 2:
+  36.1 and 34.0 mV at tt (signoff run, session 2; the inverting channel's col falls; 29.9 mV for code 2
+  at ff_hot, listed in ``signoff/pending``).
 * The mode-change state machine itself (break, dead time, make, settle timer) is not built yet; the
   rule is written into the module's description and the sequencer stands in ``signoff/pending``.
 

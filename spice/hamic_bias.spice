@@ -5,7 +5,8 @@
 *        about 20 nA from the DAC's PMOS reference diode, 0.3 to 0.5 V below vdd), vbpr (NMOS gate
 *        line of the pseudo-resistors' 7.5 nA follower sinks), vdd, vss.
 * Design: the iref diode is a replica of the OTA sinks (3 x 10 um in series, 1.375 um fingers, 1:11);
-* every vbn mirror uses the same 1.375 um x 10 um segment, so the ratios hold across corners.
+* every vbn mirror uses the same 1.375 um wide segment, 10 um long (idac's 9.45 um, below), so the
+* ratios hold across corners.
 * vbn reaches its gates through a 100 kOhm rhigh (no DC current), which with the sinks' gate
 * capacitance low-passes the reference noise. Three 250 nA branches (1:2 of the diode) make vbp
 * (PMOS diode, 1:32 of the tail), vbnc and vbpc. vbnc and vbpc come from a cascode replica (same
@@ -13,7 +14,7 @@
 * (Sooch bias): the OTA sinks then sit at about VDSsat + 0.05 V, the load mirror near VDSsat.
 * idac is one 1.375 um segment wide and 38 segments of 9.45 um long against the diode's 2 x 3 of 10 um:
 * 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
-* the mirror's and the DAC reference's VDS differences; design log).
+* the mirror's and the DAC reference's VDS differences; design log, item 11).
 * vbpr: gate line of the hamic_pr follower sinks, 15 nA from vbp (see below).
 * Own current: 500 nA iref + 3 x 250 nA + 21 nA (idac) + 15 nA (vbpr) = 1.29 uA.
 .subckt hamic_bias iref vbp vbn vbnc vbpc idac vbpr vdd vss

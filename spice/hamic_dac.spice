@@ -1,7 +1,7 @@
 * hamic_dac: 4-bit thermometer-coded unary current-steering DAC of the HAMIC channel, 15 units of 2 nA.
 * Ports: t1..t15 (thermometer code, 0/vdd: unit k to iout when tk = 1, to dump when tk = 0), iout (DAC
 *        output, to S_CC), dump (where unused units go; vss in hamic_afe), idac (gate line and reference
-*        diode: the bias block sinks 20 nA from it), vdd, vss.
+*        diode: the bias block sinks about 20.6 nA from it), vdd, vss.
 * Design (reasoning of "A 16-Channel CMOS Reconfigurable Recording Unit ...", section 2.3.2: unary units
 * for monotonicity and relaxed matching, long PMOS sources, a complementary switch that dumps the unit's
 * current when it is off, so the source never collapses and iout leaks only through off switches).
@@ -14,7 +14,7 @@
 *   source's W/L it sits in deep weak inversion, so the source keeps VSD = UT ln(1 + 80) + body effect,
 *   about 0.11 V, enough for a weak-inversion source, and needs no second bias current. iout then
 *   works up to about vdd - 0.2 V (the brief asks vdd - 0.35 V).
-* - Reference: 10 copies of the unit's source stack and cascode (separate instances, 20 nA = 10 units),
+* - Reference: 10 copies of the unit's source stack and cascode (separate instances, 10 units),
 *   drains on idac: every VDS in the reference equals the unit's, so the ratio is 1:10 at each corner.
 * - Steering: two PMOS switches per unit, 0.3 um x 0.5 um (junction and gate-overlap leakage grow with W;
 *   2 nA needs no width). The dump switch takes tk on its gate, the output switch takes tk inverted by
@@ -24,10 +24,10 @@
 *   in saturation and its drain rests where the on dump switch conducts 2 nA (about one VT above vss),
 *   next to where it rests when steered to iout at the 0 to 0.23 V of the channel: the swing at a code
 *   change is small. A dump voltage tracking iout would need a buffer (power, noise) for no DC gain.
-* Own current: 20 nA (reference) + 30 nA (units, to iout or dump).
+* Own current: about 21 nA (reference) + 30 nA (units, to iout or dump).
 .subckt hamic_dac t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 iout dump idac vdd vss
 
-* ---- reference: 10 copies of the unit source and cascode, diode-connected on idac (20 nA) ----
+* ---- reference: 10 copies of the unit source and cascode, diode-connected on idac (about 20.6 nA) ----
 * reference copy 1: source stack (4 x 2 um / 10 um, as a unit), then the cascode (4 um / 1 um) into idac
 XMR1S1 rs1a idac vdd vdd sg13_lv_pmos w=2u l=10u
 XMR1S2 rs1b idac rs1a vdd sg13_lv_pmos w=2u l=10u

@@ -24,7 +24,8 @@ and stimulus without electrodes.
 
 ## Results (session 2)
 
-Figures from `signoff run signoff/hamic.toml` of session 2 on the schematic netlists (no layout yet);
+Figures from the last `signoff run signoff/hamic.toml` of session 2 (the CI run on a clean clone after
+the composite-device pseudo-resistor), on the schematic netlists (no layout yet);
 rows that miss stand in `signoff/pending` with their reasons.
 
 | row | limit | tt | ss_cold | ff_hot |

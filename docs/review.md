@@ -1,8 +1,8 @@
 # HAMIC review table
 
 The findings of the plan's first design review (R1 to R8), the run or test that shows each one
-handled, and its figure now. Figures are from `signoff run signoff/hamic.toml` of session 2 (tt, unless
-a corner is named); "hand run" is a scratch ngspice deck on the kit's models. The second review's
+handled, and its figure now. Figures are from the last `signoff run signoff/hamic.toml` of session 2 (the CI run
+after the composite-device pseudo-resistor; tt, unless a corner is named); "hand run" is a scratch ngspice deck on the kit's models. The second review's
 cases are in `doc/design_review.rst`.
 
 | # | finding | run or test | figure now | state |
