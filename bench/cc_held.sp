@@ -6,6 +6,6 @@
 .include bench/fixtures.sp
 .include spice/hamic_afe.spice
 Vdd  vdd 0 {vdd}
-Xen  en_mea en_we en_cc en_ref en_tst en_col rst_held fx_enables we=1 cc=1 ref=1 col=1
+Xen  en_mea en_we en_cc en_ref en_tst en_col rst_held en_hld fx_enables we=1 cc=1 ref=1 col=1
 Vwe  we bath 0
-Xdut vdd bath mea we bath col code en_mea en_we en_cc en_ref en_tst en_col en_rst fx_channel
+Xdut vdd bath mea we bath col code en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld fx_channel

@@ -63,8 +63,9 @@ B15 t15 0 v = {vdd}*0.5*(1+tanh((v(code)-14.5)*10))
 .ends fx_thermo
 
 * Switch enables held at one mode (0 or vdd each): instantiate with the ones that are on set to 1, e.g.
-* Xen en_mea en_we en_cc en_ref en_tst en_col en_rst fx_enables mea=1 ref=1 col=1
-.subckt fx_enables en_mea en_we en_cc en_ref en_tst en_col en_rst mea=0 we=0 cc=0 ref=0 tst=0 col=0 rst=0
+* Xen en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld fx_enables mea=1 ref=1 col=1
+.subckt fx_enables en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld mea=0 we=0 cc=0 ref=0 tst=0 col=0 rst=0
++ hld=0
 Vmea en_mea 0 {vdd*mea}
 Vwe  en_we  0 {vdd*we}
 Vcc  en_cc  0 {vdd*cc}
@@ -72,18 +73,19 @@ Vref en_ref 0 {vdd*ref}
 Vtst en_tst 0 {vdd*tst}
 Vcol en_col 0 {vdd*col}
 Vrst en_rst 0 {vdd*rst}
+Vhld en_hld 0 {vdd*hld}
 .ends fx_enables
 
 * The channel as every closed-loop deck sees it: hamic_afe with the bench references, the 0.5 pF pads on
 * mea, we and ref, the 5 pF column load and the ideal decoder from a code voltage. The deck supplies vdd,
 * the enables, the code, and what it attaches to mea, we and ref (electrodes, sources or nothing).
 * Inner nets are probed as v(xdut.xafe.xch.NET), e.g. v(xdut.xafe.xch.x).
-.subckt fx_channel vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst
+.subckt fx_channel vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
 Xrefs vdd bath vref iref col fx_refs
 Xth   code t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fx_thermo
 Cpm   mea 0 0.5p
 Cpw   we  0 0.5p
 Cpr   ref 0 0.5p
-Xafe  vdd 0 iref vref mea we ref col en_mea en_we en_cc en_ref en_tst en_col en_rst
+Xafe  vdd 0 iref vref mea we ref col en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
 +     t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hamic_afe
 .ends fx_channel

@@ -5,8 +5,8 @@
 .include bench/fixtures.sp
 .include spice/hamic_afe.spice
 Vdd  vdd 0 {vdd}
-Xen  en_mea en_we en_cc en_ref en_tst en_col en_rst fx_enables mea=1 ref=1 col=1
+Xen  en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld fx_enables mea=1 ref=1 col=1
 Vcd  code 0 0
 Vin  mea bath dc 0 ac 1
 Xwe  we bath cell fx_we_cell
-Xdut vdd bath mea we bath col code en_mea en_we en_cc en_ref en_tst en_col en_rst fx_channel
+Xdut vdd bath mea we bath col code en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld fx_channel

@@ -1,7 +1,8 @@
 HAMIC modes: IDLE, MEA, CC and TEST in sequence through the mode-change sequence, driven by the enables
 * Sequence (architecture, "Modes"), clock 1 us: code to 0 a cycle before the break; at the break all mode
-* switches open and S_RX, S_RY close; after a dead time of 2 cycles the new set closes (the make); S_RX,
-* S_RY open after the 5 ms settle window. In CC the code applies only after S_RX and S_RY have opened (a
+* switches open and S_RX, S_RY close; a cycle later the hold switches (en_hld) tie inn and inp to ref, and
+* a cycle before the make they open again; the dead time is 3 cycles; then the new set closes (the make);
+* S_RX, S_RY open after the 5 ms settle window. In IDLE the hold switches are on. In CC the code applies only after S_RX and S_RY have opened (a
 * second design review found that a code applied inside the window is never recorded), and later code
 * changes never close them. measure/modes.py reads the enables and the code back from the waveform and
 * reports: the gain in each mode after the window (MEA and CC: a 1 kHz, 500 uV sine in series with the
@@ -13,13 +14,18 @@ HAMIC modes: IDLE, MEA, CC and TEST in sequence through the mode-change sequence
 .include bench/fixtures.sp
 .include spice/hamic_afe.spice
 .param tclk=1u ted=10n tset=5m
-.param tb1=0.1m   tm1={tb1+2*tclk} to1={tm1+tset}
-.param tb2=10m    tm2={tb2+2*tclk} to2={tm2+tset}
-.param tb3=29.001m tm3={tb3+2*tclk} to3={tm3+tset}
+.param tb1=0.1m   tm1={tb1+3*tclk} to1={tm1+tset}
+.param tb2=10m    tm2={tb2+3*tclk} to2={tm2+tset}
+.param tb3=29.001m tm3={tb3+3*tclk} to3={tm3+tset}
 Vdd  vdd 0 {vdd}
 * enables: en_col stays on; each PWL is 0 / vdd with 10 ns edges
 Vrst en_rst 0 pwl(0 {vdd} {to1} {vdd} {to1+ted} 0 {tb2} 0 {tb2+ted} {vdd} {to2} {vdd} {to2+ted} 0
 +                 {tb3} 0 {tb3+ted} {vdd} {to3} {vdd} {to3+ted} 0)
+* hold: on in IDLE until a cycle before the first make, then from a cycle after each break to a cycle before
+* its make
+Vhld en_hld 0 pwl(0 {vdd} {tm1-tclk} {vdd} {tm1-tclk+ted} 0
++                 {tb2+tclk} 0 {tb2+tclk+ted} {vdd} {tm2-tclk} {vdd} {tm2-tclk+ted} 0
++                 {tb3+tclk} 0 {tb3+tclk+ted} {vdd} {tm3-tclk} {vdd} {tm3-tclk+ted} 0)
 Vmea en_mea 0 pwl(0 0 {tm1} 0 {tm1+ted} {vdd} {tb2} {vdd} {tb2+ted} 0)
 Vref en_ref 0 pwl(0 0 {tm1} 0 {tm1+ted} {vdd} {tb2} {vdd} {tb2+ted} 0 {tm2} 0 {tm2+ted} {vdd}
 +                 {tb3} {vdd} {tb3+ted} 0)
@@ -40,7 +46,7 @@ Vfx  fxon 0 pwl(0 1 {tb3} 1 {tb3+ted} 0)
 .model fx_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 Xwe  wefx bath cell fx_we_cell
 Xre  ref bath fx_ref_electrode
-Xdut vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst fx_channel
+Xdut vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld fx_channel
 .save v(code) v(en_rst) v(en_mea) v(en_cc) v(en_tst) v(col) v(mea) v(we) i(Vsw)
 +     v(xdut.xafe.out) v(xdut.xafe.xch.inn) v(xdut.vref)
 .control

@@ -10,13 +10,13 @@ HAMIC step: TEST-mode output step ratio, code 15 to code 1, whole channel on tra
 .include bench/fixtures.sp
 .include spice/hamic_afe.spice
 Vdd  vdd 0 {vdd}
-Xen  en_mea en_we en_cc en_ref en_tst en_col rst_held fx_enables we=1 cc=1 tst=1 col=1
+Xen  en_mea en_we en_cc en_ref en_tst en_col rst_held en_hld fx_enables we=1 cc=1 tst=1 col=1
 Vrst en_rst 0 pwl(0 {vdd} 0.6m {vdd} 0.60001m 0)
 Vcd  code 0 pwl(
 + 0.00000m 0 1.00000m 0 1.00001m 15 2.00000m 15 2.00001m 0 3.00000m 0 3.00001m 15 4.00000m 15 4.00001m
 + 0 5.00000m 0 5.00001m 15 6.00000m 15 6.00001m 0 7.00000m 0 7.00001m 1 8.00000m 1 8.00001m 0 9.00000m
 + 0 9.00001m 1 10.00000m 1 10.00001m 0 11.00000m 0 11.00001m 1 12.00000m 1 12.00001m 0 )
-Xdut vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst fx_channel
+Xdut vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld fx_channel
 .save v(code) v(col)
 .control
 set wr_singlescale

@@ -13,7 +13,7 @@
 * insert its probe; hamic_afe below ties oo to out and is the channel every other bench and level uses.
 
 .subckt hamic_afe_open vdd vss iref vref mea we ref col oo out
-+ en_mea en_we en_cc en_ref en_tst en_col en_rst
++ en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 * bias: iref into its NMOS diode; gates for the OTA; about 20 nA sunk from the DAC's reference; vbpr,
 * the gate line of the pseudo-resistors' 7.5 nA follower sinks
@@ -27,6 +27,10 @@ Xpry  y vref vbpr vdd vss hamic_pr
 * gate, since they sit on the TOhm-class nodes x and y
 Xsrx  x out en_rst vdd vss hamic_tg_lk
 Xsry  y vref en_rst vdd vss hamic_tg_lk
+* hold switches (en_hld): in IDLE and in every dead time they tie inn and inp to ref, the bath level, so
+* that Cs brings no charge to an electrode or cell at a make (second design review, R11)
+Xshn  inn ref en_hld vdd vss hamic_tg_lk
+Xshp  inp ref en_hld vdd vss hamic_tg_lk
 * input routing: hamic_tg where Ron is in the signal path (S_MEA, S_REF, S_COL), hamic_tg_lk where only
 * leakage matters (S_WE and S_CC carry the DAC current, S_TR and S_TREF sit at vss)
 Xsmea mea inn en_mea vdd vss hamic_tg
@@ -51,9 +55,9 @@ Cw_rt  rt   vss 50f
 .ends hamic_afe_open
 
 .subckt hamic_afe vdd vss iref vref mea we ref col
-+ en_mea en_we en_cc en_ref en_tst en_col en_rst
++ en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 Xch vdd vss iref vref mea we ref col out out
-+ en_mea en_we en_cc en_ref en_tst en_col en_rst
++ en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hamic_afe_open
 .ends hamic_afe
