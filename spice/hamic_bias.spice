@@ -39,12 +39,13 @@ XMN3C n3b vbn vss vss sg13_lv_nmos w=1.375u l=10u
 * pmos_tt L=1 gm/ID=25 (same density as the tail)
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
 * branch 2 (vbnc): 250 nA from a PMOS on vbp (1:1 of the diode) into an NMOS cascode replica (W/L 1:6
-* of the OTA cascode at 1:6 of its current) over a triode stack (gate on vbnc, sized by simulation:
-* folding nodes at 0.26 V tt, 0.27 V ss_cold, 0.26 V ff_hot)
+* of the OTA cascode at 1:6 of its current, same L) over a triode stack (gate on vbnc, 0.23 um wide, sized
+* by the op bench so that the sinks and the cascodes share the room: folding nodes at 0.28 V at ss_cold
+* and tt, 0.30 V at ff_hot; design log, item 25)
 XMP2 vbnc vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
-XMCB vbnc vbnc b2 vss sg13_lv_nmos w=0.25u l=5u
-XMB2A b2 vbnc b2s vss sg13_lv_nmos w=0.15u l=10u
-XMB2B b2s vbnc vss vss sg13_lv_nmos w=0.15u l=10u
+XMCB vbnc vbnc b2 vss sg13_lv_nmos w=1.733u l=10u
+XMB2A b2 vbnc b2s vss sg13_lv_nmos w=0.23u l=10u
+XMB2B b2s vbnc vss vss sg13_lv_nmos w=0.23u l=10u
 * branch 4 (vbpc): 250 nA sink (uncascoded: vbpc is only 0.23 V at ss_cold) pulls the PMOS cascode
 * replica (0.4 um x 2 um, 1:6 of the OTA's load cascode) over a triode PMOS with its gate on vbpc
 * (sized by simulation: load-mirror VSD 0.25 V tt, 0.24 V ss_cold, 0.27 V ff_hot)

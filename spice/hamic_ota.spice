@@ -13,8 +13,9 @@
 *   vref + 0.12 (design review R8).
 * - NMOS folding sinks in strong inversion (gm/ID 10 at tt), 3 x 10 um in series: low gm/ID and
 *   large area keep their thermal and flicker lines under the pair's (noise budget, R2).
-* - NMOS cascodes (gm/ID 10, L = 10 um for output resistance) and a PMOS low-voltage cascode mirror
-*   load, 1.5 uA a branch; the mirror devices are 2 x 10 um long (flicker, output resistance).
+* - NMOS cascodes (L = 10 um for output resistance, gm/ID about 16 for a low VDSsat) and a PMOS
+*   low-voltage cascode mirror load, 1.5 uA a branch; the mirror devices are 2 x 10 um long (flicker,
+*   output resistance).
 * Noise reasoning after "A 16-Channel CMOS Reconfigurable Recording Unit ..." section 2.3.1: pair in
 * weak inversion, current sources in strong inversion, noise gain (Cs+Cf+Cin)/Cs; sizes are new.
 * Supply: tail 8 uA + 2 x 1.5 uA = 11 uA (10.8 uA simulated at tt).
@@ -39,16 +40,20 @@ XMN1C s1b vbn vss vss sg13_lv_nmos w=30.25u l=10u ng=22
 XMN2A f2 vbn s2a vss sg13_lv_nmos w=30.25u l=10u ng=22
 XMN2B s2a vbn s2b vss sg13_lv_nmos w=30.25u l=10u ng=22
 XMN2C s2b vbn vss vss sg13_lv_nmos w=30.25u l=10u ng=22
-* NMOS cascodes, 1.5 uA: nmos_tt L=10 gm/ID=10: ID/W=5.7e-7 A/um, VDSsat=0.19 V -> 2.62 um; 2.6 um
-XMC1 d1 vbnc f1 vss sg13_lv_nmos w=2.6u l=10u
-XMC2 out vbnc f2 vss sg13_lv_nmos w=2.6u l=10u
+* NMOS cascodes, 1.5 uA: W/L 4x the gm/ID-10 size (2.6 um / 10 um), so gm/ID about 16 and VDSsat about
+* 0.13 V: the cascode's saturation margin sets the output floor at ss_cold (design review R17; design
+* log, item 25); the cascode's noise does not reach the output, so its gm/ID is free
+XMC1 d1 vbnc f1 vss sg13_lv_nmos w=10.4u l=10u
+XMC2 out vbnc f2 vss sg13_lv_nmos w=10.4u l=10u
 * PMOS load cascodes, 1.5 uA: pmos_tt L=2 gm/ID=10: ID/W=6.8e-7 A/um, VDSsat=0.19 V -> 2.2 um; 2.4 um (6:1 of the bias replica)
 XMP3 d1 vbpc p1 vdd sg13_lv_pmos w=2.4u l=2u
 XMP4 out vbpc p2 vdd sg13_lv_pmos w=2.4u l=2u
 * PMOS load mirror, 1.5 uA, gates on the mirror branch's cascode drain d1 (low-voltage cascode mirror):
-* pmos_tt L=10 gm/ID=7.5: ID/W=2.6e-7 A/um (one segment), VDSsat=0.23 V -> 11.4 um; 11.5 um, 2 x 10 um in series (230 um2)
-XMP1A p1 d1 q1 vdd sg13_lv_pmos w=11.5u l=10u ng=2
-XMP1B q1 d1 vdd vdd sg13_lv_pmos w=11.5u l=10u ng=2
-XMP2A p2 d1 q2 vdd sg13_lv_pmos w=11.5u l=10u ng=2
-XMP2B q2 d1 vdd vdd sg13_lv_pmos w=11.5u l=10u ng=2
+* 23 um (4 fingers) x 2 x 10 um in series (460 um2), twice the gm/ID-7.5 width: its VSG sets d1 = vdd - VSG,
+* and the 80 mV that the wider device gives back is the mirror-side cascode's room at ss_cold (R17); the
+* load's input-referred flicker goes as gm^2/area and stays about where the 11.5 um device had it
+XMP1A p1 d1 q1 vdd sg13_lv_pmos w=23u l=10u ng=4
+XMP1B q1 d1 vdd vdd sg13_lv_pmos w=23u l=10u ng=4
+XMP2A p2 d1 q2 vdd sg13_lv_pmos w=23u l=10u ng=4
+XMP2B q2 d1 vdd vdd sg13_lv_pmos w=23u l=10u ng=4
 .ends hamic_ota

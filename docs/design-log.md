@@ -181,3 +181,18 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     understood: the kit's m copies share one mismatch draw, so the parallel fingers, written with m,
     do not average in simulation. cc_step2 at ff_hot fell to 29.9 mV (30.1 before): the 1 to 3 ms
     window droops with f_hp 9.0 Hz there (signoff/pending).
+
+## Corners and mismatch
+
+25. **The OTA's mirror-side cascode had no room at ss_cold (design review R17).** op_sink_margin read
+    -22 mV at ss_cold. Cause: not the output but the mirror branch: the NMOS cascode XMC1 drains into d1,
+    the gate of the low-voltage cascode mirror, which sits one load VSG below vdd (0.43 V at ss_cold), and
+    at gm/ID 10 that cascode needs 0.19 V; d1 - f1 was 0.165 V. Wider cascodes alone (4x and 8x W/L,
+    replica scaled) moved the folding nodes up by 90 mV through the Sooch bias and took the room from the
+    sinks instead (xmc1 -51 mV, then -34 mV at ss_cold). Fix: cascodes 10.4 / 10 um (gm/ID about 16,
+    VDSsat about 0.13 V) with the replica at 1:6 (1.733 / 10 um), the replica's triode stack 0.23 um wide
+    to put the folding nodes back at 0.28 V, and the load mirror twice as wide (23 um, VSG 80 mV lower,
+    d1 higher). Least margins, sinks / mirror cascode / output cascode / tail: 76 / 84 / 87 / 84 mV at
+    ss_cold, 62 / 256 / 79 / 219 at tt, 48 / 420 / 60 / 427 at ff_hot (op bench, corner by corner, at
+    the commit that made the change). Gain, noise and phase margin moved by at most 0.01 dB, 0.03 uVrms
+    and 2 degrees (`signoff sim signoff/hamic.toml ac noise loop --corner tt,ff_hot`).
