@@ -1,6 +1,8 @@
 HAMIC noise: input-referred noise 10 Hz to 10 kHz, MEA mode, input AC-grounded, 5 pF on col
 * mea and ref at the bath (AC ground); the noise is referred to Vin in series with the mea pin. KLU is
-* not used (it breaks .noise). The per-device split goes to noise2.txt; measure/noise_split.py reduces it.
+* not used (it breaks .noise). The integrated totals and the per-device split go to noise2.txt;
+* measure/noise_split.py prints vn_uvrms and the split, only if the operating point was found without the
+* transient fallback.
 .include bench/mea_pin.sp
 .option noiseinfo
 .control
@@ -8,7 +10,5 @@ set sqrnoise
 noise v(col) Vin dec 30 10 10k 1
 setplot noise2
 print all > noise2.txt
-let vn = sqrt(inoise_total) * 1e6
-echo "vn_uvrms = $&vn"
 .endc
 .end

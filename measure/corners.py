@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from measure import wrdata
+from measure import dc, wrdata
 
 F_MID = 1e3
 
@@ -65,6 +65,11 @@ def main(argv=None):
     parser.add_argument("file", nargs="?", default="ac.dat", help="wrdata file: frequency, v(col)")
     parser.add_argument("--vector", default="v(col)")
     args = parser.parse_args(argv)
+    try:
+        dc.require_dc()
+    except dc.FellBack as err:
+        print(f"ac: {err}")
+        return 1
     data = wrdata.read(wrdata.run_file(args.file))
     f, db = _checked(data["frequency"], data[args.vector])
     gain_db = gain(f, db)

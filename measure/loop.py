@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from measure import wrdata
+from measure import dc, wrdata
 
 
 def loop_gain(v_oo, v_out, i_vi):
@@ -53,6 +53,11 @@ def main(argv=None):
     parser.add_argument("--vinj", default="loop_v.dat", help="voltage injection: frequency, v(oo), v(out)")
     parser.add_argument("--iinj", default="loop_i.dat", help="current injection: frequency, i(vi)")
     args = parser.parse_args(argv)
+    try:
+        dc.require_dc()
+    except dc.FellBack as err:
+        print(f"loop: {err}")
+        return 1
     vrun = wrdata.read(wrdata.run_file(args.vinj))
     irun = wrdata.read(wrdata.run_file(args.iinj))
     if not np.allclose(vrun["frequency"], irun["frequency"]):

@@ -6,12 +6,14 @@ suffix (_flicker, _idid, _thermal, ...). Each block's share of the input-referre
 output noise power over the band: vn_block = vn_total * sqrt(P_block / P_total). The OTA is split further
 into its flicker parts, its gate-current shot noise (parts igig, igs, igd: tunnelling through the thin
 oxide) and the rest (channel thermal noise and junction shot noise).
+It prints the row's figure, vn_uvrms (the integrated input-referred noise), only if the deck's operating
+point was found without ngspice's transient fallback (measure/dc.py).
 """
 import argparse
 import re
 import sys
 
-from measure import wrdata
+from measure import dc, wrdata
 
 BLOCKS = {
     "xota": "OTA",
@@ -82,8 +84,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file", nargs="?", default="noise2.txt")
     args = parser.parse_args(argv)
+    try:
+        dc.require_dc()
+    except dc.FellBack as err:
+        print(f"noise: {err}")
+        return 1
     with open(wrdata.run_file(args.file)) as handle:
         inoise, onoise, parts = parse(handle.read())
+    wrdata.emit("vn_uvrms", 1e6 * inoise ** 0.5, "{:.5g}")
     shares = split(inoise, onoise, parts)
     print(f"noise split, input-referred, 10 Hz to 10 kHz (total {1e6 * inoise ** 0.5:.3f} uVrms):")
     for block, uv in sorted(shares.items(), key=lambda kv: -kv[1]):

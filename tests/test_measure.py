@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from measure import corners, inl, loop, noise_split, segments, steps, wrdata
+from measure import corners, dc, inl, loop, noise_split, segments, steps, wrdata
 
 
 def schedule(levels, first=1e-3, half=1e-3, ramp=10e-9):
@@ -271,7 +271,9 @@ def test_table_reads_nominal_and_mismatch_lines(tmp_path):
     assert sampled["step"]["ratio"] == (14.842, 15.195, 0.102)
 
 
-def test_corners_post_prints_the_gain_without_a_missing_corner(tmp_path, capsys):
+def test_corners_post_prints_the_gain_without_a_missing_corner(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.000000\n")
     f = np.logspace(-2, 7, 200)
     h = 10 ** (11.7 / 20) * np.ones_like(f) * (1j * f / 0.5) / (1 + 1j * f / 0.5)
     path = tmp_path / "ac.dat"
@@ -305,3 +307,49 @@ def test_well_adds_one_junction_per_well():
     assert out.count("ddnwpsub") == 2 and out.index("XDW1") < out.index(".ends hamic_pr")
     with pytest.raises(ValueError):
         well.with_wells(cell.replace(" m2 m2 ", " m3 m3 "))
+
+
+FALLBACK_LOG = ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                "Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_dc_guard_prints_the_figures_of_a_clean_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n")
+    (tmp_path / "op.txt").write_text("x_shift_mv = 35.4\nsink_margin_mv = -22.3\n")
+    assert dc.main(["op.txt"]) == 0
+    out = capsys.readouterr().out
+    assert "x_shift_mv = 35.4" in out and "sink_margin_mv = -22.3" in out
+
+
+def test_dc_guard_prints_nothing_after_the_transient_fallback(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    (tmp_path / "op.txt").write_text("x_shift_mv = 291.1\n")
+    assert dc.main(["op.txt"]) == 1
+    out = capsys.readouterr().out
+    assert "x_shift_mv" not in out and "transient start" in out
+
+
+def test_dc_guard_fails_without_a_log_or_on_a_bad_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "op.txt").write_text("x_shift_mv = 1\n")
+    with pytest.raises(FileNotFoundError):
+        dc.main(["op.txt"])
+    (tmp_path / "run.log").write_text("ok\n")
+    (tmp_path / "op.txt").write_text("x_shift_mv = 1\ngate currents, pA: 3\n")
+    with pytest.raises(ValueError):
+        dc.main(["op.txt"])
+    (tmp_path / "op.txt").write_text("x_shift_mv = nan\n")
+    with pytest.raises(ValueError):
+        dc.main(["op.txt"])
+
+
+def test_small_signal_posts_refuse_a_fallen_back_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    assert corners.main(["ac.dat"]) == 1
+    assert loop.main([]) == 1
+    assert noise_split.main([]) == 1
+    out = capsys.readouterr().out
+    assert " = " not in out

@@ -196,3 +196,28 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     ss_cold, 62 / 256 / 79 / 219 at tt, 48 / 420 / 60 / 427 at ff_hot (op bench, corner by corner, at
     the commit that made the change). Gain, noise and phase margin moved by at most 0.01 dB, 0.03 uVrms
     and 2 degrees (`signoff sim signoff/hamic.toml ac noise loop --corner tt,ff_hot`).
+26. **The kick at the CC make read the make's switching spike.** With the hold switches in (inn at ref
+    through each dead time), the modes bench's kick_cc_mv still read 61 mV at tt: we jumps for about
+    10 ns when S_CC and S_WE close, as iout (floating at about 1.1 V at code 0, about 0.1 pF) shares its
+    charge with the 0.5 pF pad; it carries some tens of fC, which the membrane (20 pF behind 10 MOhm)
+    sees as microvolts. The second review's kick (72 to 124 mV, 8 to 24 pC) was the slow step from a
+    floating inn. Fix in measure/modes.py: we is taken as its 1 us mean, which keeps the slow step and
+    leaves out the spike, and the bench also prints the membrane's excursion over the 2 ms after the
+    make (kick_cell_mv, the fixture's cell node). Second cause, in the bench: a hold of one cycle is far
+    shorter than the hold switch's Ron x Cs (about 6 us at tt); the dead time is now 52 cycles with the
+    hold on for 50 (`signoff sim signoff/hamic.toml modes --corner tt`: kick_cc_mv 4.97, kick_cell_mv
+    1.59). At ff_hot it reads 97 mV: ref itself sits 0.10 V under the bath, pulled through its 1 GOhm by
+    the off TEST switches' leakage (second review R10, the electrode DC), and the hold copies ref to inn.
+27. **The MEA lock-in window ran past the break.** measure/modes.py ended the MEA recording 5 ms after
+    S_RX opened, which with the longer dead time fell 0.15 ms after the MEA to CC break (0.10 ms before),
+    and gain_mea read 25.66 dB at tt against 25.86. Fix: the recording also ends at the next break (en_rst
+    closing): 25.98 dB at tt.
+28. **CC recovery after code 15 (design review R14).** Code 15 puts 30 mV on we, 0.6 V at out: out clips at
+    its floor and the feedback pseudo-resistor carries its current limit onto x for as long as the code
+    stays. When the code returns to 0, out is left tens of mV from vref and returns with the high-pass time
+    constant R Cf (about 48 ms at tt), not in the 6 ms that the bench first watched ("still 22.9 mV out at
+    the end of the 6.0 ms window"). The CC mode now runs 50 ms after the code-15 step, and the row
+    modes_rec_cc15 asks for the return within 10 mV of vref inside it: 25.5 ms at tt, 17.7 ms at ss_cold;
+    at ff_hot out settles 17 mV above vref in CC and never enters the band (the electrode DC, item 26)
+    (`signoff sim signoff/hamic.toml modes --corner tt,ss_cold,ff_hot`). The CC recording range stays that
+    of the specification, 1 to 4 mV at we (codes 1 and 2).
