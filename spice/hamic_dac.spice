@@ -9,7 +9,7 @@
 *   2.2 mV um / sqrt(80 um2) = 0.25 mV in weak inversion (gm/ID about 25 /V) is about 0.6 % of the unit,
 *   and the fixed 4 nm width term is 0.2 % of 2 um; L is at the model's 10 um limit, so length comes
 *   from the stack. Measured: sigma(unit) about 0.7 % (step bench over 20 mismatch samples at tt:
-*   sigma of the code 15 to code 1 ratio 0.10 = 14.5 sigma(unit); signoff sim step, session 2).
+*   sigma of the code 15 to code 1 ratio 0.10 = 14.5 sigma(unit); signoff sim ... step --samples 20).
 * - Cascode: 4 um x 1 um PMOS with its gate on the same line idac (self-biased cascode): at 80x the
 *   source's W/L it sits in deep weak inversion, so the source keeps VSD = UT ln(1 + 80) + body effect,
 *   about 0.11 V, enough for a weak-inversion source, and needs no second bias current. iout then
