@@ -2,7 +2,12 @@
 #   make sim    the channel's benches at tt (signoff sim, one bench a job), then the table of results
 #   make test   pytest, the decode logic's Verilator bench, the whole sign-off run, then signoff/pending
 #   make gmid   regenerate the gm/ID tables (gmid/tables, committed) and print the OTA's sizes
-# Tools: ngspice, Verilator, signoff (the project's sign-off command) on PATH; python3 with numpy, pytest.
+#   make gds    the drawn leaves' layouts, build/gds/CELL.gds (layout/hamic_layout.py, gdstk)
+#   make klvs   the kit's KLayout LVS deck on each drawn leaf; prints klvs_mismatches = N
+#   make drawn  signoff run of each drawn leaf's own configuration (drc, lvs, pex, its row)
+#   make plots-layout  docs/layout_CELL.png of each drawn leaf
+# Tools: ngspice, Verilator, signoff (the project's sign-off command) on PATH; python3 with numpy,
+# pytest, gdstk, matplotlib; PYTHON_EXE, the kit's KLayout Python (it runs the kit's PCells and LVS).
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/hamic.toml
@@ -10,8 +15,11 @@ BENCHES := noise ac loop step power inl leak op modes
 BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
+DRAWN   := hamic_caps hamic_tg_lk hamic_tg
+GDS_DIR := $(BUILD)/gds
 
-.PHONY: sim test pytest seq seq-test well pending gmid clean $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest seq seq-test well pending gmid clean gds klvs drawn plots-layout kit-python \
+	$(addprefix sim-,$(BENCHES))
 
 sim:
 	@$(MAKE) -s -j$(JOBS) $(addprefix sim-,$(BENCHES))
@@ -21,9 +29,10 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	@mkdir -p $(BUILD)/sim
 	@$(SIGNOFF) sim $(CONFIG) $* --corner tt > $(BUILD)/sim/$*.txt 2>&1 || { cat $(BUILD)/sim/$*.txt; exit 1; }
 
-# The sign-off run's verdict decides; the pending list is printed whatever it is.
-test: pytest seq-test well
-	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s pending; exit $$rc
+# The sign-off runs' verdicts decide (the channel's, then each drawn leaf's); the pending list is
+# printed whatever they are.
+test: pytest seq-test well gds
+	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s drawn || rc=1; $(MAKE) -s pending; exit $$rc
 
 pytest:
 	python3 -m pytest -q tests
@@ -46,6 +55,24 @@ seq-test:
 # ff_hot with the pseudo-resistors' n-well junctions added (measure/well.py).
 well:
 	@python3 -m measure.well --out $(BUILD)/well
+
+# The drawn leaves: the kit's PCells are made under the kit's KLayout Python, placed and wired by gdstk.
+gds: kit-python
+	@python3 layout/hamic_layout.py --out $(GDS_DIR) $(DRAWN)
+
+# The kit's KLayout LVS deck against spice/CELL.spice (layout/klvs.py); signoff's klvs bench judges N.
+klvs: gds
+	@$(PYTHON_EXE) layout/klvs.py --gds $(GDS_DIR) --out $(BUILD)/klvs $(DRAWN)
+
+drawn: gds
+	@rc=0; for c in $(DRAWN); do $(SIGNOFF) run signoff/$$c.toml || rc=1; done; exit $$rc
+
+plots-layout: gds
+	@for c in $(DRAWN); do python3 layout/plot.py $(GDS_DIR)/$$c.gds docs/layout_$$c.png || exit 1; done
+
+kit-python:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
