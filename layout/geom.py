@@ -13,8 +13,9 @@ VIA3, METAL4, VIA4, METAL5, MIM = (49, 0), (50, 0), (66, 0), (67, 0), (36, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 
 # cut rules (size, space, least enclosure by the metals on both sides), from the kit's DRC deck:
-# Cont 0.16 / 0.18; Via1..Via4 0.19 / 0.22 (Vn.a, Vn.b), 0.29 in arrays over 3 x 3 (Vn.b1); TopVia1 0.42 / 0.42 (TV1.a, TV1.b),
-# enclosed 0.10 by Metal5 (TV1.c) and 0.42 by TopMetal1 (TV1.d). The enclosures used here are larger.
+# Cont 0.16 / 0.18; Via1..Via4 0.19 / 0.22 (Vn.a, Vn.b), 0.29 in arrays over 3 x 3 (Vn.b1);
+# TopVia1 0.42 / 0.42 (TV1.a, TV1.b), enclosed 0.10 by Metal5 (TV1.c) and 0.42 by TopMetal1 (TV1.d).
+# The enclosures used here are larger.
 CUTS = {
     "via1": (VIA1, 0.19, 0.30, 0.06),
     "via3": (VIA3, 0.19, 0.30, 0.10),
@@ -50,7 +51,8 @@ def cut_array(cell, kind, x0, y0, x1, y1):
     sy = snap((y0 + y1) / 2 - (ny * pitch - space) / 2)
     for i in range(nx):
         for j in range(ny):
-            rect(cell, layer, sx + i * pitch, sy + j * pitch, sx + i * pitch + size, sy + j * pitch + size)
+            x, y = sx + i * pitch, sy + j * pitch
+            rect(cell, layer, x, y, x + size, y + size)
     return nx * ny
 
 

@@ -2,9 +2,9 @@
 
     python3 layout/hamic_layout.py [--out build/gds] [CELL ...]      (make gds)
 
-writes OUT/CELL.gds for hamic_caps and hamic_tg_lk. Every device size is read from the cell's netlist
-in spice/ (layout/netlist.py), so a size changed there is redrawn here and LVS compares the two. The
-devices are the kit's PCells (cap_cmim, sg13_lv nmos and pmos, ntap1, ptap1), made by layout/pcell.py
+writes OUT/CELL.gds for hamic_caps, hamic_tg_lk and hamic_tg. Every device size is read from the
+cell's netlist in spice/ (layout/netlist.py), so a size changed there is redrawn here and LVS
+compares the two. The devices are the kit's PCells (cap_cmim, sg13_lv nmos and pmos, ntap1, ptap1), made by layout/pcell.py
 under the kit's KLayout Python ($PYTHON_EXE); this script places them and draws every wire, cut and
 port by hand-placed rectangles (no router).
 """
@@ -326,7 +326,7 @@ def draw_tg(name, out_dir):
     top = gdstk.Cell(name)
     pos = {}
 
-    def place(r, gx, y_act):        # device r with its gate's centre at x = gx, its Activ bottom at y_act
+    def place(r, gx, y_act):        # device r, its gate's centre at x = gx, its Activ bottom at y_act
         g = geo[r]
         ox = snap(gx - (g["poly"][0] + g["poly"][2]) / 2)
         oy = snap(y_act - g["act"][1])
@@ -339,9 +339,8 @@ def draw_tg(name, out_dir):
         return (x0 + ox, y0 + oy, x1 + ox, y1 + oy)
 
     def gate_contact(x, y, with_via):
-        rect(top, GATPOLY, x - TG_POLY_PAD / 2, y - TG_POLY_PAD / 2, x + TG_POLY_PAD / 2, y + TG_POLY_PAD / 2)
-        rect(top, CONT, x - TG_CUT / 2, y - TG_CUT / 2, x + TG_CUT / 2, y + TG_CUT / 2)
-        rect(top, METAL1, x - TG_M1_PAD / 2, y - TG_M1_PAD / 2, x + TG_M1_PAD / 2, y + TG_M1_PAD / 2)
+        for layer, size in ((GATPOLY, TG_POLY_PAD), (CONT, TG_CUT), (METAL1, TG_M1_PAD)):
+            rect(top, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         if with_via:
             via1(x, y)
 
@@ -362,7 +361,8 @@ def draw_tg(name, out_dir):
     # the inverter: its poly line right of the pass pair's b strap, clear of the jogged contact
     pass_right = max(geo["pass_n"]["R"][2] - (geo["pass_n"]["poly"][0] + geo["pass_n"]["poly"][2]) / 2,
                      geo["pass_p"]["R"][2] - (geo["pass_p"]["poly"][0] + geo["pass_p"]["poly"][2]) / 2)
-    pass_act = max(geo[r]["act"][2] - (geo[r]["poly"][0] + geo[r]["poly"][2]) / 2 for r in ("pass_n", "pass_p"))
+    pass_act = max(geo[r]["act"][2] - (geo[r]["poly"][0] + geo[r]["poly"][2]) / 2
+                   for r in ("pass_n", "pass_p"))
     inv_left = max(geo[r]["poly"][2] - geo[r]["act"][0] for r in ("inv_n", "inv_p"))
     gx_inv = snap(max(pass_right + TG_M1_SPACE + TG_M1_PAD / 2 + TG_JOG,
                       pass_act + 0.3 + inv_left))

@@ -9,11 +9,12 @@ Two passes of $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py a cell:
 The deck's reader takes the kit's devices as M (MOS) and C (MIM) lines, the form of the kit's symbols'
 lvs_format; the simulation netlist calls the same models as subcircuits (X lines). Each X line whose
 model is one of KIT_DEVICES is read with that letter; nothing else in the netlist is changed.
-Between the passes the well and substrate ties are made wires: the deck extracts each ntap1 and ptap1 as a
-two-terminal device (tie, body), which the kit's schematics draw and these simulation netlists do not
-(their bulks are vdd and vss, as signoff's own lvs takes them: ntap1 and ptap1 are wires). Nothing else
-is changed. N counts every circuit, net, device, pin and subcircuit pair of the deck's cross-reference
-that is not a match; a pass that fails to run, or a comparison that fails with nothing counted, exits 1.
+Between the passes the well and substrate ties are made wires: the deck extracts each ntap1 and
+ptap1 as a two-terminal device (tie, body), which the kit's schematics draw and these simulation
+netlists do not (their bulks are vdd and vss, as signoff's own lvs takes them: ntap1 and ptap1
+are wires). Nothing else is changed. N counts every circuit, net, device, pin and subcircuit pair of
+the deck's cross-reference that is not a match; a pass that fails to run, or a comparison that fails
+with nothing counted, exits 1.
 """
 import argparse
 import os
@@ -32,8 +33,8 @@ def deck():
 
 def run(args, log):
     with open(log, "w") as f:
-        rc = subprocess.run([sys.executable, deck()] + args, stdout=f, stderr=subprocess.STDOUT).returncode
-    return rc
+        return subprocess.run([sys.executable, deck()] + args, stdout=f,
+                              stderr=subprocess.STDOUT).returncode
 
 
 def join_lines(text):
@@ -95,6 +96,12 @@ def lvs_schematic(src, dst):
     return n
 
 
+def _name(obj):
+    if obj is None:
+        return "-"
+    return obj.expanded_name() if hasattr(obj, "expanded_name") else obj.name
+
+
 def count_mismatches(lvsdb):
     import klayout.db as db
     lvs = db.LayoutVsSchematic()
@@ -113,8 +120,7 @@ def count_mismatches(lvsdb):
                          ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
             for p in it(cp):
                 if p.status() not in good:
-                    name = lambda o: (o.expanded_name() if hasattr(o, "expanded_name") else o.name) if o else "-"
-                    bad.append((kind, name(p.first()), name(p.second())))
+                    bad.append((kind, _name(p.first()), _name(p.second())))
     if pairs == 0:
         raise RuntimeError(f"{lvsdb}: no circuit was compared")
     return bad
@@ -143,17 +149,20 @@ def check(cell, gds_dir, out_dir, root):
     cmp_dir = os.path.join(work, "compare")
     rc = run([f"--layout_netlist={wired}", f"--netlist={sch}", f"--topcell={cell}",
               f"--run_dir={cmp_dir}"], os.path.join(work, "compare.log"))
-    found = sorted(f for f in os.listdir(cmp_dir) if f.endswith(".lvsdb")) if os.path.isdir(cmp_dir) else []
+    found = sorted(f for f in os.listdir(cmp_dir) if f.endswith(".lvsdb")) \
+        if os.path.isdir(cmp_dir) else []
     lvsdb = os.path.join(cmp_dir, found[0]) if len(found) == 1 else os.path.join(cmp_dir, "*.lvsdb")
     if not os.path.isfile(lvsdb):
-        raise RuntimeError(f"{cell}: the deck's comparison wrote no {lvsdb} (rc {rc}; see {work}/compare.log)")
+        raise RuntimeError(f"{cell}: the deck's comparison wrote no {lvsdb} "
+                           f"(rc {rc}; see {work}/compare.log)")
     bad = count_mismatches(lvsdb)
     log = open(os.path.join(work, "compare.log")).read()
     matched = "Netlists match" in log or re.search(r"Comparison mode: PASS", log) is not None
     if rc and not bad:
         raise RuntimeError(f"{cell}: the comparison failed (rc {rc}) with no mismatch in {lvsdb}")
     if not bad and not matched:
-        raise RuntimeError(f"{cell}: no mismatch counted, but the deck did not report a match ({work}/compare.log)")
+        raise RuntimeError(f"{cell}: no mismatch counted, but the deck did not report a match "
+                           f"({work}/compare.log)")
     return bad, taps
 
 

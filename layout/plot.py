@@ -35,7 +35,7 @@ def main(gds, png):
         by_layer.setdefault((p.layer, p.datatype), []).append(p.points)
     (x0, y0), (x1, y1) = top.bounding_box()
     aspect = (y1 - y0) / (x1 - x0)
-    fig, ax = plt.subplots(figsize=(7.0, max(2.5, 7.0 * aspect)), dpi=110)
+    fig, ax = plt.subplots(figsize=(8.0, max(3.0, 6.4 * aspect)), dpi=110)
     handles = []
     for key, name, colour in LAYERS:
         if key in by_layer:
@@ -50,7 +50,7 @@ def main(gds, png):
     ax.set_aspect("equal")
     ax.set_xlabel("um")
     ax.set_title(f"{top.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um (make gds plots-layout)", fontsize=9)
-    ax.legend(handles=handles, fontsize=6, loc="upper right", framealpha=0.8)
+    ax.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), framealpha=0.8)
     fig.tight_layout()
     fig.savefig(png)
 

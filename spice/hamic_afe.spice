@@ -47,7 +47,9 @@ Xdac  t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 iout vss idac vdd vss h
 * estimated routing (removed per leaf once it is drawn and extracted). x and y are hamic_caps' top
 * plates: their strips and buses are drawn in its array (layout/hamic_layout.py) and extracted with it
 * (about 0.3 pF each to the substrate), so their 20 fF estimates are gone. inn and inp keep theirs: that
-* is the routing from the array's bottom-plate buses to the input switches, not drawn yet.
+* is the routing from the array's bottom-plate buses to the input switches, not drawn yet. The switches
+* (hamic_tg, hamic_tg_lk) are drawn and extracted as well, but none of the loads below lies inside one:
+* each is routing between leaves (inn, inp, oo, iout, rt), which stays until the level above is drawn.
 Cw_inn inn  vss 50f
 Cw_inp inp  vss 50f
 Cw_oo  oo   vss 50f

@@ -1,0 +1,80 @@
+"""The layout script's plan and the KLayout LVS wrapper's netlist handling (no GDS is written)."""
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+import hamic_layout  # noqa: E402
+import klvs  # noqa: E402
+import netlist  # noqa: E402
+
+
+def test_spice_numbers():
+    assert netlist.value("57.68u") == pytest.approx(57.68e-6)
+    assert netlist.value("2") == 2.0
+    assert netlist.value("1meg") == 1e6
+    with pytest.raises(ValueError):
+        netlist.value("w")
+
+
+def caps_plan():
+    ports, devices = netlist.read_subckt(os.path.join(ROOT, "spice", "hamic_caps.spice"), "hamic_caps")
+    return hamic_layout.caps_plan(devices, ports)
+
+
+def test_caps_plan_is_common_centroid():
+    plan, sides, nets, ncols, _ = caps_plan()
+    centre = ((ncols - 1) / 2, (hamic_layout.CAP_ROWS - 1) / 2)
+    groups = {}
+    for (c, r), key in plan.items():
+        groups.setdefault(key, []).append((c, r))
+    assert len(groups) == 4                      # Cs and Cf of each side
+    for key, sites in groups.items():
+        cx = sum(c for c, _ in sites) / len(sites)
+        cy = sum(r for _, r in sites) / len(sites)
+        assert (cx, cy) == pytest.approx(centre), key
+
+
+def test_caps_plan_counts_follow_the_netlist():
+    ports, devices = netlist.read_subckt(os.path.join(ROOT, "spice", "hamic_caps.spice"), "hamic_caps")
+    plan, sides, nets, _, (w, l) = hamic_layout.caps_plan(devices, ports)
+    for d in devices:
+        assert (d["w"], d["l"]) == (w, l)
+    for top, bottom in {tuple(d["nets"]) for d in devices}:
+        drawn = sum(1 for v in plan.values() if v == (top, bottom))
+        assert drawn == sum(1 for d in devices if tuple(d["nets"]) == (top, bottom))
+
+
+def test_caps_plan_refuses_unequal_sides():
+    ports, devices = netlist.read_subckt(os.path.join(ROOT, "spice", "hamic_caps.spice"), "hamic_caps")
+    with pytest.raises(ValueError):
+        hamic_layout.caps_plan(devices[1:], ports)
+
+
+def test_tg_roles():
+    _, devices = netlist.read_subckt(os.path.join(ROOT, "spice", "hamic_tg_lk.spice"), "hamic_tg_lk")
+    roles = hamic_layout.tg_roles(devices)
+    assert roles["pass_n"]["nets"][1] == "en"
+    assert roles["inv_p"]["nets"][0] == "enb"
+
+
+def test_klvs_ties_become_wires(tmp_path):
+    src = tmp_path / "x.cir"
+    src.write_text(".SUBCKT c vss a vdd\nM$1 a vss a \\$1 sg13_lv_nmos L=0.13u W=0.15u\n"
+                   "M$2 a vss a \\$2 sg13_lv_pmos L=0.13u\n+ W=0.3u\n"
+                   "R$5 vdd \\$2 ntap1 A=1.56p P=7.12u\nR$7 vss \\$1 ptap1 A=1.2p P=6.2u\n.ENDS c\n")
+    dst = tmp_path / "y.cir"
+    assert klvs.short_taps(str(src), str(dst)) == 2
+    text = dst.read_text()
+    assert "tap1" not in text and "\\$" not in text
+    assert "M$1 a vss a vss sg13_lv_nmos" in text and "M$2 a vss a vdd sg13_lv_pmos" in text
+
+
+def test_klvs_schematic_reads_kit_devices(tmp_path):
+    dst = tmp_path / "s.spice"
+    n = klvs.lvs_schematic(os.path.join(ROOT, "spice", "hamic_tg_lk.spice"), str(dst))
+    assert n == 4
+    assert "MMN a en b vss sg13_lv_nmos" in dst.read_text()

@@ -181,3 +181,40 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     understood: the kit's m copies share one mismatch draw, so the parallel fingers, written with m,
     do not average in simulation. cc_step2 at ff_hot fell to 29.9 mV (30.1 before): the 1 to 3 ms
     window droops with f_hp 9.0 Hz there (signoff/pending).
+
+## Corners and mismatch
+
+The drawn leaves (layout/hamic_layout.py; `make gds`). Figures: `signoff run signoff/hamic_<cell>.toml`
+(drc, lvs, pex and the leaf's row), `make klvs` (the kit's KLayout LVS deck), and `signoff sim
+signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
+
+25. **hamic_caps breaks the kit's recommended MIM area (MIM.gR), by design.** The kit recommends at
+    most 174,800 um2 of MIM per chip; the array draws 419,200 um2 (84 active units of 3,327 um2 and a
+    ring of 42 dummies). Cause: the architecture's Cs = 200 pF and Cf = 10 pF a side need 279,500 um2
+    of cap_cmim alone (1.5 fF/um2), 1.6 times the recommendation before any dummy; Cs cannot shrink
+    (the pair's gate-current shot noise falls only as 1/Cs, item 2). Not fixed in the layout: a
+    recommended rule that the specified capacitors exceed; open in signoff/pending
+    (hamic_caps:drc:hamic_caps/MIM.gR), to be weighed against the chip's other MIM. Every other rule
+    of the kit's deck passes.
+26. **Via arrays too dense (V3.b1, V4.b1).** The first array drew its Via3 and Via4 arrays at 0.26 um
+    space: 7,905 violations, since the kit asks 0.29 um between vias in an array of more than 3 x 3.
+    Fix: 0.30 um space for Via1 to Via4 (layout/geom.py); drc then left MIM.gR alone.
+27. **Two pSD regions 0.2 um apart in the switch (pSD.b).** The pass PMOS and the inverter's PMOS,
+    each the kit's PCell with its own pSD, left a gap under the 0.31 um rule. Fix: one pSD rectangle
+    joins them (hamic_tg_lk, hamic_tg).
+28. **The kit's KLayout LVS found an empty schematic and tap devices.** Its reader takes the kit's
+    devices as M and C lines (the kit symbols' lvs_format); the simulation netlists call the models as
+    subcircuits (X lines), which it read as calls of empty circuits: one mismatch, the top circuit.
+    It also extracts each ntap1 and ptap1 as a device between the tie and the body. Fix (layout/klvs.py):
+    the kit's devices' X lines are read as M or C lines, and the ties are taken as wires, as signoff's
+    own lvs takes them; nothing else is changed. Then 0 mismatches on hamic_caps, hamic_tg_lk and
+    hamic_tg (make klvs). Checked that it catches faults: XMN's width 0.15 -> 0.2 um in the netlist
+    gave 11 mismatches, a and b swapped with the inverter's source on vdd gave 6.
+29. **Side y's Cf reads 0.36 % above side x's.** Extracted at tt (bench caps): Cs 200.50 / 200.49 pF,
+    Cf 10.027 / 10.063 pF, Cs/Cf 19.995 / 19.923 (x / y); ratio_err_pct 0.39 / 0.35 / 0.43 at tt /
+    ss_cold / ff_hot against the row's 1 %. Cause: in the extracted netlist (signoff run
+    signoff/hamic_caps.toml, netlists/hamic_caps.spice) y couples 64 fF to vref, which is in parallel
+    with Cf_y: the vref wire runs under y's columns and the dummy ring, tied to vref, surrounds the
+    array; x couples 28 fF to out, in parallel with Cf_x.
+    Side x sets the MEA gain (25.984 dB at tt on the extracted array, 25.983 on the schematic). Not
+    changed in this cut: moving y's bus off the ring, or the ring to another net, would even the sides.
