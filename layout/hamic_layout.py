@@ -4,9 +4,9 @@
 
 writes OUT/CELL.gds for hamic_caps, hamic_tg_lk and hamic_tg. Every device size is read from the
 cell's netlist in spice/ (layout/netlist.py), so a size changed there is redrawn here and LVS
-compares the two. The devices are the kit's PCells (cap_cmim, sg13_lv nmos and pmos, ntap1, ptap1), made by layout/pcell.py
-under the kit's KLayout Python ($PYTHON_EXE); this script places them and draws every wire, cut and
-port by hand-placed rectangles (no router).
+compares the two. The devices are the kit's PCells (cap_cmim, sg13_lv nmos and pmos, ntap1, ptap1),
+made by layout/pcell.py under the kit's KLayout Python ($PYTHON_EXE); this script places them and
+draws every wire, cut and port by hand-placed rectangles (no router).
 """
 import argparse
 import json
