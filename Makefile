@@ -16,6 +16,9 @@ BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
 DRAWN   := hamic_caps hamic_tg_lk hamic_tg
+# the kit's KLayout Python (the machine's, as the signoff notes name it); the layout script reads it too
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 GDS_DIR := $(BUILD)/gds
 
 .PHONY: sim test pytest seq seq-test well pending gmid clean gds klvs drawn plots-layout kit-python \

@@ -218,3 +218,14 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     array; x couples 28 fF to out, in parallel with Cf_x.
     Side x sets the MEA gain (25.984 dB at tt on the extracted array, 25.983 on the schematic). Not
     changed in this cut: moving y's bus off the ring, or the ring to another net, would even the sides.
+30. **op_out_mismatch failed once the leaves were drawn: an operating point that fell back.** On the
+    extracted caps and switches, sample 14 of 20 at tt read out 322.7 mV from vref (signoff run
+    signoff/hamic.toml; signoff sim signoff/hamic.toml op --corner tt --samples 20 -j 2). Cause: that
+    sample's operating point was not found; ngspice fell back to its transient start, whose figures
+    are not DC figures, as in samples 9, 15 and 20 (the other 19 within 0.3 to 50.3 mV). The DC
+    solution does not depend on capacitance, but the fallback's transient does, and which samples fall
+    back moves with any change of the netlist: the schematics with only x's and y's 20 fF loads
+    removed fell back in samples 3, 9, 17 and 20 (worst 97.1 mV, --schematic); the commit before the
+    drawn leaves in samples 2 and 6 (worst 62.8 mV). It is the open operating-point fragility of the
+    pseudo-resistor (second review R9; signoff/pending, pr_mismatch_margin), not a layout effect. Not
+    fixed here; in signoff/pending until the pseudo-resistor's repair removes the fallbacks.
