@@ -159,3 +159,51 @@ gives are quoted.
     at ff_hot out settles 17 mV above vref in CC and never enters the band (the electrode DC, item 26)
     (`signoff sim signoff/hamic.toml modes --corner tt,ss_cold,ff_hot`). The CC recording range stays that
     of the specification, 1 to 4 mV at we (codes 1 and 2).
+
+## The drawn leaves
+
+The drawn leaves (layout/hamic_layout.py; `make gds`). Figures: `signoff run signoff/hamic_<cell>.toml`
+(drc, lvs, pex and the leaf's row), `make klvs` (the kit's KLayout LVS deck), and `signoff sim
+signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
+
+29. **hamic_caps breaks the kit's recommended MIM area (MIM.gR), by design.** The kit recommends at
+    most 174,800 um2 of MIM per chip; the array draws 419,200 um2 (84 active units of 3,327 um2 and a
+    ring of 42 dummies). Cause: the architecture's Cs = 200 pF and Cf = 10 pF a side need 279,500 um2
+    of cap_cmim alone (1.5 fF/um2), 1.6 times the recommendation before any dummy; Cs cannot shrink
+    (the pair's gate-current shot noise falls only as 1/Cs, item 2). Not fixed in the layout: a
+    recommended rule that the specified capacitors exceed; open in signoff/pending
+    (hamic_caps:drc:hamic_caps/MIM.gR), to be weighed against the chip's other MIM. Every other rule
+    of the kit's deck passes.
+30. **Via arrays too dense (V3.b1, V4.b1).** The first array drew its Via3 and Via4 arrays at 0.26 um
+    space: 7,905 violations, since the kit asks 0.29 um between vias in an array of more than 3 x 3.
+    Fix: 0.30 um space for Via1 to Via4 (layout/geom.py); drc then left MIM.gR alone.
+31. **Two pSD regions 0.2 um apart in the switch (pSD.b).** The pass PMOS and the inverter's PMOS,
+    each the kit's PCell with its own pSD, left a gap under the 0.31 um rule. Fix: one pSD rectangle
+    joins them (hamic_tg_lk, hamic_tg).
+32. **The kit's KLayout LVS found an empty schematic and tap devices.** Its reader takes the kit's
+    devices as M and C lines (the kit symbols' lvs_format); the simulation netlists call the models as
+    subcircuits (X lines), which it read as calls of empty circuits: one mismatch, the top circuit.
+    It also extracts each ntap1 and ptap1 as a device between the tie and the body. Fix (layout/klvs.py):
+    the kit's devices' X lines are read as M or C lines, and the ties are taken as wires, as signoff's
+    own lvs takes them; nothing else is changed. Then 0 mismatches on hamic_caps, hamic_tg_lk and
+    hamic_tg (make klvs). Checked that it catches faults: XMN's width 0.15 -> 0.2 um in the netlist
+    gave 11 mismatches, a and b swapped with the inverter's source on vdd gave 6.
+33. **Side y's Cf reads 0.36 % above side x's.** Extracted at tt (bench caps): Cs 200.50 / 200.49 pF,
+    Cf 10.027 / 10.063 pF, Cs/Cf 19.995 / 19.923 (x / y); ratio_err_pct 0.39 / 0.35 / 0.43 at tt /
+    ss_cold / ff_hot against the row's 1 %. Cause: in the extracted netlist (signoff run
+    signoff/hamic_caps.toml, netlists/hamic_caps.spice) y couples 64 fF to vref, which is in parallel
+    with Cf_y: the vref wire runs under y's columns and the dummy ring, tied to vref, surrounds the
+    array; x couples 28 fF to out, in parallel with Cf_x.
+    Side x sets the MEA gain (25.984 dB at tt on the extracted array, 25.983 on the schematic). Not
+    changed in this cut: moving y's bus off the ring, or the ring to another net, would even the sides.
+34. **op_out_mismatch failed once the leaves were drawn: an operating point that fell back.** On the
+    extracted caps and switches, sample 14 of 20 at tt read out 322.7 mV from vref (signoff run
+    signoff/hamic.toml; signoff sim signoff/hamic.toml op --corner tt --samples 20 -j 2). Cause: that
+    sample's operating point was not found; ngspice fell back to its transient start, whose figures
+    are not DC figures, as in samples 9, 15 and 20 (the other 19 within 0.3 to 50.3 mV). The DC
+    solution does not depend on capacitance, but the fallback's transient does, and which samples fall
+    back moves with any change of the netlist: the schematics with only x's and y's 20 fF loads
+    removed fell back in samples 3, 9, 17 and 20 (worst 97.1 mV, --schematic); the commit before the
+    drawn leaves in samples 2 and 6 (worst 62.8 mV). It is the open operating-point fragility of the
+    pseudo-resistor (second review R9; signoff/pending, pr_mismatch_margin), not a layout effect. Not
+    fixed here; in signoff/pending until the pseudo-resistor's repair removes the fallbacks.
