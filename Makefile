@@ -6,7 +6,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/hamic.toml
-BENCHES := noise ac loop step power inl leak op modes
+BENCHES := noise ac loop step power inl leak op modes electrode
 BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4

@@ -5,8 +5,8 @@ HAMIC electrode: gain and noise from behind an MEA electrode; DC current out of 
 * electrode; the 200 pF variant (a small electrode) is the same electrode with its double layer altered
 * to 200 pF in the deck (a capacitor: the operating points do not change).
 * MEA mode at code 0 (S_MEA, S_REF, S_COL on), 1 nF electrode:
-* - op: the DC current out of the mea and ref pins, read on the 0 V sources Vma and Vra in series with
-*   them, printed as magnitudes in pA (i_mea_pa, i_ref_pa);
+* - op: the DC current out of the mea pin (all of it flows in Lm below) and out of ref (on the 0 V source
+*   Vra in series with it), printed as magnitudes in pA (i_mea_pa, i_ref_pa);
 * - ac at 1 kHz: gain from the source behind the electrode to col (gain_el_db), and noise 10 Hz to
 *   10 kHz referred to that source; measure/electrode.py takes the electrode's own thermal noise (its
 *   10 kOhm and 10 GOhm), which is not the channel's, out of it (vn_el_uvrms);
@@ -34,10 +34,9 @@ Vrst en_rst 0 0
 Vhld en_hld 0 0
 Vcd  code 0 0
 
-Vma  mea msel 0
-* DC hold of mea at the bath (open above a few mHz)
-Lm   msel bath 1e9
-Xmea msel es fx_mea_electrode
+* DC hold of mea at the bath (open above a few mHz); at DC the pin's whole current flows in it
+Lm   mea bath 1e9
+Xmea mea es fx_mea_electrode
 Vsa  es bath dc 0 ac 1
 Vra  ref bath 0
 Vwa  we wfx 0
@@ -46,8 +45,9 @@ Xdut vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst
 
 .option noiseinfo
 .control
+* MEA mode: DC currents, then gain and noise behind the 1 nF electrode and behind its 200 pF variant
 op
-let imea = abs(i(Vma)) * 1e12
+let imea = abs(i(Lm)) * 1e12
 let iref = abs(i(Vra)) * 1e12
 echo "i_mea_pa = $&imea"
 echo "i_ref_pa = $&iref"
@@ -66,6 +66,7 @@ echo "gain_el200_db = $&gb"
 noise v(col) Vsa dec 30 10 10k 1
 print all > noise_el200.txt
 alter @c.xmea.cdl[capacitance] = 1n
+* CC mode at code 0: DC currents
 alter Vmea dc = 0
 alter Vwe dc = $vsupply
 alter Vcc dc = $vsupply

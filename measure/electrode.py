@@ -1,15 +1,15 @@
 """Noise of the electrode bench, referred to the source behind the MEA electrode, the channel's alone.
 
-The deck's noise runs (noise_el.txt: the fixture's 1 nF electrode; noise_el200.txt: its 200 pF variant) refer the
-output noise to the source behind the electrode; their totals include the electrode's own resistors
-(10 kOhm in series, 10 GOhm across the double layer), which are the electrode's thermal noise and not the
-channel's. Their share of the output noise power is taken out:
+The deck's noise runs (noise_el.txt: the fixture's 1 nF electrode; noise_el200.txt: its 200 pF
+variant) refer the output noise to the source behind the electrode; their totals include the
+electrode's own resistors (10 kOhm in series, 10 GOhm across the double layer), which are the
+electrode's thermal noise and not the channel's. Their share of the output noise power is taken out:
 vn_channel = vn_total * sqrt(1 - P_electrode / P_total), over 10 Hz to 10 kHz. Prints vn_el_uvrms and
 vn_el200_uvrms, and the electrode's own share for the record.
 
-The deck's DC currents come from operating points: one that ngspice reached only through its transient
-fallback ("Transient op started" in the run's log) has not settled the electrode's 10 GOhm, so the post
-fails then, and the bench has no figures.
+The deck's figures rest on operating points: one that ngspice reached only through its transient
+fallback ("Transient op started" in the run's log) is not a DC solution, so the post fails then and
+the bench has no figures.
 """
 import argparse
 import sys

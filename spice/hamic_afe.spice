@@ -3,8 +3,8 @@
 * Capacitively coupled amplifier: Cs = 200 pF from each input, Cf = 10 pF in feedback, gain Cs/Cf = 20
 * (26 dB). The pseudo-resistors across Cf (x to out) and from y to vref set the DC and the high-pass corner;
 * S_RX and S_RY short them during a reset (settle) window after each mode change (design review R3).
-* Eleven transmission gates route the inputs and hold them: MEA (mea to inn, ref to inp), CC (we to inn, iout to we,
-* ref to inp), TEST (DAC through we into the on-chip 100 kOhm at inn; inp to vss).
+* Eleven switches route the inputs and hold them: MEA (mea to inn, ref to inp), CC (we to inn, iout
+* to we, ref to inp), TEST (DAC through we into the on-chip 100 kOhm at inn; inp to vss).
 * The cells here are the leaves (spice/hamic_*.spice); this file only wires them and adds the wire loads
 * that a leaf loses when it is drawn: 20 fF on x and y, 50 fF on the other routed signal nets.
 *
@@ -31,15 +31,15 @@ Xsry  y vref en_rst vdd vss hamic_tg_lk
 * that Cs brings no charge to an electrode or cell at a make (second design review, R11)
 Xshn  inn ref en_hld vdd vss hamic_tg_lk
 Xshp  inp ref en_hld vdd vss hamic_tg_lk
-* input routing (second design review, R10 and R12): hamic_tgt, a T-switch whose middle node is tied to
-* a quiet level while off, for S_MEA (tie ref, the bath: 0.3 um NMOS, the least gate current into the
-* electrode that keeps Ron x Cs above 59 kHz) and for S_TR and S_TREF (tie vref: off, the inner gate
-* sits 0.2 V below its source instead of leaking 141 pA to vss at ff_hot; minimum NMOS); hamic_tgs for
-* S_REF and S_WE (0.3 um NMOS: S_WE closes with S_CC at the CC make and must tie we to Cs before the
-* floating iout's charge lands on we's pad alone); hamic_tg_lk where only leakage matters (S_CC)
-Xsmea mea inn en_mea vref vdd vss hamic_tgt wn=0.3u
+* input routing (second design review, R10 to R12): hamic_tgt, an NMOS T-switch whose middle node is
+* tied to a quiet level while off, for S_MEA (tie ref, the bath: 0.3 um NMOS, the least gate current
+* into the electrode that keeps Ron x Cs above 59 kHz) and for S_TR and S_TREF (tie vref: off, the inner
+* NMOS has its gate 0.2 V below its source instead of leaking 141 pA to vss at ff_hot; minimum NMOS);
+* hamic_tgs for S_REF and S_WE (0.3 um NMOS); hamic_tgk for S_CC (minimum gate with a keeper that holds
+* iout at we while off, so that the CC make brings no charge from iout onto we)
+Xsmea mea inn en_mea ref vdd vss hamic_tgt wn=0.3u
 Xswe  we inn en_we vdd vss hamic_tgs
-Xscc  iout we en_cc vdd vss hamic_tg_lk
+Xscc  iout we en_cc vdd vss hamic_tgk
 Xsref ref inp en_ref vdd vss hamic_tgs
 Xstr  inn rt en_tst vref vdd vss hamic_tgt wn=0.15u
 Xstrf inp vss en_tst vref vdd vss hamic_tgt wn=0.15u

@@ -1,18 +1,19 @@
-* hamic_tgs: single transmission gate of least gate current, the reference input's switch S_REF.
+* hamic_tgs: single transmission gate of least gate current: S_REF (ref to inp) and S_WE (we to inn).
 * Ports: a b (the ends, interchangeable), en (0/vdd, active high: a to b when en = 1), vdd, vss.
-* Design (second design review, R10): on, the NMOS carries ref (the bath, 0.2 V) to inp with its gate at
-* vdd; its gate tunnels into the channel and at DC all of it leaves through the reference electrode.
-* At L = 0.13 um and W = 0.3 um it tunnels 1.5 / 0.33 / 15 pA at tt / ss_cold / ff_hot against 95 / 9 /
-* 940 pA for the former 2.4 / 0.25 um device (hand-run sweeps of sg13_lv_nmos, source and drain at 0.2 V).
+* Design (second design review, R10): on, the NMOS carries ref (the bath, 0.2 V) to inp with its gate
+* at vdd; its gate tunnels into the channel and at DC all of it leaves through the reference electrode.
+* At L = 0.13 um and W = 0.3 um it tunnels 1.5 / 0.14 / 15 pA at tt / ss_cold / ff_hot against
+* 95 / 9 / 940 pA for the former 2.4 / 0.25 um device (python3 gmid/switch_sweep.py).
 * Ron at 0.2 V: 3.8 / 6.7 / 2.9 kOhm, in series with the reference side's Cs (200 pF): a pole at 210 /
-* 119 / 274 kHz, and about 0.7 uVrms of thermal noise over 10 Hz to 10 kHz. Off, it sits between ref and
+* 119 / 274 kHz, and 4kT Ron of 0.8 uVrms over 10 Hz to 10 kHz at tt. Off, it sits between ref and
 * inp, which the hold switch ties to ref in IDLE: no isolation is needed there (S_TREF, a T-switch,
-* isolates inp from vss).
+* isolates inp from vss). As S_WE it carries the DAC current into inn in TEST and ties we to Cs at the
+* CC make within nanoseconds (we alone has only its 0.5 pF pad); off, both its ends sit at the bath.
 .subckt hamic_tgs a b en vdd vss
-* NMOS 0.3 / 0.13 um: the least gate current for a Ron under 7 kOhm at ss_cold (L = 0.13 um tunnels 8 times
-* less than L = 0.25 um at the same W)
+* NMOS 0.3 / 0.13 um: the least gate current for a Ron under 7 kOhm at ss_cold (L = 0.13 um tunnels
+* 8 times less than L = 0.25 um at the same W)
 XMN a en b vss sg13_lv_nmos w=0.3u l=0.13u
-* PMOS: the kit's minimum; conducts only above about 0.6 V; off, it tunnels under 1 pA at ff_hot
+* PMOS: the kit's minimum, for the range above about 0.6 V (at the bath it does not conduct)
 XMP a enb b vdd sg13_lv_pmos w=0.15u l=0.13u
 * inverter en -> enb: minimum size
 XIP enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u

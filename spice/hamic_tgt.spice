@@ -1,32 +1,31 @@
-* hamic_tgt: T-switch, two transmission gates in series whose middle node m is tied to a quiet level
-* (port tie) while the switch is off. The channel's isolating switch: S_MEA (tie = ref, the bath) and the
-* test switches S_TR and S_TREF (tie = vref).
+* hamic_tgt: T-switch, two NMOS in series whose middle node m is tied to a quiet level (port tie) while
+* the switch is off. The channel's isolating switch: S_MEA (tie = ref, the bath) and the test switches
+* S_TR and S_TREF (tie = vref).
 * Ports: a b (the ends, interchangeable), en (0/vdd, active high: a to b when en = 1), tie, vdd, vss.
 * Parameter wn: width of the two series NMOS (S_MEA 0.3 um; S_TR, S_TREF the kit's minimum 0.15 um).
 * Design (second design review, R10 and R12):
-* - On, the series NMOS carry the signal at the bath level (0.2 V), gate at vdd. Their gate tunnels into
+* - On, the series NMOS carry the signal at the bath level (0.2 V), gate at vdd. Their gates tunnel into
 *   the channel, and at DC that current can only leave through the electrode on a: at L = 0.13 um a
-*   0.3 um wide NMOS tunnels 1.5 / 0.33 / 15 pA at tt / ss_cold / ff_hot (VGS 1.0 / 0.88 / 1.12 V)
-*   against 95 / 9 / 940 pA for the former 2.4 / 0.25 um device. L = 0.13 um tunnels 8 times less per
-*   device than L = 0.25 um at the same W and has a lower Ron, so L is the kit's minimum. Ron of the
-*   pair at 0.2 V: 7.5 / 13.4 / 5.8 kOhm (tt / ss_cold / ff_hot; in series with Cs = 200 pF a pole at
-*   106 / 59 / 137 kHz, thermal noise about 1 uVrms over 10 Hz to 10 kHz).
-* - Off, m sits at tie, so the inner gate (m to b) has about 0 V across it (S_MEA: b = inn, at the bath
-*   level in CC mode) or a gate 0.2 V below its source (S_TR, S_TREF: m at vref 0.5 V, inn or inp at
+*   0.3 um wide NMOS tunnels 1.5 / 0.14 / 15 pA at tt / ss_cold / ff_hot (VGS 1.0 / 0.88 / 1.12 V)
+*   against 95 / 9 / 940 pA for the former 2.4 / 0.25 um device. L = 0.13 um tunnels 8 times less than
+*   L = 0.25 um at the same W and has the lower Ron, so L is the kit's minimum. Ron of the pair at
+*   0.2 V: 7.5 / 13.4 / 5.8 kOhm (tt / ss_cold / ff_hot; with Cs = 200 pF a pole at 106 / 59 / 137 kHz).
+* - Off, m sits at tie, so the inner NMOS (m to b) has about 0 V across it (S_MEA: b = inn, at the bath
+*   level in CC mode) or its gate 0.2 V below its source (S_TR, S_TREF: m at vref 0.5 V, inn or inp at
 *   0.2 V): 0.4 pA at ff_hot against 141 pA for one 0.15 um NMOS with 0.2 V on its drain and its gate
-*   and source at 0 V. The outer gate's leakage goes to tie, not to b.
-* - The PMOS of each gate is the kit's minimum: at the bath level it does not conduct; it extends the
-*   range above about 0.6 V, and off (gate at vdd) it tunnels under 1 pA at ff_hot into each side.
-* - The tie NMOS holds m against picoamperes only: minimum size; on, its gate tunnels 1.5 pA at ff_hot.
-* Figures: hand-run device sweeps of sg13_lv_nmos at the three corners (0.2 V source and drain);
-* the channel's figures come from the electrode, leak, inl and modes benches.
+*   and source at 0 V. The outer NMOS leaks to tie, not to b.
+* - NMOS only: at the bath level a PMOS does not conduct (VSG 0.2 V), and off (gate at vdd) its overlap
+*   tunnels into each side, which the MEA electrode's 10 GOhm turns into millivolts in IDLE and the
+*   CC make into a kick at we (docs/design-log.md, item 29).
+*   The channel's inputs are specified at the bath level (architecture: 0.20 V).
+* - The tie NMOS holds m against picoamperes only: minimum size.
+* Device figures: python3 gmid/switch_sweep.py (sg13_lv_nmos at the three corners, 0.2 V on source and
+* drain); the channel's figures come from the electrode, leak, inl and modes benches.
 .subckt hamic_tgt a b en tie vdd vss wn=0.3u
-* outer gate, a to m
+* outer NMOS, a to m
 XMN1 a en m vss sg13_lv_nmos w={wn} l=0.13u
-XMP1 a enb m vdd sg13_lv_pmos w=0.15u l=0.13u
-* inner gate, m to b
+* inner NMOS, m to b
 XMN2 m en b vss sg13_lv_nmos w={wn} l=0.13u
-XMP2 m enb b vdd sg13_lv_pmos w=0.15u l=0.13u
 * tie, m to tie while off (gate enb): minimum size
 XMT m enb tie vss sg13_lv_nmos w=0.15u l=0.13u
 * inverter en -> enb: minimum size (1 MHz logic; 10 ns edges need no drive)

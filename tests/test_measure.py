@@ -305,3 +305,14 @@ def test_well_adds_one_junction_per_well():
     assert out.count("ddnwpsub") == 2 and out.index("XDW1") < out.index(".ends hamic_pr")
     with pytest.raises(ValueError):
         well.with_wells(cell.replace(" m2 m2 ", " m3 m3 "))
+
+
+def test_electrode_noise_takes_out_the_electrodes_own_share():
+    from measure import electrode
+    # output powers: the channel 3, the electrode's two resistors 1 in all; input-referred total 4e-12
+    parts = {"r.xdut.xafe.xch.xota.xm1a": 3.0, "r.xmea.rs": 0.75, "r.xmea.rct": 0.25}
+    vn, vel = electrode.channel_only(4e-12, 4.0, parts, "xmea")
+    assert vn == pytest.approx(1e6 * (3e-12) ** 0.5)
+    assert vel == pytest.approx(1.0)
+    with pytest.raises(ValueError):
+        electrode.channel_only(4e-12, 4.0, {"r.xdut.xafe.xch.xota.xm1a": 4.0}, "xmea")

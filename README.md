@@ -70,10 +70,10 @@ only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fai
 
 | path | what |
 |---|---|
-| `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
-| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, op, modes; fixtures.sp (electrodes, cell, pads, references) |
+| `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt (T-switch), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
+| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, op, modes, electrode; fixtures.sp (electrodes, cell, pads, references) |
 | `measure/` | Python that reduces the benches' waveforms: steps, corners, INL, loop gain, modes, noise split |
-| `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator) |
+| `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator); switch_sweep.py, the switches' device figures |
 | `rtl/`, `tb/` | the decode logic (SystemVerilog) and its Verilator bench |
 | `signoff/` | the locked limits (a copy of the lock), the configuration, the pending list |
 | `tests/` | pytest tests of the measurement code; deliberate test bugs in `tests/faults/` |

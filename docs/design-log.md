@@ -181,3 +181,67 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     understood: the kit's m copies share one mismatch draw, so the parallel fingers, written with m,
     do not average in simulation. cc_step2 at ff_hot fell to 29.9 mV (30.1 before): the 1 to 3 ms
     window droops with f_hp 9.0 Hz there (signoff/pending).
+
+## Corners and mismatch
+
+25. **The input switches drove DC into the electrodes (second review, R10).** S_MEA and S_REF were
+    hamic_tg, a 2.4 / 0.25 um NMOS with its gate at vdd and its channel at the 0.2 V bath; its gate
+    tunnels 95 / 9 / 940 pA at tt / ss_cold / ff_hot into the channel (`python3 gmid/switch_sweep.py`),
+    and at DC all of it leaves through the electrode. Cause: gate area and length. At the same width
+    L = 0.13 um tunnels 8 times less than L = 0.25 um and conducts better (reverse short-channel
+    effect), and the current falls faster than the width: 0.3 / 0.13 um tunnels 1.5 / 0.14 / 15 pA
+    with Ron 3.8 / 6.7 / 2.9 kOhm. Fix: S_MEA an NMOS T-switch of two 0.3 / 0.13 um devices
+    (hamic_tgt, Ron x Cs pole 106 / 59 / 137 kHz), S_REF and S_WE one 0.3 / 0.13 um NMOS (hamic_tgs).
+    The DC currents out of the pins, with the pins at the bath (electrode bench, `signoff sim
+    signoff/hamic.toml electrode --corner tt,ss_cold,ff_hot`): mea 3.2 / 0.30 / 32.9 pA, ref 1.7 / 0.17 /
+    18.4 pA in MEA mode; we 4.4 / - / 43.6 pA and ref 2.0 / - / 21.4 pA in CC mode at code 0 (ss_cold:
+    item 28). f_lp fell from 59.2 / 58.0 / 56.0 to 38.7 / 28.5 / 41.6 kHz and noise is 5.16 / 4.73 /
+    6.80 uVrms (`signoff sim signoff/hamic.toml noise ac --corner tt,ss_cold,ff_hot`).
+26. **S_TR and S_TREF leaked the electrodes' current to vss.** Off, a minimum NMOS with 0.2 V on its
+    drain and its gate and source at 0 V carries 1.6 pA at tt and 141 pA at ff_hot
+    (`gmid/switch_sweep.py`); S_TR sits between inn and the test resistor, S_TREF between inp and vss,
+    so in MEA mode that current came through S_MEA and S_REF out of the electrodes. Fix: both are
+    T-switches (hamic_tgt, minimum NMOS) whose middle node is tied to vref while off: the inner NMOS then
+    has its gate 0.2 V below its source (0.39 pA at ff_hot), and the outer one leaks from vref.
+27. **The off S_MEA was not isolated (second review, R12).** leak.sp and inl.sp (bench/cc_held.sp) now
+    carry the MEA electrode on mea with its far side 0.1 V below the bath. With the T-switch (middle node
+    on ref while off) the inner NMOS has about 0 V across it: dac_leak 43.6 pA at ff_hot (74.6 before,
+    with a bare mea pad; `signoff sim signoff/hamic.toml leak --corner ff_hot`), dac_inl at most
+    0.041 LSB over 20 samples of seed 1 at tt (`signoff sim signoff/hamic.toml inl --corner tt`),
+    modes_icc1 2.041 / 2.016 / 2.065 nA (`signoff sim signoff/hamic.toml modes --corner
+    tt,ss_cold,ff_hot`). The leak deck's operating point fell back to ngspice's transient start at tt with
+    the electrode's 10 GOhm alone on mea; leak.sp holds mea at the electrode's DC by an ideal 1e9 H
+    inductor across it. The same inductor in cc_held.sp stopped one inl sample with "timestep too small"
+    at a code edge, so inl.sp has none.
+28. **Operating points of the electrode bench.** With the electrodes' own DC (mea through the fixture's
+    10 GOhm, ref through 1 GOhm) the MEA-mode operating point fell back to the transient start at tt or
+    ss_cold, from one netlist variant to the next. Tried: two channels in one deck (one per electrode):
+    fell back at tt; ideal selector switches (sw): off in the ac analysis; selector resistors 1 Ohm /
+    1e15 Ohm and 1 Ohm / 1e12 Ohm: the operating point after the swap fell back at ss_cold; a start with
+    the pins clamped, then opened: fell back at tt; .nodeset on x, y, out: fell back at tt. Kept: mea held
+    at the bath at DC by an ideal 1e9 H inductor (noiseless, 63 GOhm at 10 Hz), ref at the bath through
+    a 0 V source (as the noise and ac benches), and the 200 pF electrode as an alter of the fixture's
+    double layer, which leaves the operating point unchanged. Still open: at ss_cold the CC-mode operating
+    point falls back in the electrode and leak decks since S_CC got its keeper (item 29); it converged
+    with hamic_tg_lk as S_CC, and not with a 1 um long keeper nor with a PMOS keeper. MEA-mode figures
+    at ss_cold from the same run's log (before the fallback): i_mea 0.30 pA, i_ref 0.17 pA, gain behind
+    1 nF 24.25 dB, behind 200 pF 19.55 dB. The post fails on any fallback, so electrode has no figures at
+    ss_cold (signoff/pending). The loop deck at ss_cold also falls back with these switches (pm 149 deg
+    printed, not a DC figure): the lottery of item 24, which the pseudo-resistor's redesign (second
+    review, R9) addresses.
+29. **The kick at we at the CC make (second review, R11).** With the hold switches and the new input
+    switches, kick_cc_mv read 54.9 / 47.9 / 63.4 mV at tt / ss_cold / ff_hot (`signoff sim
+    signoff/hamic.toml modes --corner tt,ss_cold,ff_hot`, S_WE as hamic_tgs). Attempt 1, S_WE from
+    the minimum gate to 0.3 um (so that Cs takes the charge within nanoseconds): 63.4 mV at ff_hot, no
+    change. Cause, from that run's waveform: we jumps by 63 mV within 10 ns of the make while inn moves
+    by 9 mV in 20 ns, that is about 1.7 pC; the DAC's output iout has no DC path while S_CC is off, its
+    zero-code leakage charges it toward vdd, and S_CC brings that charge onto we. Attempt 2, fix: a
+    keeper in S_CC (hamic_tgk: a minimum NMOS from iout to we while off). What remained at ff_hot was the
+    electrodes' DC in IDLE: ref sat millivolts above the bath (1 GOhm times the gate currents of the on
+    hold switches and the off switches' leakage), and so did mea (10 GOhm times the T-switch's PMOS
+    overlap current and its outer NMOS leaking from the middle node at vref). Attempt 3: the T-switch NMOS only. Attempt 4: S_MEA's
+    middle node on ref (not vref) while off, so that its outer NMOS has no voltage across it. Kept:
+    all four; kick 0.27 / 0.13 / 4.62 mV (`signoff sim signoff/hamic.toml modes --corner
+    tt,ss_cold,ff_hot`); modes_gain_mea 25.91 / 25.91 / 25.95 dB and modes_recovery 0 ms at every corner.
+    The hold switches stay the minimum hamic_tg_lk: a stronger hold pulls inn to ref, which is the one
+    of the two electrodes further from the bath in IDLE.
