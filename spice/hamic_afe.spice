@@ -37,12 +37,12 @@ Xshp  inp ref en_hld vdd vss hamic_tg_lk
 * NMOS has its gate 0.2 V below its source instead of leaking 141 pA to vss at ff_hot; minimum NMOS);
 * hamic_tgs for S_REF and S_WE (0.3 um NMOS); hamic_tgk for S_CC (minimum gate with a keeper that holds
 * iout at we while off, so that the CC make brings no charge from iout onto we)
-Xsmea mea inn en_mea ref vdd vss hamic_tgt wn=0.3u
+Xsmea mea inn en_mea ref vdd vss hamic_tgt
 Xswe  we inn en_we vdd vss hamic_tgs
 Xscc  iout we en_cc vdd vss hamic_tgk
 Xsref ref inp en_ref vdd vss hamic_tgs
-Xstr  inn rt en_tst vref vdd vss hamic_tgt wn=0.15u
-Xstrf inp vss en_tst vref vdd vss hamic_tgt wn=0.15u
+Xstr  inn rt en_tst vref vdd vss hamic_tgt_lk
+Xstrf inp vss en_tst vref vdd vss hamic_tgt_lk
 Xrt   rt vss vss hamic_rtest
 * output to the column line
 Xscol out col en_col vdd vss hamic_tg

@@ -1,8 +1,7 @@
 * hamic_tgt: T-switch, two NMOS in series whose middle node m is tied to a quiet level (port tie) while
-* the switch is off. The channel's isolating switch: S_MEA (tie = ref, the bath) and the test switches
-* S_TR and S_TREF (tie = vref).
+* the switch is off. The channel's isolating input switch S_MEA (tie = ref, the bath); hamic_tgt_lk is
+* the same switch at the kit's minimum width for the test switches S_TR and S_TREF (tie = vref).
 * Ports: a b (the ends, interchangeable), en (0/vdd, active high: a to b when en = 1), tie, vdd, vss.
-* Parameter wn: width of the two series NMOS (S_MEA 0.3 um; S_TR, S_TREF the kit's minimum 0.15 um).
 * Design (second design review, R10 and R12):
 * - On, the series NMOS carry the signal at the bath level (0.2 V), gate at vdd. Their gates tunnel into
 *   the channel, and at DC that current can only leave through the electrode on a: at L = 0.13 um a
@@ -21,11 +20,11 @@
 * - The tie NMOS holds m against picoamperes only: minimum size.
 * Device figures: python3 gmid/switch_sweep.py (sg13_lv_nmos at the three corners, 0.2 V on source and
 * drain); the channel's figures come from the electrode, leak, inl and modes benches.
-.subckt hamic_tgt a b en tie vdd vss wn=0.3u
-* outer NMOS, a to m
-XMN1 a en m vss sg13_lv_nmos w={wn} l=0.13u
-* inner NMOS, m to b
-XMN2 m en b vss sg13_lv_nmos w={wn} l=0.13u
+.subckt hamic_tgt a b en tie vdd vss
+* outer NMOS, a to m: 0.3 um / 0.13 um (least gate current for a Ron x Cs pole above 50 kHz)
+XMN1 a en m vss sg13_lv_nmos w=0.3u l=0.13u
+* inner NMOS, m to b: as the outer one
+XMN2 m en b vss sg13_lv_nmos w=0.3u l=0.13u
 * tie, m to tie while off (gate enb): minimum size
 XMT m enb tie vss sg13_lv_nmos w=0.15u l=0.13u
 * inverter en -> enb: minimum size (1 MHz logic; 10 ns edges need no drive)
