@@ -1,15 +1,15 @@
 """Stand-in for the pseudo-resistors' n-well junctions, which the sign-off tool refuses in a cell netlist
 (signoff/pending, hamic_pr:well_junction): the op bench at ff_hot with the junctions added.
 
-Writes build/well/: the leaf cells of signoff/hamic.toml's [library] with hamic_pr's two wells (m1, m2)
-given the kit's ddnwpsub diode each, the ff_hot header (ff MOS, res/cap/hbt bcs, dio_ff, 1.32 V, 70 C:
+Writes build/well/: the leaf cells of signoff/hamic.toml's [library] with hamic_pr's three wells (m1, m2,
+m3) given the kit's ddnwpsub diode each, the ff_hot header (ff MOS, res/cap/hbt bcs, dio_ff, 1.32 V, 70 C:
 the most leakage) with the configuration's [spice] options, and the op deck (bench/op.sp) after it; runs ngspice there and judges x, y and out against vref as the op rows do
-(at most 100 mV), printing the junctions' current too (one cell, xprx: the sum over its two wells
+(at most 100 mV), printing the junctions' current too (one cell, xprx: the sum over its three wells
 of the kit diode's four parts). Any figure missing or not finite fails.
 
-Wells before layout (estimates; the drawn cell replaces them): each stage's two PMOS of four 0.15 um
-fingers share one n-well with its tap, 3 um wide: stage 1 (26 um devices) 56 um long, stage 2 (6 um
-devices) 16 um long.
+Wells before layout (estimates; the drawn cell replaces them): one n-well with its tap a limited half,
+3 um wide and the 10 um device plus 3 um long: m1 holds two 0.3 um / 10 um PMOS side by side (3 x 26 um),
+m2 one (3 x 13 um), m3 four 0.15 um fingers (4 x 13 um).
 """
 import argparse
 import math
@@ -20,7 +20,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-WELLS = ["XDW1 m1 vss ddnwpsub w=3u l=56u", "XDW2 m2 vss ddnwpsub w=3u l=16u"]
+WELLS = ["XDW1 m1 vss ddnwpsub w=3u l=26u", "XDW2 m2 vss ddnwpsub w=3u l=13u",
+         "XDW3 m3 vss ddnwpsub w=4u l=13u"]
+WELL_NODES = ("m1", "m2", "m3")
 HEADER = """* ff_hot: ff, 1.32 V, 70 C, res bcs, cap bcs, hbt bcs, dio_ff
 .lib {m}/cornerMOSlv.lib mos_ff
 .lib {m}/cornerMOShv.lib mos_ff
@@ -37,8 +39,8 @@ FIGURES = ("x_shift_mv", "y_shift_mv", "out_shift_mv", "junction_pa")
 
 def with_wells(text):
     """hamic_pr's netlist with one ddnwpsub on each of its wells, before its .ends."""
-    if text.count(".ends hamic_pr") != 1 or not all(f" {n} {n} " in text for n in ("m1", "m2")):
-        raise ValueError("hamic_pr no longer has the wells m1 and m2 this check expects")
+    if text.count(".ends hamic_pr") != 1 or not all(f" {n} {n} " in text for n in WELL_NODES):
+        raise ValueError("hamic_pr no longer has the wells " + ", ".join(WELL_NODES) + " this check expects")
     lines = "* n-well to substrate junctions (stand-in check only)\n" + "\n".join(WELLS) + "\n"
     return text.replace(".ends hamic_pr", lines + ".ends hamic_pr")
 
@@ -50,7 +52,7 @@ def deck(root, config, models):
         text = Path(root, config["library"]["schematic"].format(cell=cell)).read_text()
         cells += (with_wells(text) if cell == "hamic_pr" else text) + "\n"
     body = Path(root, "bench", "op.sp").read_text().split("\n", 1)[1]
-    parts = [f"abs(@d.xdut.xafe.xch.xprx.{w}.{d}[id])" for w in ("xdw1", "xdw2")
+    parts = [f"abs(@d.xdut.xafe.xch.xprx.{w}.{d}[id])" for w in ("xdw1", "xdw2", "xdw3")
              for d in ("douter", "douteredge0", "doutcapcorner", "doutcaparea")]
     probe = "let ij = (" + " + ".join(parts) + ") * 1e12\necho \"junction_pa = $&ij\"\n"
     body = body.replace(".endc", probe + ".endc", 1)

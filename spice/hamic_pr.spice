@@ -1,75 +1,116 @@
-* hamic_pr: balanced series PMOS pseudo-resistor (across Cf, x to out, and its twin from y to vref).
-* Ports: a b (the two ends, interchangeable in the I-V), vbpr (gate line of the follower sinks, from
-*        hamic_bias), vdd (follower drains), vss.
-* What it must do (docs/design-log.md, items 2, 3, 13 to 20 and 24): carry the input pair's net gate
+* hamic_pr: series PMOS pseudo-resistor (across Cf, x to out, and its twin from y to vref).
+* Ports: a (x or y: the end the input pair's gate current flows into), b (out or vref), vbpr (gate line
+*        of the follower sinks, from hamic_bias), vdd (follower drains), vss.
+* What it must do (docs/design-log.md, items 2, 3, 13 to 20, 24 and 25): carry the input pair's net gate
 * current (+19 / +39 / +48 pA into x and y at ss_cold / tt / ff_hot with x at vref, falling as x rises:
-* 0.03 / 0.13 / 0.6 pA/mV) with a drop under 100 mV, keep a small-signal resistance of at least
-* 1.6 GOhm there (f_hp <= 10 Hz with Cf = 10 pF), and do both in every mismatch sample.
-* Structure (the balanced series PMOS element of "A 16-Channel CMOS Reconfigurable Recording Unit ...",
-* section 2.3.3, with each stage's gate held by a follower): two balanced stages in series, a - stage 1
-* - c1 - stage 2 - b. Each stage is two PMOS back to back, sources and n-well on a middle node m, gates
-* on vg; an NMOS source follower (gate on m) holds vg one VGS below m, so the stage's VSG, and with it
-* its forward current If, is set by the follower's bias and not by the node potentials. A stage
-* carrying I drops UT ln((If+I)/(If-I)) and has r = UT (1/(If-I) + 1/(If+I)).
-* Operating region: both cells (x and y side) are this cell; y settles where the gate current meets
-* the element's I-V, the OTA copies y to x, and out sits at x minus the same drop, so out - vref is the
-* difference of two drops at one current. That difference stays small only while no stage of the x
-* cell reaches its current limit: then out runs toward the OTA's floor. I/If at the operating point,
-* stage 1 / stage 2, If fitted to UT ln((If+I)/(If-I)) on the hand-run I-V of each stage: 0.33 /
-* 0.40 at ss_cold, 0.83 / 0.34 at tt, 0.62 / 0.08 at ff_hot. At tt stage 1 is the closest: its drop
-* reaches 100 mV at about 1.4 times the operating current (hand-run I-V), against an If spread of 7 to
-* 9 %.
-* The two stages share the drop in proportions that move with the corner: stage 1 (follower whose VGS
-* follows the PMOS threshold most closely, If 1.72 / 1 / 1.18 at ss_cold / tt / ff_hot) sets r at tt
-* and ff_hot; stage 2 (follower whose VGS rises faster than the PMOS threshold in the cold, If
-* 0.50 / 1 / 3.3) adds r at ss_cold, where the gate current is 0.45 of tt.
-* Mismatch: every device is a 16-unit (follower) or 4-unit (PMOS) composite of the unit geometry, so
-* the corner shape of If stays that of the unit (hand run: ss/tt and ff/tt within 6 % of the single
-* unit's) while the device area grows 16 and 4 times. Parallel fingers are written with m, and the kit's
-* m copies share one mismatch draw in simulation, so the simulated spread is that of one finger moved
-* four times: an upper bound for fingers drawn apart. Spread of If of one stage, 40 or 60 instances in one
-* operating point on mos_tt_mismatch (hand run): 7 to 9 % (one sigma), against 20 % (old stage 1)
-* and 29 to 31 % (old stage 2) for the single small devices.
-* Stage order: stage 1 on a. The order and the internal node count decide whether the simulator's
-* operating point converges from its zero start without the transient fallback (the node c1 between
-* two current-limiting stages is what makes it fragile; one stage alone always converged). This order,
-* with no .nodeset, converged in every nominal corner deck and in the 20 tt mismatch samples of the
-* default draw, but not in 7 of a second draw of 20 (seed 2).
-* The n-wells sit on m1 and m2 (no bias on a well junction); their junctions to the substrate are not
-* in this netlist (signoff/pending, hamic_pr:well_junction): `make well` adds them at ff_hot and checks
-* the channel's DC.
+* 0.03 / 0.13 / 0.6 pA/mV) from a to b with a drop under 100 mV, keep a small-signal resistance of at
+* least 1.6 GOhm there (f_hp <= 10 Hz with Cf = 10 pF; 1.8 GOhm at cap bcs), in every mismatch sample,
+* with an operating point that ngspice finds without its transient fallback.
+* Structure (the series PMOS element of "A 16-Channel CMOS Reconfigurable Recording Unit ...", section
+* 2.3.3, with each gate held by a follower): a chain of source-referenced halves. Half k is one PMOS
+* (source and n-well on mk, drain on the next node) whose gate vgk an NMOS source follower (gate on mk,
+* 7.5 nA sink) holds one VGS below mk: its VSG, and so its current limit Ifk, is set by bias, not by the
+* node potentials. A half carrying I drops -UT ln(1 - I/Ifk) and adds r = UT/(Ifk - I). The first device,
+* a to m1 on vg1, is the opposite half: it conducts from its source a (no limit), drops UT ln(1 + I/If)
+* and adds UT/(If + I). Three limited halves in series: each runs far from its limit (loads printed by
+* the pr bench), and the chain has no node between two drains.
+* Why a chain of halves and not balanced stages (a - m - c - m' - b, the previous cell): a node between
+* two drains (c) sits between two current-limited devices, and ngspice's operating point fell back to its
+* transient start in 12 of 21 tt decks with two stages; with the chain, each inner node is a source and
+* well, and the same decks converge (design log, item 25). The direction of the gate current is fixed
+* (into x and y at every corner and sample, op bench), so the limited halves face it.
+* Corner shape: If of one half goes with its follower's and its PMOS's geometry (pr bench, design log
+* item 25): halves 1 and 2 (0.3 um PMOS, 0.6/0.3 followers in deep weak inversion) have If ss : tt : ff
+* about 2.5 : 1 : 0.7 and set r at tt and ff_hot; half 3 (0.15 um fingers, 0.5/1 followers, whose VGS
+* rises in the cold faster than the PMOS threshold) has about 0.5 : 1 : 3.3 and sets r at ss_cold, where
+* the gate current is lowest. In series r adds, so the sum stays within 2.3 to 2.6 GOhm over corners.
+* Every device is at most 10 um long (the kit's sg13_lv models are fitted to 10 um: review R15); the
+* limits are set by the followers and widths, not by long stacks (stacked PMOS made the operating point
+* fragile: design log, item 25). Parallel fingers are separate instances (the kit's m copies share one
+* mismatch draw, so they would not average in simulation).
+* The .nodeset is a starting guess from the design's own DC (m1 to m3 a few tens of mV above vref =
+* 0.50 V, op bench); the solution found satisfies every node.
+* The n-wells sit on m1 (PMOS E and 1), m2 and m3; their junctions to the substrate are not in this
+* netlist (signoff/pending, hamic_pr:well_junction): `make well` adds them at ff_hot.
 .subckt hamic_pr a b vbpr vdd vss
-* stage 1 PMOS: four 0.15 um fingers (m=4), 26 um long. 0.15 um is the width whose If corner shape was
-* measured with this follower; 26 um sets If at tt so that x shifts 72 mV (hand-run I-V sweep of L 8
-* to 32 um, checked in the channel); 15.6 um2 a device for the threshold's share of the If spread
-XM1A a vg1 m1 m1 sg13_lv_pmos w=0.15u l=26.0u m=4
-XM1B c1 vg1 m1 m1 sg13_lv_pmos w=0.15u l=26.0u m=4
-* stage 1 follower: 4 in series x 4 in parallel of the 0.6 um / 0.3 um four-finger unit: same W/L and
-* current density as one unit (so the same VGS and the same If ratio ff/tt of 1.18, the least rise of
-* the hand-run geometry sweep), 16 times its gate area (2.9 um2) for matching
-XF11 vdd m1 f1_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4 m=4
-XF12 f1_1 m1 f1_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4 m=4
-XF13 f1_2 m1 f1_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4 m=4
-XF14 f1_3 m1 vg1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4 m=4
-* stage 1 sink, 7.5 nA: four 0.15 um / 10 um in series, the unit of the vbpr diode in hamic_bias (a
-* 4x larger sink was measured and did not narrow the If spread: not used)
-XS11 vg1 vbpr s1_1 vss sg13_lv_nmos w=0.15u l=10u m=1
-XS12 s1_1 vbpr s1_2 vss sg13_lv_nmos w=0.15u l=10u m=1
-XS13 s1_2 vbpr s1_3 vss sg13_lv_nmos w=0.15u l=10u m=1
-XS14 s1_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u m=1
-* stage 2 PMOS: four 0.15 um fingers, 6 um long: sets f_hp at ss_cold to 6.2 Hz without raising the tt
-* shift by more than a few mV (fitted If 0.83 / 2.4 / 7 times stage 1's at ss_cold / tt / ff_hot)
-XM2A c1 vg2 m2 m2 sg13_lv_pmos w=0.15u l=6.0u m=4
-XM2B b vg2 m2 m2 sg13_lv_pmos w=0.15u l=6.0u m=4
-* stage 2 follower: 4 in series x 4 in parallel of the 0.5 um / 1 um unit: its VGS at 7.5 nA rises in
-* the cold by more than the PMOS threshold (If 0.50 of tt at ss_cold); 8 um2 of gate for matching
-XF21 vdd m2 f2_1 vss sg13_lv_nmos w=0.5u l=1u m=4
-XF22 f2_1 m2 f2_2 vss sg13_lv_nmos w=0.5u l=1u m=4
-XF23 f2_2 m2 f2_3 vss sg13_lv_nmos w=0.5u l=1u m=4
-XF24 f2_3 m2 vg2 vss sg13_lv_nmos w=0.5u l=1u m=4
-* stage 2 sink, 7.5 nA: as stage 1's
-XS21 vg2 vbpr s2_1 vss sg13_lv_nmos w=0.15u l=10u m=1
-XS22 s2_1 vbpr s2_2 vss sg13_lv_nmos w=0.15u l=10u m=1
-XS23 s2_2 vbpr s2_3 vss sg13_lv_nmos w=0.15u l=10u m=1
-XS24 s2_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u m=1
+* opposite half, a to m1: 0.3 um / 10 um on vg1, the same device as half 1 (its If is half 1's)
+XMPE1 a vg1 m1 m1 sg13_lv_pmos w=0.3u l=10u
+* half 1, m1 to m2: 0.3 um / 10 um; 0.3 um is the width whose If falls at ff_hot (0.7 of tt), the longest
+* length in the kit's fitted range
+XMP11 m2 vg1 m1 m1 sg13_lv_pmos w=0.3u l=10u
+* follower 1: 4 in series x 4 in parallel of the 0.6 um / 0.3 um four-finger unit (W/L 8, deep weak
+* inversion at 7.5 nA: If ss/tt high, ff/tt low), 11.5 um2 of gate for matching
+XMF11a vdd m1 mf1_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF11b vdd m1 mf1_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF11c vdd m1 mf1_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF11d vdd m1 mf1_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF12a mf1_1 m1 mf1_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF12b mf1_1 m1 mf1_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF12c mf1_1 m1 mf1_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF12d mf1_1 m1 mf1_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF13a mf1_2 m1 mf1_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF13b mf1_2 m1 mf1_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF13c mf1_2 m1 mf1_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF13d mf1_2 m1 mf1_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF14a mf1_3 m1 vg1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF14b mf1_3 m1 vg1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF14c mf1_3 m1 vg1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF14d mf1_3 m1 vg1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+* sink 1, 7.5 nA: four 0.15 um / 10 um in series on vbpr, the unit of the vbpr diode in hamic_bias
+XMS11 vg1 vbpr ms1_1 vss sg13_lv_nmos w=0.15u l=10u
+XMS12 ms1_1 vbpr ms1_2 vss sg13_lv_nmos w=0.15u l=10u
+XMS13 ms1_2 vbpr ms1_3 vss sg13_lv_nmos w=0.15u l=10u
+XMS14 ms1_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u
+* half 2, m2 to m3: as half 1
+XMP21 m3 vg2 m2 m2 sg13_lv_pmos w=0.3u l=10u
+* follower 2 and sink 2: as follower 1 and sink 1
+XMF21a vdd m2 mf2_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF21b vdd m2 mf2_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF21c vdd m2 mf2_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF21d vdd m2 mf2_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF22a mf2_1 m2 mf2_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF22b mf2_1 m2 mf2_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF22c mf2_1 m2 mf2_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF22d mf2_1 m2 mf2_2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF23a mf2_2 m2 mf2_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF23b mf2_2 m2 mf2_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF23c mf2_2 m2 mf2_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF23d mf2_2 m2 mf2_3 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF24a mf2_3 m2 vg2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF24b mf2_3 m2 vg2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF24c mf2_3 m2 vg2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMF24d mf2_3 m2 vg2 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
+XMS21 vg2 vbpr ms2_1 vss sg13_lv_nmos w=0.15u l=10u
+XMS22 ms2_1 vbpr ms2_2 vss sg13_lv_nmos w=0.15u l=10u
+XMS23 ms2_2 vbpr ms2_3 vss sg13_lv_nmos w=0.15u l=10u
+XMS24 ms2_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u
+* half 3, m3 to b: four 0.15 um / 10 um fingers (If 0.5 of tt at ss_cold with its follower)
+XMP31a b vg3 m3 m3 sg13_lv_pmos w=0.15u l=10u
+XMP31b b vg3 m3 m3 sg13_lv_pmos w=0.15u l=10u
+XMP31c b vg3 m3 m3 sg13_lv_pmos w=0.15u l=10u
+XMP31d b vg3 m3 m3 sg13_lv_pmos w=0.15u l=10u
+* follower 3: 4 in series x 4 in parallel of 0.5 um / 1 um (W/L 0.125: its VGS at 7.5 nA rises in the
+* cold by more than the PMOS threshold), 8 um2 of gate
+XMF31a vdd m3 mf3_1 vss sg13_lv_nmos w=0.5u l=1u
+XMF31b vdd m3 mf3_1 vss sg13_lv_nmos w=0.5u l=1u
+XMF31c vdd m3 mf3_1 vss sg13_lv_nmos w=0.5u l=1u
+XMF31d vdd m3 mf3_1 vss sg13_lv_nmos w=0.5u l=1u
+XMF32a mf3_1 m3 mf3_2 vss sg13_lv_nmos w=0.5u l=1u
+XMF32b mf3_1 m3 mf3_2 vss sg13_lv_nmos w=0.5u l=1u
+XMF32c mf3_1 m3 mf3_2 vss sg13_lv_nmos w=0.5u l=1u
+XMF32d mf3_1 m3 mf3_2 vss sg13_lv_nmos w=0.5u l=1u
+XMF33a mf3_2 m3 mf3_3 vss sg13_lv_nmos w=0.5u l=1u
+XMF33b mf3_2 m3 mf3_3 vss sg13_lv_nmos w=0.5u l=1u
+XMF33c mf3_2 m3 mf3_3 vss sg13_lv_nmos w=0.5u l=1u
+XMF33d mf3_2 m3 mf3_3 vss sg13_lv_nmos w=0.5u l=1u
+XMF34a mf3_3 m3 vg3 vss sg13_lv_nmos w=0.5u l=1u
+XMF34b mf3_3 m3 vg3 vss sg13_lv_nmos w=0.5u l=1u
+XMF34c mf3_3 m3 vg3 vss sg13_lv_nmos w=0.5u l=1u
+XMF34d mf3_3 m3 vg3 vss sg13_lv_nmos w=0.5u l=1u
+* sink 3: as sink 1
+XMS31 vg3 vbpr ms3_1 vss sg13_lv_nmos w=0.15u l=10u
+XMS32 ms3_1 vbpr ms3_2 vss sg13_lv_nmos w=0.15u l=10u
+XMS33 ms3_2 vbpr ms3_3 vss sg13_lv_nmos w=0.15u l=10u
+XMS34 ms3_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u
+.nodeset v(a)=0.55 v(b)=0.5 v(m1)=0.54 v(m2)=0.53 v(m3)=0.51 v(vg1)=0.34 v(vg2)=0.33 v(vg3)=0.31
 .ends hamic_pr

@@ -1,0 +1,47 @@
+HAMIC pr: the pseudo-resistor alone at a DC test current near the gate current it carries
+* hamic_pr with its follower sinks' gate line vbpr from hamic_bias (iref 500 nA from vdd, as the channel;
+* idac held where the DAC's reference diode holds it, 0.4 V below vdd). A DC test current flows from a
+* through the cell into b, held at vref = 0.50 V: about the net gate current that the channel's pr
+* carries (the op bench's ig_pa, with x settled where the gate current meets the cell): 18 pA at 0 C
+* (ss_cold), 30 pA at 27 C (tt), 18 pA at 70 C (ff_hot), chosen from the simulation temperature.
+* Printed:
+*   drop_mv  v(a) - v(b)
+*   r_gohm   small-signal resistance at the test current (AC current of 1 A into a at 1 mHz; the
+*            cell's few fF of capacitance are negligible there)
+*   loadk    I/If of limited half k: a half whose PMOS is in weak inversion carries I = If (1 - e^(-V/UT))
+*            with V its drain-source voltage (mk to the next node), so I/If = 1 - e^(-V/UT)
+*   ifk_pa   its current limit If = I / (I/If)
+Vdd  vdd 0 {vdd}
+Iref vdd iref 500n
+Vid  idac 0 {vdd-0.4}
+Xb   iref vbp vbn vbnc vbpc idac vbpr vdd 0 hamic_bias
+Vb   b 0 0.5
+Ia   b a dc 0 ac 1
+* the test current in pA as a voltage, and a transconductor that draws it from b into a
+Bit  it 0 v = (temper > 13 && temper < 48) ? 30 : 18
+Gt   b a it 0 1e-12
+Xdut a b vbpr vdd 0 hamic_pr
+* thermal voltage from the simulation temperature
+But  ut 0 v = 8.617333e-5 * (temper + 273.15)
+.control
+op
+let drop = (v(a) - v(b)) * 1e3
+let itst = v(it) * 1e-12
+let ld1 = 1 - exp(-(v(xdut.m1) - v(xdut.m2)) / v(ut))
+let ld2 = 1 - exp(-(v(xdut.m2) - v(xdut.m3)) / v(ut))
+let ld3 = 1 - exp(-(v(xdut.m3) - v(b)) / v(ut))
+let if1 = itst / ld1 * 1e12
+let if2 = itst / ld2 * 1e12
+let if3 = itst / ld3 * 1e12
+echo "drop_mv = $&drop"
+echo "load1 = $&ld1"
+echo "load2 = $&ld2"
+echo "load3 = $&ld3"
+echo "if1_pa = $&if1"
+echo "if2_pa = $&if2"
+echo "if3_pa = $&if3"
+ac lin 1 1m 1m
+let r = abs(v(a) - v(b)) / 1e9
+echo "r_gohm = $&r"
+.endc
+.end
