@@ -8,9 +8,11 @@ HAMIC pr: the pseudo-resistor alone at a DC test current near the gate current i
 *   drop_mv  v(a) - v(b)
 *   r_gohm   small-signal resistance at the test current (AC current of 1 A into a at 1 mHz; the
 *            cell's few fF of capacitance are negligible there)
-*   loadk    I/If of limited half k: a half whose PMOS is in weak inversion carries I = If (1 - e^(-V/UT))
-*            with V its drain-source voltage (mk to the next node), so I/If = 1 - e^(-V/UT)
+*   loadk    I/If of limited half k: a half whose PMOS is in weak inversion carries
+*            I = If (1 - e^(-V/UT)) with V its drain-source voltage (mk to the next node), so
+*            I/If = 1 - e^(-V/UT)
 *   ifk_pa   its current limit If = I / (I/If)
+*   isink_na the current of follower 1's sink (the vbpr mirror's copy)
 Vdd  vdd 0 {vdd}
 Iref vdd iref 500n
 Vid  idac 0 {vdd-0.4}
@@ -40,6 +42,8 @@ echo "load3 = $&ld3"
 echo "if1_pa = $&if1"
 echo "if2_pa = $&if2"
 echo "if3_pa = $&if3"
+let isk = abs(@n.xdut.xms11.nsg13_lv_nmos[ids]) * 1e9
+echo "isink_na = $&isk"
 ac lin 1 1m 1m
 let r = abs(v(a) - v(b)) / 1e9
 echo "r_gohm = $&r"

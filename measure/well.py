@@ -40,7 +40,8 @@ FIGURES = ("x_shift_mv", "y_shift_mv", "out_shift_mv", "junction_pa")
 def with_wells(text):
     """hamic_pr's netlist with one ddnwpsub on each of its wells, before its .ends."""
     if text.count(".ends hamic_pr") != 1 or not all(f" {n} {n} " in text for n in WELL_NODES):
-        raise ValueError("hamic_pr no longer has the wells " + ", ".join(WELL_NODES) + " this check expects")
+        raise ValueError("hamic_pr no longer has the wells " + ", ".join(WELL_NODES)
+                         + " this check expects")
     lines = "* n-well to substrate junctions (stand-in check only)\n" + "\n".join(WELLS) + "\n"
     return text.replace(".ends hamic_pr", lines + ".ends hamic_pr")
 

@@ -16,7 +16,8 @@
 * 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
 * the mirror's and the DAC reference's VDS differences; design log, item 11).
 * vbpr: gate line of the hamic_pr follower sinks, 15 nA from vbp (see below).
-* Own current: 500 nA iref + 3 x 250 nA + 21 nA (idac) + 15 nA (vbpr) = 1.29 uA.
+* Own current: 500 nA iref + 3 x 250 nA + 21 nA (idac) + 15 nA (vbpr) = 1.29 uA (the pseudo-resistors'
+* six follower sinks add 45 nA).
 .subckt hamic_bias iref vbp vbn vbnc vbpc idac vbpr vdd vss
 * iref diode: nmos_tt L=10: 0.5 uA in 2 x 1.375 um, 3 in series: ID/W=5.5e-7 A/um a segment, gm/ID 10, VDSsat 0.19 V
 XMN0A iref iref n0a vss sg13_lv_nmos w=2.75u l=10u ng=2
@@ -93,12 +94,12 @@ XMI35 ai34 vbn ai35 vss sg13_lv_nmos w=1.375u l=9.45u
 XMI36 ai35 vbn ai36 vss sg13_lv_nmos w=1.375u l=9.45u
 XMI37 ai36 vbn ai37 vss sg13_lv_nmos w=1.375u l=9.45u
 XMI38 ai37 vbn vss vss sg13_lv_nmos w=1.375u l=9.45u
-* vbpr: gate line of the pseudo-resistors' follower sinks (hamic_pr: four sinks of 7.5 nA). 16 units of
-* the vbp diode (3.75 um / 1 um) in series: 1:16 of its 250 nA, 15 nA at every corner (14.8 / 15.1 /
-* 15.4 nA, hand run); into an NMOS diode of four 0.3 um (2 x 0.15 um fingers) / 10 um in series, twice
-* the hamic_pr sink (four 0.15 um / 10 um in series): long and narrow so that its VGS stays above 4 UT
-* at ff_hot (0.17 V) and the sinks, with 0.25 to 0.5 V across them, copy it within 3 % (7.35 / 7.54 /
-* 7.75 nA at ss_cold / tt / ff_hot, in the channel)
+* vbpr: gate line of the pseudo-resistors' follower sinks (hamic_pr: three sinks of 7.5 nA a cell, two
+* cells). 16 units of the vbp diode (3.75 um / 1 um) in series: 1:16 of its 250 nA, about 15 nA at every
+* corner; into an NMOS diode of four 0.3 um (2 x 0.15 um fingers) / 10 um in series, twice the hamic_pr
+* sink (four 0.15 um / 10 um in series): long and narrow so that its VGS stays above 4 UT at ff_hot and
+* the sinks, with 0.1 to 0.4 V across them, copy it within 5 % (7.33 / 7.56 / 7.86 nA at ss_cold / tt /
+* ff_hot: isink_na, signoff sim signoff/hamic.toml pr --corner CORNER)
 XMR1 r1 vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
 XMR2 r2 vbp r1 vdd sg13_lv_pmos w=3.75u l=1u
 XMR3 r3 vbp r2 vdd sg13_lv_pmos w=3.75u l=1u

@@ -12,31 +12,30 @@
 * 7.5 nA sink) holds one VGS below mk: its VSG, and so its current limit Ifk, is set by bias, not by the
 * node potentials. A half carrying I drops -UT ln(1 - I/Ifk) and adds r = UT/(Ifk - I). The first device,
 * a to m1 on vg1, is the opposite half: it conducts from its source a (no limit), drops UT ln(1 + I/If)
-* and adds UT/(If + I). Three limited halves in series: each runs far from its limit (loads printed by
-* the pr bench), and the chain has no node between two drains.
+* and adds UT/(If + I). Three limited halves in series, each far from its limit.
 * Why a chain of halves and not balanced stages (a - m - c - m' - b, the previous cell): a node between
 * two drains (c) sits between two current-limited devices, and ngspice's operating point fell back to its
-* transient start in 12 of 21 tt decks with two stages; with the chain, each inner node is a source and
-* well, and the same decks converge (design log, item 25). The direction of the gate current is fixed
-* (into x and y at every corner and sample, op bench), so the limited halves face it.
-* Corner shape: If of one half goes with its follower's and its PMOS's geometry (pr bench, design log
-* item 25): halves 1 and 2 (0.3 um PMOS, 0.6/0.3 followers in deep weak inversion) have If ss : tt : ff
-* about 2.5 : 1 : 0.7 and set r at tt and ff_hot; half 3 (0.15 um fingers, 0.5/1 followers, whose VGS
-* rises in the cold faster than the PMOS threshold) has about 0.5 : 1 : 3.3 and sets r at ss_cold, where
-* the gate current is lowest. In series r adds, so the sum stays within 2.3 to 2.6 GOhm over corners.
+* transient start in most mismatch decks with two such stages; the chain has no such node, and no PMOS
+* stacks (whose inner nodes are of the same kind). It falls back far less often, not never (design log,
+* item 25; signoff/pending, pr_op_fallback). The gate current flows into x and y at every corner and in
+* every sample (op bench, ig_pa), so the limited halves face it.
+* Corner shape (pr bench, if1_pa to if3_pa, at ss_cold / tt / ff_hot): halves 1 and 2 (0.3 um PMOS,
+* followers of W/L 8 in deep weak inversion) have If 143 / 65 / 41 pA and set r at tt and ff_hot; half 3
+* (0.15 um fingers, followers of W/L 0.125, whose VGS rises in the cold faster than the PMOS threshold)
+* has 29 / 60 / 139 pA and sets r at ss_cold, where the gate current is lowest. In series r adds:
+* r_gohm 2.28 / 2.22 / 2.60 at 18 / 30 / 18 pA, with each half's I/If at most 0.62 (load1 to load3).
 * Every device is at most 10 um long (the kit's sg13_lv models are fitted to 10 um: review R15); the
-* limits are set by the followers and widths, not by long stacks (stacked PMOS made the operating point
-* fragile: design log, item 25). Parallel fingers are separate instances (the kit's m copies share one
-* mismatch draw, so they would not average in simulation).
-* The .nodeset is a starting guess from the design's own DC (m1 to m3 a few tens of mV above vref =
-* 0.50 V, op bench); the solution found satisfies every node.
+* limits come from the followers and widths, not from long stacks. Parallel fingers are separate
+* instances (the kit's m copies share one mismatch draw, so they would not average in simulation).
+* The .nodeset is a starting guess from the design's own DC (a and m1 to m3 a few tens of mV above
+* vref = 0.50 V, b at vref, the gates one follower VGS below); the solution found satisfies every node.
 * The n-wells sit on m1 (PMOS E and 1), m2 and m3; their junctions to the substrate are not in this
 * netlist (signoff/pending, hamic_pr:well_junction): `make well` adds them at ff_hot.
 .subckt hamic_pr a b vbpr vdd vss
 * opposite half, a to m1: 0.3 um / 10 um on vg1, the same device as half 1 (its If is half 1's)
 XMPE1 a vg1 m1 m1 sg13_lv_pmos w=0.3u l=10u
-* half 1, m1 to m2: 0.3 um / 10 um; 0.3 um is the width whose If falls at ff_hot (0.7 of tt), the longest
-* length in the kit's fitted range
+* half 1, m1 to m2: 0.3 um / 10 um; 0.3 um is a width whose If falls at ff_hot (0.63 of tt with this
+* follower), 10 um the longest length in the kit's fitted range
 XMP11 m2 vg1 m1 m1 sg13_lv_pmos w=0.3u l=10u
 * follower 1: 4 in series x 4 in parallel of the 0.6 um / 0.3 um four-finger unit (W/L 8, deep weak
 * inversion at 7.5 nA: If ss/tt high, ff/tt low), 11.5 um2 of gate for matching
@@ -84,7 +83,7 @@ XMS21 vg2 vbpr ms2_1 vss sg13_lv_nmos w=0.15u l=10u
 XMS22 ms2_1 vbpr ms2_2 vss sg13_lv_nmos w=0.15u l=10u
 XMS23 ms2_2 vbpr ms2_3 vss sg13_lv_nmos w=0.15u l=10u
 XMS24 ms2_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u
-* half 3, m3 to b: four 0.15 um / 10 um fingers (If 0.5 of tt at ss_cold with its follower)
+* half 3, m3 to b: four 0.15 um / 10 um fingers (If 0.48 of tt at ss_cold with its follower)
 XMP31a b vg3 m3 m3 sg13_lv_pmos w=0.15u l=10u
 XMP31b b vg3 m3 m3 sg13_lv_pmos w=0.15u l=10u
 XMP31c b vg3 m3 m3 sg13_lv_pmos w=0.15u l=10u
