@@ -214,3 +214,15 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     2 of 63 op decks on the default draw (tt samples 3 and 20), 1 of 63 with --seed 1 (ss_cold sample
     5) and 6 of 63 with --seed 2 (tt samples 1 and 8, ss_cold samples 5, 8, 16 and 20); no nominal deck
     of the op, ac and noise benches falls back.
+26. **The channel with the chain of halves** (signoff sim signoff/hamic.toml BENCH --corner CORNER -j 2;
+    default draw unless named). At ss_cold / tt / ff_hot: x 32.4 / 66.1 / 55.5 mV over vref, out 0.3 /
+    1.4 / 11.6 mV (op); over 20 mismatch samples x 28.4 to 38.7 / 62.4 to 74.9 (converged decks) / 37.0
+    to 76.8 mV and out at most 7.1 / 16.4 / 19.8 mV. f_hp 5.14 / 5.20 / 6.09 Hz, over 20 samples at
+    ff_hot 4.34 to 7.15 Hz (row f_hp_mismatch; the tt run's 20 samples held 3.8 Hz and up except in its
+    two fallen-back decks, 19.9 Hz at most); gain 25.98 / 25.99 / 25.97 dB, f_lp 58.1 / 59.2 / 56.0 kHz
+    (ac); noise 4.44 / 4.97 / 6.63 uVrms (noise); step ratio 15.03 / 14.99 / 14.98, over 20 samples
+    14.84 to 15.24 / 14.80 to 15.18 / 14.81 to 15.14, no deck fallen back (step, the TEST-mode operating
+    point at ss_cold included); phase margin 89.2 / 88.0 / 87.5 deg (loop, --samples 0; its tt deck
+    fell back). modes at ff_hot (--samples 0): cc_step2 31.5 mV (29.9 with item 24's cell), gain_mea
+    17.5 dB (item 21: S_MEA's gate current, not this cell). make well: x, y, out 54.7 / 54.7 / 11.3 mV
+    with 1.53 pA of junction current a cell at ff_hot.
