@@ -189,12 +189,12 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
     stage 1 at 0.83 of its limit at tt, f_hp 9.0 Hz at ff_hot, and its operating point fell back to
     ngspice's transient start in the ss_cold nominal op deck and in every ss_cold mismatch sample of the
     op bench (`signoff sim signoff/hamic.toml op --corner ss_cold -j 2`: every sample x 290 mV, out 157
-    to 200 mV from vref). Attempts, each on the channel's own op decks (signoff sim op, then the same decks
-    with the cell swapped):
+    to 200 mV from vref). Attempts, each on the channel's own op decks (signoff sim op, then the same
+    decks with the cell swapped):
     - Two balanced stages of new geometry (a wide 1.0 um PMOS stage whose If falls at ff_hot, and a
       narrow-PMOS stage whose If falls at ss_cold): the corners fitted (x 62 mV at tt, 52 mV at ff_hot),
-      but 12 of 21 tt decks and all 21 ss_cold decks fell back. A .nodeset on the inner nodes (c1, m1, m2,
-      vg1, vg2; then with a and b too) changed nothing useful (11 of 20 tt samples fell back).
+      but 12 of 21 tt decks and all 21 ss_cold decks fell back. A .nodeset on the inner nodes (c1, m1,
+      m2, vg1, vg2; then with a and b too) changed nothing useful (11 of 20 tt samples fell back).
     - Cause, isolated by swapping one instance at a time: one balanced stage always converged; two in
       series failed, mostly in pr_y (y carries the gate current); and so did one stage whose PMOS were
       twelve devices in series (15 of 20 ss_cold samples). The nodes that break the operating point lie
@@ -208,8 +208,8 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
       halves 1 and 2 (0.3 um, W/L 8 followers) If 143 / 65 / 41 pA at ss_cold / tt / ff_hot, half 3
       (4 x 0.15 um, W/L 0.125 followers) 29 / 60 / 139 pA; r 2.28 / 2.22 / 2.60 GOhm at 18 / 30 / 18 pA,
       I/If at most 0.62 (`signoff sim signoff/hamic.toml pr --corner CORNER`). A .nodeset on a, b, m1 to
-      m3 and vg1 to vg3 from the cell's DC took the fallbacks of the default draw from 3 of 63 op decks to
-      2 of 63. Channel figures in item 26.
+      m3 and vg1 to vg3 from the cell's DC took the fallbacks of the default draw from 3 of 63 op decks
+      to 2 of 63. Channel figures in item 26.
     Still open (signoff/pending, pr_op_fallback): the operating point falls back in a few mismatch decks,
     2 of 63 op decks on the default draw (tt samples 3 and 20), 1 of 63 with --seed 1 (ss_cold sample
     5) and 6 of 63 with --seed 2 (tt samples 1 and 8, ss_cold samples 5, 8, 16 and 20); no nominal deck
