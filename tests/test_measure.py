@@ -300,8 +300,9 @@ def test_well_judge_reads_figures_and_flags_a_shift():
 
 def test_well_adds_one_junction_per_well():
     from measure import well
-    cell = ".subckt hamic_pr a b vbpr vdd vss\nXM1A a vg1 m1 m1 p\nXM2A c vg2 m2 m2 p\n.ends hamic_pr\n"
+    cell = (".subckt hamic_pr a b vbpr vdd vss\nXM1 m2 vg1 m1 m1 p\nXM2 m3 vg2 m2 m2 p\n"
+            "XM3 b vg3 m3 m3 p\n.ends hamic_pr\n")
     out = well.with_wells(cell)
-    assert out.count("ddnwpsub") == 2 and out.index("XDW1") < out.index(".ends hamic_pr")
+    assert out.count("ddnwpsub") == 3 and out.index("XDW3") < out.index(".ends hamic_pr")
     with pytest.raises(ValueError):
-        well.with_wells(cell.replace(" m2 m2 ", " m3 m3 "))
+        well.with_wells(cell.replace(" m3 m3 ", " m4 m4 "))

@@ -184,9 +184,9 @@ Each design failure met, with its cause and its fix. Newest last. Figures name t
 
 ## Corners and mismatch
 
-25. **The pseudo-resistor's operating point: a node between two drains, and PMOS stacks.** Review R9, R15,
-    R16. The cell of item 24 had 26 um devices (the kit's sg13_lv models are fitted to 10 um at most),
-    stage 1 at 0.83 of its limit at tt, f_hp 9.0 Hz at ff_hot, and its operating point fell back to
+25. **The pseudo-resistor's operating point: a node between two drains, and PMOS stacks.** Review R9,
+    R15, R16. The cell of item 24 had 26 um devices (the kit's sg13_lv models are fitted to 10 um at
+    most), stage 1 at 0.83 of its limit at tt, f_hp 9.0 Hz at ff_hot, and its operating point fell back to
     ngspice's transient start in the ss_cold nominal op deck and in every ss_cold mismatch sample of the
     op bench (`signoff sim signoff/hamic.toml op --corner ss_cold -j 2`: every sample x 290 mV, out 157
     to 200 mV from vref). Attempts, each on the channel's own op decks (signoff sim op, then the same
