@@ -271,3 +271,48 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     tt,ss_cold,ff_hot`); modes_gain_mea 25.91 / 25.91 / 25.95 dB and modes_recovery 0 ms at every corner.
     The hold switches stay the minimum hamic_tg_lk: a stronger hold pulls inn to ref, which is the one
     of the two electrodes further from the bath in IDLE.
+
+## The pseudo-resistor
+
+40. **The pseudo-resistor's operating point: a node between two drains, and PMOS stacks.** Review R9,
+    R15, R16. The cell of item 24 had 26 um devices (the kit's sg13_lv models are fitted to 10 um at
+    most), stage 1 at 0.83 of its limit at tt, f_hp 9.0 Hz at ff_hot, and its operating point fell back to
+    ngspice's transient start in the ss_cold nominal op deck and in every ss_cold mismatch sample of the
+    op bench (`signoff sim signoff/hamic.toml op --corner ss_cold -j 2`: every sample x 290 mV, out 157
+    to 200 mV from vref). Attempts, each on the channel's own op decks (signoff sim op, then the same
+    decks with the cell swapped):
+    - Two balanced stages of new geometry (a wide 1.0 um PMOS stage whose If falls at ff_hot, and a
+      narrow-PMOS stage whose If falls at ss_cold): the corners fitted (x 62 mV at tt, 52 mV at ff_hot),
+      but 12 of 21 tt decks and all 21 ss_cold decks fell back. A .nodeset on the inner nodes (c1, m1,
+      m2, vg1, vg2; then with a and b too) changed nothing useful (11 of 20 tt samples fell back).
+    - Cause, isolated by swapping one instance at a time: one balanced stage always converged; two in
+      series failed, mostly in pr_y (y carries the gate current); and so did one stage whose PMOS were
+      twelve devices in series (15 of 20 ss_cold samples). The nodes that break the operating point lie
+      between two drains (c1 between stages, the inner nodes of a PMOS stack), where the only conductance
+      is that of channels that may both be in saturation or off during gmin and source stepping.
+    - Fix: a chain of source-referenced halves, a - E - m1 - P1 - m2 - P2 - m3 - P3 - b. Each Pk has its
+      source and well on mk and its gate one follower VGS below mk, so it limits the current a to b at
+      Ifk; E (a to m1, gate vg1) conducts from its source a without limit. Three limited halves in
+      series put each one far from its limit, every device is one 10 um PMOS (or parallel fingers), and
+      there is no node between two drains. The corner shape comes from the followers and the PMOS width:
+      halves 1 and 2 (0.3 um, W/L 8 followers) If 143 / 65 / 41 pA at ss_cold / tt / ff_hot, half 3
+      (4 x 0.15 um, W/L 0.125 followers) 29 / 60 / 139 pA; r 2.28 / 2.22 / 2.60 GOhm at 18 / 30 / 18 pA,
+      I/If at most 0.62 (`signoff sim signoff/hamic.toml pr --corner CORNER`). A .nodeset on a, b, m1 to
+      m3 and vg1 to vg3 from the cell's DC took the fallbacks of the default draw from 3 of 63 op decks
+      to 2 of 63. Channel figures in item 41.
+    Still open (signoff/pending, pr_op_fallback): the operating point falls back in a few mismatch decks,
+    2 of 63 op decks on the default draw (tt samples 3 and 20), 1 of 63 with --seed 1 (ss_cold sample
+    5) and 6 of 63 with --seed 2 (tt samples 1 and 8, ss_cold samples 5, 8, 16 and 20); no nominal deck
+    of the op, ac and noise benches falls back.
+41. **The channel with the chain of halves** (signoff sim signoff/hamic.toml BENCH --corner CORNER -j 2;
+    default draw unless named). At ss_cold / tt / ff_hot: x 32.4 / 66.1 / 55.5 mV over vref, out 0.3 /
+    1.4 / 11.6 mV (op); over 20 mismatch samples x 28.4 to 38.7 / 62.4 to 74.9 (converged decks) / 37.0
+    to 76.8 mV and out at most 7.1 / 16.4 / 19.8 mV. f_hp 5.14 / 5.20 / 6.09 Hz, over 20 samples at
+    ff_hot 4.34 to 7.15 Hz (row f_hp_mismatch; the tt run's 20 samples held 3.8 Hz and up except in its
+    two fallen-back decks, 19.9 Hz at most); gain 25.98 / 25.99 / 25.97 dB, f_lp 58.1 / 59.2 / 56.0 kHz
+    (ac); noise 4.44 / 4.97 / 6.63 uVrms (noise); step ratio 15.03 / 14.99 / 14.98, over 20 samples
+    14.84 to 15.24 / 14.80 to 15.18 / 14.81 to 15.14, no deck fallen back (step, the TEST-mode operating
+    point at ss_cold included); phase margin 89.2 / 88.0 / 87.5 deg (loop, --samples 0; its tt deck
+    fell back). modes at ff_hot (--samples 0): cc_step2 31.5 mV (29.9 with item 24's cell), gain_mea
+    17.5 dB (item 21: S_MEA's gate current, not this cell). make well: x, y, out 54.7 / 54.7 / 11.3 mV
+    with 1.53 pA of junction current a cell at ff_hot.
