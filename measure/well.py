@@ -20,6 +20,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from measure import dc
+
 WELLS = ["XDW1 m1 vss ddnwpsub w=3u l=26u", "XDW2 m2 vss ddnwpsub w=3u l=13u",
          "XDW3 m3 vss ddnwpsub w=4u l=13u"]
 WELL_NODES = ("m1", "m2", "m3")
@@ -91,7 +93,11 @@ def main(argv=None):
     (out / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"Timestep too small|simulation\(s\) aborted|^Error", run.stdout, re.M):
         raise SystemExit(f"well: ngspice failed, see {out / 'run.log'}")
-    got, failed = judge(run.stdout)
+    if dc.FALLBACK.search(run.stdout + run.stderr):
+        raise SystemExit(f"well: the operating point fell back to ngspice's transient start, see {out / 'run.log'}")
+    # the op deck writes its figures to op.txt; the junction current is echoed to the log
+    figures = (out / "op.txt").read_text() if (out / "op.txt").is_file() else ""
+    got, failed = judge(figures + run.stdout)
     print("well_junction (ff_hot, junctions added): " + ", ".join(f"{k} = {v:.4g}" for k, v in got.items()))
     print("well_junction: " + ("met: x, y and out within 100 mV of vref" if not failed
                                else "MISSED: " + ", ".join(failed) + " over 100 mV"))
