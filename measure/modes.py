@@ -17,8 +17,8 @@ The enables and the code are read back from the waveform, so the figures follow 
   membrane) is left out and the step that the cell is charged by is kept (design log, item 26);
   kick_cell_mv: largest |membrane - membrane before| in the 2 ms after the make (the fixture's cell node);
 - rec_cc15_ms: time from the CC code's return from 15 to 0 until out, averaged over one period of the
-  sine, last lies more than 10 mV from vref, within the rest of the CC mode (50 ms); not printed if out
-  is still outside at the end of it.
+  sine, last lies more than 10 mV from its settled level (its mean over the last 2 ms of the CC mode,
+  50 ms after the return); not printed if out has not settled there or is still outside the band.
 """
 import argparse
 import sys
@@ -119,8 +119,17 @@ def reduce(d):
             back = [e for e in mine if e[1] == 15 and e[2] == 0]
             if len(back) != 1:
                 raise ValueError("expected one return of the CC code from 15 to 0")
+            # out returns to its own DC in CC mode, which at ff_hot lies 10 to 20 mV from vref (the two
+            # pseudo-resistors' drops differ): the target is out's mean over the last 2 ms of the CC mode,
+            # taken only if out has settled there (it moves by less than 2 mV over the last 5 ms) and lies
+            # within the output's 100 mV room (design log, item 42)
+            level = segments.mean_over(t, out - vref, t_end - 2e-3, t_end)
+            drift = level - segments.mean_over(t, out - vref, t_end - 7e-3, t_end - 5e-3)
             try:
-                figures["rec_cc15_ms"] = recovery(t, out - vref, back[0][0], t_end, settled=True)
+                if abs(drift) > 2e-3 or abs(level) > 0.1:
+                    raise ValueError(f"out not settled at the end of the CC mode (at {level * 1e3:.1f} mV "
+                                     f"from vref, moving {drift * 1e3:.1f} mV over the last 5 ms)")
+                figures["rec_cc15_ms"] = recovery(t, out - vref - level, back[0][0], t_end, settled=True)
             except ValueError as err:
                 print(f"rec_cc15_ms not measured: {err}")
         if mode == "test":

@@ -316,3 +316,25 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     fell back). modes at ff_hot (--samples 0): cc_step2 31.5 mV (29.9 with item 24's cell), gain_mea
     17.5 dB (item 21: S_MEA's gate current, not this cell). make well: x, y, out 54.7 / 54.7 / 11.3 mV
     with 1.53 pA of junction current a cell at ff_hot.
+
+## Corners and mismatch, the channel after the repairs
+
+42. **The CC recovery row measured against vref, where out does not settle at ff_hot.** With the chain
+    pseudo-resistor and the new switches, out's DC in CC mode at ff_hot lies about 16 mV from vref (the
+    op bench prints out_shift_mv 15.8 at ff_hot in MEA mode: the two cells' drops differ), so out never
+    entered item 28's 10 mV band around vref and rec_cc15_ms was not printed there, although out had
+    long returned from the code-15 step. The band now sits around out's own settled level, its mean
+    over the last 2 ms of the 50 ms CC tail, taken only if out moved by less than 2 mV over the last
+    5 ms and lies within 100 mV of vref (the output's room); otherwise nothing is printed. This measures
+    the return from the stimulus, which is what R14 asks, and no longer the DC offset, which the op
+    rows judge. Figures: 17.4 / 8.2 / 27.0 ms at tt / ss_cold / ff_hot (`signoff sim
+    signoff/hamic.toml modes --corner tt,ss_cold,ff_hot --samples 0`).
+43. **The kick at the CC make at ff_hot is the reference electrode's DC offset.** kick_cc_mv reads 0.84 /
+    0.11 / 10.5 mV at tt / ss_cold / ff_hot, kick_cell_mv 0.33 / 0.24 / 3.3 mV (same run). Cause, from
+    the ff_hot waveform: the hold switches hold inn at ref, and ref sits 11 mV above the bath in IDLE
+    at ff_hot, because the gates of the switches that touch ref (the two hold switches on, the tie device
+    of S_MEA's T-switch, the off S_REF) tunnel some 11 pA into the reference electrode's 1 GOhm; we sits at
+    the bath through the cell's 1 MOhm seal, so the make moves we by the difference. Attempts recorded in
+    item 39 (a wider S_WE; a keeper on S_CC; NMOS-only T-switches; S_MEA's middle node on ref) and item
+    26 (a hold long against Ron x Cs). Open, listed in signoff/pending: the way on is less gate current
+    into ref in IDLE (hold devices of less gate area or gate drive), or a hold level taken from we.
