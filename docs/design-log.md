@@ -338,3 +338,17 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     item 39 (a wider S_WE; a keeper on S_CC; NMOS-only T-switches; S_MEA's middle node on ref) and item
     26 (a hold long against Ron x Cs). Open, listed in signoff/pending: the way on is less gate current
     into ref in IDLE (hold devices of less gate area or gate drive), or a hold level taken from we.
+44. **Operating points that fell back under mismatch: ngspice's Newton iteration limit.** With the chain
+    pseudo-resistor (item 40) 3 of 20 op decks at tt still fell back to the transient start (samples 4, 7
+    and 20; `signoff sim signoff/hamic.toml op --corner tt`). In each, the log shows dynamic gmin, true
+    gmin and source stepping failing in turn. More gmin and source steps (gminsteps, srcsteps 200) did
+    not help; raising the plain Newton limit itl1 from 100 to 1000 made all three converge directly, and
+    then all 60 samples of the op bench at the three corners (`signoff sim signoff/hamic.toml op --corner
+    tt,ss_cold,ff_hot`: x 31.6 to 97.4 mV, out 0.1 to 36.1 mV from vref, least sink margin 29.2 mV).
+    Fix: `itl1=1000` in `[spice] options`. The figures are those of the same solution: it satisfies every
+    node; the limit only lets Newton reach it from the zero start.
+45. **The op bench read the OTA's devices by their schematic names**, which the extracted OTA does not
+    have (its fingers are renumbered devices); every sample stopped with "no such device" once the OTA was
+    drawn. Fix: the op bench is a command bench (measure/op_bench.py) that finds the OTA's tail, pair,
+    sinks and cascodes in the netlist being simulated by their connections and probes each finger; the
+    same deck serves `make well`. Same figures as the plain deck on the schematic.
