@@ -15,7 +15,7 @@ BENCHES := noise ac loop step power inl leak op modes
 BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
-DRAWN   := hamic_caps hamic_tg_lk hamic_tg
+DRAWN   := hamic_caps hamic_tg_lk hamic_tg hamic_ota
 # the kit's KLayout Python (the machine's, as the signoff notes name it); the layout script reads it too
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE

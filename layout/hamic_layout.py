@@ -2,9 +2,9 @@
 
     python3 layout/hamic_layout.py [--out build/gds] [CELL ...]      (make gds)
 
-writes OUT/CELL.gds for hamic_caps, hamic_tg_lk and hamic_tg. Every device size is read from the
-cell's netlist in spice/ (layout/netlist.py), so a size changed there is redrawn here and LVS
-compares the two. The devices are the kit's PCells (cap_cmim, sg13_lv nmos and pmos, ntap1, ptap1),
+writes OUT/CELL.gds for hamic_caps, hamic_tg_lk, hamic_tg and hamic_ota (layout/ota.py). Every device
+size is read from the cell's netlist in spice/ (layout/netlist.py), so a size changed there is redrawn
+here and LVS compares the two. The devices are the kit's PCells (cap_cmim, sg13_lv nmos and pmos, ntap1, ptap1),
 made by layout/pcell.py under the kit's KLayout Python ($PYTHON_EXE); this script places them and
 draws every wire, cut and port by hand-placed rectangles (no router).
 """
@@ -19,6 +19,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import netlist  # noqa: E402
+import ota  # noqa: E402
 from geom import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL,  # noqa: E402
                   PSD, TOPMETAL1, cut_array, pin, rect, snap)
 
@@ -445,9 +446,15 @@ def draw_tg(name, out_dir):
     return write(top, list(pc.values()), out_dir)
 
 
+def draw_ota(out_dir):
+    path, _ = ota.draw_ota(ROOT, out_dir, make_pcells, write)
+    return path
+
+
 CELLS = {"hamic_caps": draw_caps,
          "hamic_tg_lk": lambda out: draw_tg("hamic_tg_lk", out),
-         "hamic_tg": lambda out: draw_tg("hamic_tg", out)}
+         "hamic_tg": lambda out: draw_tg("hamic_tg", out),
+         "hamic_ota": draw_ota}
 
 
 def main():

@@ -48,8 +48,10 @@ Xdac  t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 iout vss idac vdd vss h
 * plates: their strips and buses are drawn in its array (layout/hamic_layout.py) and extracted with it
 * (about 0.3 pF each to the substrate), so their 20 fF estimates are gone. inn and inp keep theirs: that
 * is the routing from the array's bottom-plate buses to the input switches, not drawn yet. The switches
-* (hamic_tg, hamic_tg_lk) are drawn and extracted as well, but none of the loads below lies inside one:
-* each is routing between leaves (inn, inp, oo, iout, rt), which stays until the level above is drawn.
+* (hamic_tg, hamic_tg_lk) and the OTA (hamic_ota) are drawn and extracted as well, but none of the
+* loads below lies inside one: each is routing between leaves (inn, inp, oo, iout, rt), which stays
+* until the level above is drawn. Cw_oo is the wire from the OTA's out pin to Cf, S_RX, S_COL and the
+* feedback pseudo-resistor; the drawn OTA carries only its own 4.5 fF on out.
 Cw_inn inn  vss 50f
 Cw_inp inp  vss 50f
 Cw_oo  oo   vss 50f

@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "layout"))
 import hamic_layout  # noqa: E402
 import klvs  # noqa: E402
 import netlist  # noqa: E402
+import ota  # noqa: E402
 
 
 def test_spice_numbers():
@@ -78,3 +79,74 @@ def test_klvs_schematic_reads_kit_devices(tmp_path):
     n = klvs.lvs_schematic(os.path.join(ROOT, "spice", "hamic_tg_lk.spice"), str(dst))
     assert n == 4
     assert "MMN a en b vss sg13_lv_nmos" in dst.read_text()
+
+
+def ota_plan():
+    _, devices = netlist.read_subckt(os.path.join(ROOT, "spice", "hamic_ota.spice"), "hamic_ota")
+    return devices, ota.ota_plan(devices)
+
+
+def test_ota_pair_is_common_centroid_in_both_directions():
+    devices, plan = ota_plan()
+    gate = {d["name"]: d["nets"][1] for d in devices}
+    rows = plan["pair_rows"]
+    assert len(rows) == 2 and all(len(r) == 4 for r in rows)
+    sites = {}
+    for r, row in enumerate(rows):
+        assert sorted(gate[n] for n in row) == ["inn", "inn", "inp", "inp"]   # two of each a row
+        for c, name in enumerate(row):
+            sites.setdefault(gate[name], []).append((c, r))
+    for net, xy in sites.items():
+        cx = sum(c for c, _ in xy) / len(xy)
+        cy = sum(r for _, r in xy) / len(xy)
+        assert (cx, cy) == pytest.approx((1.5, 0.5)), net
+    # each column holds one device of each side: a vertical gradient cancels column by column too
+    for c in range(4):
+        assert {gate[rows[0][c]], gate[rows[1][c]]} == {"inn", "inp"}
+
+
+def test_ota_plan_places_every_device_once():
+    devices, plan = ota_plan()
+    placed = sum(plan["pair_rows"], []) + plan["sink_rows"] + plan["mirror"] + [plan["tail"]] \
+        + list(plan["casn"].values()) + list(plan["casp"].values())
+    assert sorted(placed) == sorted(d["name"] for d in devices)
+
+
+def test_ota_mirror_halves_interdigitated():
+    devices, plan = ota_plan()
+    nets = {d["name"]: d["nets"] for d in devices}
+    side = {}
+    for k, name in enumerate(plan["mirror"]):     # side of a mirror device: the q node it touches
+        q = [n for n in nets[name] if n in ("q1", "q2")]
+        side.setdefault(q[0], []).append(k)
+    assert sorted(side) == ["q1", "q2"]
+    assert sum(side["q1"]) / 2 == sum(side["q2"]) / 2 == 1.5     # 1 2 2 1 about the centre
+
+
+def test_ota_sinks_interleaved():
+    devices, plan = ota_plan()
+    nets = {d["name"]: d["nets"] for d in devices}
+
+    def side(name):
+        return "1" if set(nets[name]) & {"f1", "s1a", "s1b"} else "2"
+    order = "".join(side(n) for n in plan["sink_rows"])
+    assert sorted(order) == sorted("111222")
+    assert "111" not in order and "222" not in order
+    # rows bottom to top: the stacks' vss ends at the bottom, their drains f1 and f2 at the top
+    assert {nets[n][2] for n in plan["sink_rows"][:2]} == {"vss"}
+    assert {nets[n][0] for n in plan["sink_rows"][4:]} == {"f1", "f2"}
+
+
+def test_ota_plan_refuses_a_missing_pair_device():
+    devices, _ = ota_plan()
+    with pytest.raises(ValueError):
+        ota.ota_plan([d for d in devices if d["name"] != "XM1A"])
+
+
+def test_ota_route_refuses_a_short():
+    import gdstk
+    route = ota.Route(gdstk.Cell("t"))
+    route.add(ota.METAL4, "out", 0, 0, 0.5, 10)
+    route.add(ota.METAL4, "out", 0.6, 0, 1.1, 10)        # the same net may touch
+    with pytest.raises(ValueError):
+        route.add(ota.METAL4, "inn", 1.2, 0, 1.7, 10)    # 0.1 um from out: under M4.b

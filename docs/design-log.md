@@ -207,3 +207,54 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     drawn leaves in samples 2 and 6 (worst 62.8 mV). It is the open operating-point fragility of the
     pseudo-resistor (second review R9; signoff/pending, pr_mismatch_margin), not a layout effect. Not
     fixed here; in signoff/pending until the pseudo-resistor's repair removes the fallbacks.
+35. **hamic_ota: the pair's full-size dummies made the channel's operating point fall back.** The first
+    cut ended each row of the pair with a dummy as large as a pair device (16 fingers; DUMMY_FINGERS =
+    16 in layout/ota.py): 64 shorted fingers in the extracted netlist, every terminal on t. With the
+    drawn OTA in the channel the loop bench's operating point fell back to ngspice's transient start
+    at tt and at ss_cold; ff_hot converged (`signoff sim signoff/hamic.toml loop --corner
+    tt,ss_cold,ff_hot -j 2`). Cause: not a current (a shorted device carries none) but ngspice's Newton
+    path to the TOhm nodes x and y, which the added devices change: the pseudo-resistor's
+    operating-point fragility (item 34, second review R9). At 04ee868, with the OTA's schematic, the
+    same bench falls back at ss_cold. Fix: dummies of two fingers, which is what an end finger's
+    neighbourhood needs (the next gate at the same pitch, the same distance to the Activ and well
+    edges); the loop then converges at all three corners (item 37). The fragility stays open
+    (signoff/pending, pr_mismatch_margin).
+36. **The op bench cannot run on the drawn OTA.** bench/op.sp reads the OTA's devices by their
+    schematic names (@n.xdut.xafe.xch.xota.xm1a.nsg13_lv_pmos[ige]; [vds] and [vdss] of the sinks, the
+    cascodes and the tail). The extracted OTA is Magic's netlist of single fingers, which signoff
+    renumbers (X0 to X375), so every op deck stops with "no such device or model name"
+    (`signoff sim signoff/hamic.toml op --corner tt -j 2`: 20 of 20 samples). Not fixed in this change
+    (the bench belongs to the op rows): the op rows stand in signoff/pending until the bench reads the
+    OTA's nets (t, f1, f2, d1 and out are nets of the drawn cell; v(xdut.xafe.xch.xota.t) reads) or
+    takes its device figures from a --schematic run.
+37. **The channel on the extracted OTA.** Rows of the channel with the OTA drawn (its [[cell]] layout
+    key in signoff/hamic.toml) against its schematic at 04ee868, both with the caps and switches
+    extracted (`signoff sim signoff/hamic.toml ac noise loop --corner tt,ss_cold,ff_hot -j 2`):
+
+    | figure | tt schematic / drawn | ss_cold schematic / drawn | ff_hot schematic / drawn |
+    |---|---|---|---|
+    | noise, uVrms | 5.029 / 4.876 | 4.449 / 4.418 | 6.699 / 6.240 |
+    | gain, dB | 25.991 / 25.991 | 25.993 / 25.994 | 25.985 / 25.985 |
+    | f_hp, Hz | 3.334 / 4.017 | 6.009 / 6.207 | 7.261 / 6.144 |
+    | f_lp, kHz | 59.31 / 59.45 | 57.45 / 57.56 | 57.14 / 57.23 |
+    | phase margin, deg | 86.99 / 86.85 | fell back / 88.30 | 86.27 / 86.14 |
+
+    Gain, f_lp and phase margin move by at most 0.14 kHz and 0.13 degrees. f_hp and the noise follow
+    the DC level of x and y, set by the pair's gate current through TOhm, which moves with any change
+    of the netlist (item 34): f_hp at tt read 3.80 Hz on the schematics (README, session 2's run) and
+    3.33 Hz once the caps and switches were drawn (04ee868). They are not a figure of the OTA's
+    wiring, whose DC is that of its devices. The OTA alone: open-loop gain
+    76.48 / 76.56 / 75.24 dB at tt / ss_cold / ff_hot (`signoff run signoff/hamic_ota.toml`, row
+    ota_a0, at least 60 dB); 1,367 fF of wiring, of it 162 fF on each input (120 fF to t: the gate
+    buses and poly bars over the pair's n-well, beside several pF of gate) and 4.5 fF on out. Cw_oo
+    (50 fF) stays in spice/hamic_afe.spice: it is the wire from the OTA's out pin to Cf, S_RX, S_COL
+    and the feedback pseudo-resistor in the level above, which is not drawn.
+38. **hamic_ota's placement, and what it does not reach.** The pair is a common centroid in both
+    directions (rows A B B A and B A A B; each column holds one device of each side); the load
+    mirror's halves are interdigitated 1 2 2 1 in one row. The folding sinks are six rows of one
+    device each (ng = 22, 228.7 um by 1.4 um), interleaved 1C 2C 2B 1B 1A 2A: three devices a side
+    cannot share a centroid in six rows, and the sides' centroids lie a third of a row pitch (1.6 um)
+    apart; splitting each sink into two PCells would reach a common centroid but change the devices
+    that LVS compares. The kit's KLayout LVS matches the OTA with 0 mismatches (make klvs); on copies
+    of the netlist it found XM1A's gate moved to inp (6 mismatches) and XMN1B's width 30.25 -> 31 um
+    (5 mismatches).
