@@ -50,7 +50,8 @@ TRUNK = 0.50              # Metal4 trunk width
 STRAP = 0.50              # Metal3 strap width
 ROW_GAP = 1.20            # between device rows (Metal2 pads of one row to the Metal2 band below)
 TRACK = 1.20              # pitch of the straps in a channel
-TAP_PITCH = 4.0           # ntap1 / ptap1 ties along a rail
+TAP_PITCH = 4.0           # ntap1 / ptap1 ties along a rail (a rail each side of a well's rows and of
+                          # the sinks: every Activ within 20 um of a tie, LU.a and LU.b)
 PAIR_GAP = 1.22           # Activ to Activ between the pair's devices in a row
 DUMMY_FINGERS = 2         # fingers of each end dummy of the pair's rows (design log: 64 shorted
                           # fingers in four full-size dummies made the channel's DC fall back)
@@ -316,8 +317,8 @@ def draw_ota(root, out_dir, make_pcells, write):
 
     devs = {}
 
-    def place(name, x, y, m1, dummy_of=False):
-        if dummy_of:
+    def place(name, x, y, m1, dummy=False):
+        if dummy:
             d = Dev(name, pc["hamic_ota_dummy"], x, y, {"g": "t", "m1": "t", "m2": "t"}, dummy=True)
         else:
             d = Dev(name, cell_of(name), x, y, mos_nets(name, m1))
@@ -377,10 +378,10 @@ def draw_ota(root, out_dir, make_pcells, write):
     yp1 = yp0 + pair_h + FOOT[1] - FOOT[0] + ROW_GAP
     rows = []
     for r, (yr, names) in enumerate(((yp0, plan["pair_rows"][0]), (yp1, plan["pair_rows"][1]))):
-        row = [place(f"DUMMY{r}L", slot_x[0], yr, "t", dummy_of=True)]
+        row = [place(f"DUMMY{r}L", slot_x[0], yr, "t", dummy=True)]
         for c, name in enumerate(names):
             row.append(place(name, slot_x[c + 1], yr, "t"))
-        row.append(place(f"DUMMY{r}R", slot_x[5], yr, "t", dummy_of=True))
+        row.append(place(f"DUMMY{r}R", slot_x[5], yr, "t", dummy=True))
         rows.append(row)
     y_nt1 = yp1 + pair_h + FOOT[1] + 1.0
     rail_t1 = tap_rail("n", px0, pair_x1, y_nt1)

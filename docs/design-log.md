@@ -239,7 +239,9 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     | f_lp, kHz | 59.31 / 59.45 | 57.45 / 57.56 | 57.14 / 57.23 |
     | phase margin, deg | 86.99 / 86.85 | fell back / 88.30 | 86.27 / 86.14 |
 
-    Gain, f_lp and phase margin move by at most 0.14 kHz and 0.13 degrees. f_hp and the noise follow
+    The whole run with the OTA drawn (`signoff run signoff/hamic.toml -j 2`) gives the same figures
+    and, on the rows that simulate the whole channel, step_ratio 15.00 to 15.07 at the three corners
+    and power 14.59 uW at tt. Gain, f_lp and phase margin move by at most 0.14 kHz and 0.13 degrees. f_hp and the noise follow
     the DC level of x and y, set by the pair's gate current through TOhm, which moves with any change
     of the netlist (item 34): f_hp at tt read 3.80 Hz on the schematics (README, session 2's run) and
     3.33 Hz once the caps and switches were drawn (04ee868). They are not a figure of the OTA's
@@ -258,3 +260,11 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     that LVS compares. The kit's KLayout LVS matches the OTA with 0 mismatches (make klvs); on copies
     of the netlist it found XM1A's gate moved to inp (6 mismatches) and XMN1B's width 30.25 -> 31 um
     (5 mismatches).
+39. **The planted inputs-swapped fault is not caught: its operating point falls back.** In that run the
+    fault check ota_inputs_swapped found no pass-to-fail on the gain row: with positive feedback the
+    ac deck's operating point fell back to the transient start at tt, so the post printed nothing and
+    the row counted an error, not a failure. At 04ee868 (the OTA's schematic) the same check errs the
+    same way at ss_cold (`signoff run signoff/hamic.toml --only faults -j 2` at that commit); tt and
+    ff_hot printed the faulted gain there. Cause: the operating-point fragility at x and y (items 34,
+    35), under a fault that drives out to a rail. Not fixed here; the fault and its bench are not
+    this change's.
