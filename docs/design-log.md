@@ -241,11 +241,11 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
 
     The whole run with the OTA drawn (`signoff run signoff/hamic.toml -j 2`) gives the same figures
     and, on the rows that simulate the whole channel, step_ratio 15.00 to 15.07 at the three corners
-    and power 14.59 uW at tt. Gain, f_lp and phase margin move by at most 0.14 kHz and 0.13 degrees. f_hp and the noise follow
-    the DC level of x and y, set by the pair's gate current through TOhm, which moves with any change
-    of the netlist (item 34): f_hp at tt read 3.80 Hz on the schematics (README, session 2's run) and
-    3.33 Hz once the caps and switches were drawn (04ee868). They are not a figure of the OTA's
-    wiring, whose DC is that of its devices. The OTA alone: open-loop gain
+    and power 14.59 uW at tt. Gain, f_lp and phase margin move by at most 0.14 kHz and 0.13 degrees.
+    f_hp and the noise follow the DC level of x and y, set by the pair's gate current through TOhm,
+    which moves with any change of the netlist (item 34): f_hp at tt read 3.80 Hz on the schematics
+    (README, session 2's run) and 3.33 Hz once the caps and switches were drawn (04ee868). They are
+    not a figure of the OTA's wiring, whose DC is that of its devices. The OTA alone: open-loop gain
     76.48 / 76.56 / 75.24 dB at tt / ss_cold / ff_hot (`signoff run signoff/hamic_ota.toml`, row
     ota_a0, at least 60 dB); 1,367 fF of wiring, of it 162 fF on each input (120 fF to t: the gate
     buses and poly bars over the pair's n-well, beside several pF of gate) and 4.5 fF on out. Cw_oo
