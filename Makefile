@@ -20,6 +20,8 @@ DRAWN   := hamic_caps hamic_tg_lk hamic_tg
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 GDS_DIR := $(BUILD)/gds
+# the input switches (layout/switches.py)
+DRAWN   += hamic_tgs hamic_tgt hamic_tgt_lk hamic_tgk
 
 .PHONY: sim test pytest seq seq-test well pending gmid clean gds klvs drawn plots-layout kit-python \
 	$(addprefix sim-,$(BENCHES))

@@ -45,6 +45,10 @@ Xdut vdd bath mea we ref col code en_mea en_we en_cc en_ref en_tst en_col en_rst
 
 .option noiseinfo
 .control
+* Newton's iterations before gmin and source stepping (default 100): the CC-mode operating point of the
+* extracted switches is reached in Newton's own iterations, and through the stepping only by the
+* transient fallback (docs/design-log.md, item 41)
+option itl1=1000
 * MEA mode: DC currents, then gain and noise behind the 1 nF electrode and behind its 200 pF variant
 op
 let imea = abs(i(Lm)) * 1e12

@@ -450,15 +450,22 @@ CELLS = {"hamic_caps": draw_caps,
          "hamic_tg": lambda out: draw_tg("hamic_tg", out)}
 
 
+def switch_cells():
+    """The input switches (hamic_tgs, hamic_tgt, hamic_tgt_lk, hamic_tgk): layout/switches.py."""
+    import switches
+    return switches.CELLS
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
-    ap.add_argument("cells", nargs="*", default=list(CELLS))
+    cells = {**CELLS, **switch_cells()}
+    ap.add_argument("cells", nargs="*", default=list(cells))
     args = ap.parse_args()
     for name in args.cells:
-        if name not in CELLS:
-            sys.exit(f"hamic_layout: no drawing for {name} (drawn: {', '.join(CELLS)})")
-        print(f"hamic_layout: wrote {CELLS[name](args.out)}")
+        if name not in cells:
+            sys.exit(f"hamic_layout: no drawing for {name} (drawn: {', '.join(cells)})")
+        print(f"hamic_layout: wrote {cells[name](args.out)}")
 
 
 if __name__ == "__main__":

@@ -271,3 +271,43 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     tt,ss_cold,ff_hot`); modes_gain_mea 25.91 / 25.91 / 25.95 dB and modes_recovery 0 ms at every corner.
     The hold switches stay the minimum hamic_tg_lk: a stronger hold pulls inn to ref, which is the one
     of the two electrodes further from the bath in IDLE.
+
+## The drawn switches
+
+The input switches of the second review's repair, drawn by layout/switches.py (called by
+layout/hamic_layout.py; `make gds`): hamic_tgs by the transmission-gate drawer of hamic_tg; hamic_tgt,
+hamic_tgt_lk and hamic_tgk as one column of switch devices on one gate line (en rows below, enb rows
+above, the PMOS on top in the inverter's n-well row; the net that every device touches on one strap at
+the right), beside the inverter's column. Each passes drc, lvs and pex in its own configuration
+(`signoff run signoff/hamic_<cell>.toml`), and `make klvs` reads 0 mismatches on all seven drawn leaves.
+Checked that klvs catches a fault in the new cells: hamic_tgt's tie NMOS gated by en in the netlist gave
+9 mismatches, hamic_tgk's keeper at 0.3 um gave 11. Ron at 0.2 V on the extracted cells (tt / ss_cold /
+ff_hot, each configuration's ron row): hamic_tgs 3.74 / 6.68 / 2.91 kOhm, hamic_tgt 7.47 / 13.36 /
+5.81, hamic_tgt_lk 8.45 / 15.21 / 7.05, hamic_tgk 4.23 / 7.60 / 3.52; areas 17.0 / 22.1 / 21.8 /
+19.5 um2. The channel at tt with them extracted (`signoff sim signoff/hamic.toml ac electrode --corner
+tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.51 / 38.97 kHz, f_hp
+3.31 / 3.37 Hz, i_mea 2.97 / 3.18 pA (item 41).
+
+40. **The T-switches' port pads under the Metal1 area rule (M1.d).** The first hamic_tgt and
+    hamic_tgt_lk failed drc with 3 violations each (`signoff run signoff/hamic_tgt.toml`): a, b and tie
+    each stand on one device's left S/D pad only, 0.16 x 0.26 um = 0.04 um2 of Metal1 against the
+    kit's 0.09 um2. In the gates (hamic_tg, hamic_tgk) a pad is strapped to its neighbours and the
+    strap has the area. Fix: a left pad strapped to no neighbour gets a Metal1 stub 0.35 um to the
+    left, which carries its port's pin; drc then passed on both.
+41. **The electrode bench's CC-mode operating point fell back at tt on the extracted switches.** With
+    the four switch cells extracted, `signoff sim signoff/hamic.toml ac electrode --corner tt -j 2`
+    gave no electrode figures: in CC mode dynamic gmin stepping, true gmin stepping and source
+    stepping all failed, and ngspice took its transient start (i_we read 18,933 pA, not a DC figure).
+    MEA mode converged (i_mea 2.97 pA, i_ref 1.58 pA, against 3.18 and 1.72 on the schematics, the
+    same command with --schematic). Cause: the lottery of item 38, not one cell: with hamic_tgt or
+    hamic_tgk alone back on its schematic (that [[cell]] taken out of a copy of the configuration)
+    it converged; with hamic_tgs or hamic_tgt_lk alone back it did not. The extracted devices differ
+    from the schematic ones only in their drawn junction areas and perimeters, and by picofarads of
+    wiring, which leave the DC solution where it was. Tried on the CC-mode deck (the run's own
+    run.sp, CC part alone): gminsteps = 100 fell back as before; srcsteps = 100 fell back and then
+    stopped with "timestep too small"; itl1 = 1000 (Newton's iterations before any stepping, default
+    100) converged in Newton's own iterations. Kept: `option itl1=1000` in bench/electrode.sp. On the
+    extracted cells (`signoff sim signoff/hamic.toml electrode --corner tt,ss_cold,ff_hot -j 1`)
+    every operating point now converges, ss_cold too (open since item 38): i_mea 2.97 / 0.27 / 31.0 pA,
+    i_ref 1.58 / 0.15 / 17.2 pA, i_we 4.29 / 0.58 / 42.4 pA, i_ref_cc 1.83 / 0.17 / 19.7 pA; gain
+    behind 1 nF 24.39 / 24.24 / 24.53 dB. On the schematics (--schematic) ss_cold still falls back.
