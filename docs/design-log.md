@@ -311,3 +311,18 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
     every operating point now converges, ss_cold too (open since item 38): i_mea 2.97 / 0.27 / 31.0 pA,
     i_ref 1.58 / 0.15 / 17.2 pA, i_we 4.29 / 0.58 / 42.4 pA, i_ref_cc 1.83 / 0.17 / 19.7 pA; gain
     behind 1 nF 24.39 / 24.24 / 24.53 dB. On the schematics (--schematic) ss_cold still falls back.
+    The same lottery held elsewhere, and not only with the switches: on the configuration as it was
+    before them (caps, hamic_tg and hamic_tg_lk extracted; a copy of signoff/hamic.toml without the
+    four switch [[cell]] entries) the loop deck fell back at tt and the op deck in 5 of 20 samples at
+    tt (`signoff sim CONFIG loop modes --corner tt,ff_hot -j 1`, `signoff sim CONFIG op --corner tt
+    -j 1`); with the switches extracted the whole run had the loop at tt and 7 of 20 op samples fall
+    back. Kept also: itl1 = 1000 in the [spice] options of signoff/hamic.toml. `signoff run
+    signoff/hamic.toml -j 2` then finds every corner's operating point in loop, electrode and the
+    rest, and 19 of 20 op samples at tt (sample 16 falls back); phase margin 114.4 / 142.5 / 103.8 deg.
+    The op figures of the samples that converged both ways agree within 1.1 mV (out 0.3 to 55.6 mV
+    from vref with itl1 on the switches extracted, 0.8 to 32.5 mV on the 15 that converged without
+    it on the copy).
+42. **modes_kick_cc reads 9.73 mV at ff_hot on the extracted leaves** (at most 5; 0.73 at tt), from
+    `signoff run signoff/hamic.toml -j 2`. Not the switches' layout: with only the caps, hamic_tg and
+    hamic_tg_lk extracted (the copy of item 41) it read 10.48 mV at ff_hot, against 4.62 mV on the
+    schematics (item 39). Not fixed here: open, with the kick's repair (second review, R11).
