@@ -2,8 +2,8 @@
 
     python3 layout/hamic_layout.py [--out build/gds] [CELL ...]      (make gds)
 
-writes OUT/CELL.gds for hamic_caps, hamic_tg_lk, hamic_tg and hamic_ota (layout/ota.py). Every device
-size is read from the cell's netlist in spice/ (layout/netlist.py), so a size changed there is redrawn
+writes OUT/CELL.gds for hamic_caps, hamic_tg_lk, hamic_tg, hamic_ota (layout/ota.py) and the switches
+hamic_tgs, hamic_tgt, hamic_tgt_lk, hamic_tgk (layout/switches.py). Every device size is read from the cell's netlist in spice/ (layout/netlist.py), so a size changed there is redrawn
 here and LVS compares the two. The devices are the kit's PCells (cap_cmim, sg13_lv nmos and pmos, ntap1, ptap1),
 made by layout/pcell.py under the kit's KLayout Python ($PYTHON_EXE); this script places them and
 draws every wire, cut and port by hand-placed rectangles (no router).
