@@ -471,3 +471,14 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
     `signoff run signoff/hamic.toml -j 2`. Not the switches' layout: with only the caps, hamic_tg and
     hamic_tg_lk extracted (the copy of item 52) it read 10.48 mV at ff_hot, against 4.62 mV on the
     schematics (item 39). Not fixed here: open, with the kick's repair (second review, R11).
+
+## Sign-off of the repaired channel
+
+54. **The inputs-swapped fault is an error, not a catch, in the gain row.** With the OTA's inputs swapped
+    the loop's feedback is positive and has no stable operating point; ngspice falls back to its
+    transient start in the ac deck, and the operating-point guard (item 45's measure/dc.py) prints
+    nothing, so the gain row has no value at tt and ss_cold and signoff counts an error (`signoff run
+    signoff/hamic.toml`, faults). The guard stays: a fallen-back run must not print. The fault stays as
+    it is, a listed miss in signoff/pending; a second entry with the same patch aims at the step-ratio
+    row, whose transient shows the bug as a ratio of -9.59 at tt (`signoff sim signoff/hamic.toml step
+    --corner tt` on a copy with the patch applied).
