@@ -476,7 +476,7 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
 
 54. **The inputs-swapped fault is an error, not a catch, in the gain row.** With the OTA's inputs swapped
     the loop's feedback is positive and has no stable operating point; ngspice falls back to its
-    transient start in the ac deck, and the operating-point guard (item 45's measure/dc.py) prints
+    transient start in the ac deck, and the operating-point guard (measure/dc.py) prints
     nothing, so the gain row has no value at tt and ss_cold and signoff counts an error (`signoff run
     signoff/hamic.toml`, faults). The guard stays: a fallen-back run must not print. The fault stays as
     it is, a listed miss in signoff/pending; a second entry with the same patch aims at the step-ratio
