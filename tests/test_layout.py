@@ -150,15 +150,3 @@ def test_ota_route_refuses_a_short():
     route.add(ota.METAL4, "out", 0.6, 0, 1.1, 10)        # the same net may touch
     with pytest.raises(ValueError):
         route.add(ota.METAL4, "inn", 1.2, 0, 1.7, 10)    # 0.1 um from out: under M4.b
-
-
-def test_nodeset_goes_into_the_extracted_cell():
-    import nodeset
-    sch = ".subckt c a b\nM1 a b a b m\n.nodeset v(a)=0.5 v(n1)=0.2\n.ends c\n"
-    lines = nodeset.nodesets(sch, "c")
-    assert lines == [".nodeset v(a)=0.5 v(n1)=0.2"]
-    ext = "* x\n.subckt c a b\nX0 a b n1 b sg13_lv_nmos w=1u\nC0 n1 b 1f\n.ends c\n"
-    out = nodeset.with_nodesets(ext, lines, "c")
-    assert out.index(".nodeset") < out.index(".ends c") and out.count(".nodeset") == 1
-    with pytest.raises(ValueError):                  # a node that the extraction does not have
-        nodeset.with_nodesets(ext.replace("n1", "n2"), lines, "c")

@@ -365,3 +365,20 @@ def test_electrode_noise_takes_out_the_electrodes_own_share():
     assert vel == pytest.approx(1.0)
     with pytest.raises(ValueError):
         electrode.channel_only(4e-12, 4.0, {"r.xdut.xafe.xch.xota.xm1a": 4.0}, "xmea")
+
+
+def test_results_table_shows_corners_samples_and_missing_values(tmp_path):
+    from measure import results
+    limits = tmp_path / "l.toml"
+    limits.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 25\nmax = 27\nunit = "dB"\n'
+                      '[[spec]]\nname = "inl"\nfigure = "inl.inl_lsb"\nmax = 0.5\nsamples = 20\n')
+    config = tmp_path / "c.toml"
+    config.write_text(f'include = "{limits}"\n[[spec]]\nname = "p"\nfigure = "power.p_uw"\nmax = 20\n'
+                      'corners = ["tt"]\n')
+    values = tmp_path / "v.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,tt,25.99,dB,extracted\ngain,ff_hot,25.5,dB,extracted\n"
+                      "inl,tt sample 1,0.01,LSB,schematic\ninl,tt sample 2,0.03,LSB,schematic\n")
+    text = results.table(str(config), str(values)).splitlines()
+    assert text[2] == "| gain | 25 to 27 dB | 25.99 | no value | 25.5 | extracted |"
+    assert text[3] == "| inl | <= 0.5 | 0.01 to 0.03 (2) |  |  | schematic |"
+    assert text[4] == "| p | <= 20 | no value |  |  | none |"
