@@ -15,7 +15,7 @@ BENCHES := noise ac loop step power inl leak op modes electrode
 BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
-DRAWN   := hamic_caps hamic_tg_lk hamic_tg
+DRAWN   := hamic_caps hamic_tg_lk hamic_tg hamic_pr
 # the kit's KLayout Python (the machine's, as the signoff notes name it); the layout script reads it too
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
@@ -54,7 +54,7 @@ seq-test:
 	@$(MAKE) -s seq | tee $(BUILD)/seq.txt
 	@grep -qx 'seq_failures = 0' $(BUILD)/seq.txt
 
-# Stand-in for what the sign-off tool refuses (signoff/pending, hamic_pr:well_junction): the op bench at
+# Stand-in for what the sign-off tool refuses (signoff/pending, pr_well_junction): the op bench at
 # ff_hot with the pseudo-resistors' n-well junctions added (measure/well.py).
 well:
 	@python3 -m measure.well --out $(BUILD)/well

@@ -12,7 +12,9 @@ HAMIC pr: the pseudo-resistor alone at a DC test current near the gate current i
 *            I = If (1 - e^(-V/UT)) with V its drain-source voltage (mk to the next node), so
 *            I/If = 1 - e^(-V/UT)
 *   ifk_pa   its current limit If = I / (I/If)
-*   isink_na the current of follower 1's sink (the vbpr mirror's copy)
+*   isink_na the current of a follower sink: a replica of one (four 0.15 um / 10 um NMOS in series on
+*            vbpr) beside the cell, its drain held at vg1 (a probe of a device inside the cell reads the
+*            schematic only: the extracted netlist renumbers its devices)
 * The figures go to pr.txt; measure/dc.py prints them only if the operating point was found without
 * ngspice's transient fallback.
 Vdd  vdd 0 {vdd}
@@ -25,6 +27,12 @@ Ia   b a dc 0 ac 1
 Bit  it 0 v = (temper > 13 && temper < 48) ? 30 : 18
 Gt   b a it 0 1e-12
 Xdut a b vbpr vdd 0 hamic_pr
+Erep rd 0 xdut.vg1 0 1
+Vrep rd rd0 0
+XMR1 rd0 vbpr rr1 0 sg13_lv_nmos w=0.15u l=10u
+XMR2 rr1 vbpr rr2 0 sg13_lv_nmos w=0.15u l=10u
+XMR3 rr2 vbpr rr3 0 sg13_lv_nmos w=0.15u l=10u
+XMR4 rr3 vbpr 0 0 sg13_lv_nmos w=0.15u l=10u
 * thermal voltage from the simulation temperature
 But  ut 0 v = 8.617333e-5 * (temper + 273.15)
 .control
@@ -44,7 +52,7 @@ echo "load3 = $&ld3" >> pr.txt
 echo "if1_pa = $&if1" >> pr.txt
 echo "if2_pa = $&if2" >> pr.txt
 echo "if3_pa = $&if3" >> pr.txt
-let isk = abs(@n.xdut.xms11.nsg13_lv_nmos[ids]) * 1e9
+let isk = abs(i(vrep)) * 1e9
 echo "isink_na = $&isk" >> pr.txt
 ac lin 1 1m 1m
 let r = abs(v(a) - v(b)) / 1e9

@@ -447,7 +447,8 @@ def draw_tg(name, out_dir):
 
 CELLS = {"hamic_caps": draw_caps,
          "hamic_tg_lk": lambda out: draw_tg("hamic_tg_lk", out),
-         "hamic_tg": lambda out: draw_tg("hamic_tg", out)}
+         "hamic_tg": lambda out: draw_tg("hamic_tg", out),
+         "hamic_pr": lambda out: __import__("pr").draw(out, make_pcells, write)}
 
 
 def main():

@@ -1,5 +1,5 @@
 """Stand-in for the pseudo-resistors' n-well junctions, which the sign-off tool refuses in a cell netlist
-(signoff/pending, hamic_pr:well_junction): the op bench at ff_hot with the junctions added.
+(signoff/pending, pr_well_junction): the op bench at ff_hot with the junctions added.
 
 Writes build/well/: the leaf cells of signoff/hamic.toml's [library] with hamic_pr's three wells (m1, m2,
 m3) given the kit's ddnwpsub diode each, the ff_hot header (ff MOS, res/cap/hbt bcs, dio_ff, 1.32 V, 70 C:
@@ -7,9 +7,10 @@ the most leakage) with the configuration's [spice] options, and the op deck (ben
 (at most 100 mV), printing the junctions' current too (one cell, xprx: the sum over its three wells
 of the kit diode's four parts). Any figure missing or not finite fails.
 
-Wells before layout (estimates; the drawn cell replaces them): one n-well with its tap a limited half,
-3 um wide and the 10 um device plus 3 um long: m1 holds two 0.3 um / 10 um PMOS side by side (3 x 26 um),
-m2 one (3 x 13 um), m3 four 0.15 um fingers (4 x 13 um).
+Wells as drawn (layout/pr.py, make gds): one n-well rectangle a well net, over its PMOS and the ntap1
+ties beside each of them; w is its height and l its length along the row, in um. m1 holds the opposite
+half's PMOS and half 1's (two 0.3 um / 10 um, three ties), m2 half 2's (one, two ties), m3 half 3's four
+0.15 um / 10 um fingers (five ties). make gds refuses a drawing whose wells differ from these.
 """
 import argparse
 import math
@@ -22,8 +23,8 @@ from pathlib import Path
 
 from measure import dc
 
-WELLS = ["XDW1 m1 vss ddnwpsub w=3u l=26u", "XDW2 m2 vss ddnwpsub w=3u l=13u",
-         "XDW3 m3 vss ddnwpsub w=4u l=13u"]
+WELLS = ["XDW1 m1 vss ddnwpsub w=1.33u l=27.24u", "XDW2 m2 vss ddnwpsub w=1.33u l=14.36u",
+         "XDW3 m3 vss ddnwpsub w=1.33u l=53.24u"]
 WELL_NODES = ("m1", "m2", "m3")
 HEADER = """* ff_hot: ff, 1.32 V, 70 C, res bcs, cap bcs, hbt bcs, dio_ff
 .lib {m}/cornerMOSlv.lib mos_ff

@@ -30,7 +30,7 @@
 * The .nodeset is a starting guess from the design's own DC (a and m1 to m3 a few tens of mV above
 * vref = 0.50 V, b at vref, the gates one follower VGS below); the solution found satisfies every node.
 * The n-wells sit on m1 (PMOS E and 1), m2 and m3; their junctions to the substrate are not in this
-* netlist (signoff/pending, hamic_pr:well_junction): `make well` adds them at ff_hot.
+* netlist (signoff/pending, pr_well_junction): `make well` adds them at ff_hot.
 .subckt hamic_pr a b vbpr vdd vss
 * opposite half, a to m1: 0.3 um / 10 um on vg1, the same device as half 1 (its If is half 1's)
 XMPE1 a vg1 m1 m1 sg13_lv_pmos w=0.3u l=10u

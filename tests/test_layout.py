@@ -78,3 +78,55 @@ def test_klvs_schematic_reads_kit_devices(tmp_path):
     n = klvs.lvs_schematic(os.path.join(ROOT, "spice", "hamic_tg_lk.spice"), str(dst))
     assert n == 4
     assert "MMN a en b vss sg13_lv_nmos" in dst.read_text()
+
+
+def pr_netlist():
+    return netlist.read_subckt(os.path.join(ROOT, "spice", "hamic_pr.spice"), "hamic_pr")
+
+
+def test_pr_roles_follow_the_nets():
+    import pr
+    ports, devices = pr_netlist()
+    halves = pr.pr_roles(ports, devices)
+    assert [h["well"] for h in halves] == ["m1", "m2", "m3"]
+    for h in halves:
+        assert all(d["nets"][2] == d["nets"][3] == h["well"] for d in h["pmos"])
+        assert h["follower"][0][0][1] == "vdd" and h["follower"][-1][0][2] == h["gate"]
+        assert h["sink"][0][0][1] == h["gate"] and h["sink"][-1][0][2] == "vss"
+        assert [len(st) for st in h["follower"]] == [4, 4, 4, 4]     # the 4 x 4 composite
+        assert all(d["nets"][1] == "vbpr" for st in h["sink"] for d, _, _ in st)
+    assert len(halves[0]["pmos"]) == 2                                # the opposite half shares m1
+
+
+def test_pr_rows_draw_every_device_once():
+    import pr
+    ports, devices = pr_netlist()
+    _, rows = pr.pr_rows(ports, devices)
+    drawn = [it[1]["name"] for _, groups in rows for _, items in groups for it in items
+             if it[0] == "mos"]
+    assert sorted(drawn) == sorted(d["name"] for d in devices)
+    assert [name for name, _ in rows] == ["P", "F1", "F2", "F3", "F4", "S1", "S2"]
+    for name, groups in rows[1:]:                                     # a vss tie at each NMOS group
+        assert all(items[0] == ("ptap", "vss") for _, items in groups)
+
+
+def test_pr_roles_refuse_a_well_off_its_source():
+    import pr
+    ports, devices = pr_netlist()
+    bad = [dict(d, nets=[d["nets"][0], d["nets"][1], d["nets"][2], "vdd"]) if d["name"] == "XMP21" else d
+           for d in devices]
+    with pytest.raises(ValueError):
+        pr.pr_roles(ports, bad)
+
+
+def test_pr_wells_match_the_junction_check():
+    import pr
+    with pytest.raises(ValueError):
+        pr.check_wells({"m1": (1.0, 1.0), "m2": (1.0, 1.0), "m3": (1.0, 1.0)})
+
+
+def test_klvs_schematic_keeps_the_nodeset(tmp_path):
+    dst = tmp_path / "pr.spice"
+    n = klvs.lvs_schematic(os.path.join(ROOT, "spice", "hamic_pr.spice"), str(dst))
+    assert n == 67                                                    # 7 PMOS, 48 + 12 NMOS
+    assert ".nodeset" in dst.read_text()

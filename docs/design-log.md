@@ -338,3 +338,51 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     item 39 (a wider S_WE; a keeper on S_CC; NMOS-only T-switches; S_MEA's middle node on ref) and item
     26 (a hold long against Ron x Cs). Open, listed in signoff/pending: the way on is less gate current
     into ref in IDLE (hold devices of less gate area or gate drive), or a hold level taken from we.
+
+## The drawn pseudo-resistor
+
+The cell spice/hamic_pr.spice drawn as it stands (layout/pr.py, called from layout/hamic_layout.py; `make
+gds`), 118.9 x 59.4 um. Rows from the top: the PMOS in three separate n-wells (m1: the opposite half and
+half 1; m2; m3: half 3's four fingers), an ntap1 on the well's net beside every PMOS (LU.a); four rows
+of the followers' series stages, each half's four parallel units under its own well; two rows of the
+sinks; a ptap1 at each NMOS group. Each source, drain and tie reaches a Metal2 track of its net in the
+channel below its row on a Metal1 strap, each gate (a contact over every finger, a Metal1 bar) a track
+in the channel above; tracks of one net meet on a Metal3 column in a spine at the right, which carries
+the ports a, b, vbpr, vdd, vss. Figures: `signoff run signoff/hamic_pr.toml` (drc, lvs, pex, row pr_r),
+`make klvs`, and `signoff sim signoff/hamic.toml pr op ac --corner tt,ss_cold,ff_hot --samples 0 -j 2`
+on the extracted cell (`--schematic` for the schematic's figures).
+
+44. **The pr bench read its sink current from a device inside the cell.** On the extracted cell every
+    run of bench/pr.sp stopped with "no such device or model name n.xdut.xms11.nsg13_lv_nmos" (signoff
+    run signoff/hamic_pr.toml), so the row pr_r had no value. Cause: the extracted netlist renumbers its
+    devices; only nets keep the schematic's names. Fix: isink_na is read from a replica of one sink
+    (four 0.15 um / 10 um NMOS in series on vbpr) beside the cell in the bench, its drain held at vg1
+    by a VCVS: 7.40 / 7.10 / 7.74 nA at tt / ss_cold / ff_hot (7.40 from the cell's own XMS11 before,
+    at tt). Its gates add their tunnelling current to vbpr: r_gohm moves from 2.2765 to 2.2778 at tt
+    (`signoff sim signoff/hamic.toml pr --corner tt`, schematic, before and after).
+45. **The cell's own configuration took the bias block for a cell with no layout.** With hamic_bias
+    listed in signoff/hamic_pr.toml (the pr bench takes vbpr from it), signoff left row pr_r unmeasured
+    ("hamic_bias has no layout yet; not measured"). Fix: the configuration lists hamic_pr alone and reads
+    hamic_bias's schematic through `[spice] include`. The same run refused signoff/pending's key
+    hamic_pr:well_junction, which must now name a check of hamic_pr's configuration: the row is
+    renamed pr_well_junction (Makefile, measure/well.py and the cell's comment follow).
+46. **The drawn cell against the schematic.** drc: 0 errors; lvs (Magic, netgen): match, 33 devices
+    and 29 nets after parallel units merge; pex: pass; area 7,057 um2 (signoff run signoff/hamic_pr.toml). The kit's
+    KLayout deck: 0 mismatches (make klvs: klvs_mismatches = 0 over the four drawn leaves); it reads
+    the cell's .nodeset as a control statement and ignores it ("Control statement ignored: nodeset"),
+    as netgen does, so klvs.py needs no change. Checked that klvs catches faults on this cell: one
+    sink's width 0.15 -> 0.2 um in the netlist gave 4 mismatches, half 2's PMOS gate on vg1 gave 24.
+    Row pr_r (at least 1.8 GOhm): 2.278 / 2.402 / 2.610 GOhm at tt / ss_cold / ff_hot. On the channel,
+    extracted (schematic) at tt / ss_cold / ff_hot: pr r_gohm 2.278 (2.278) / 2.402 (2.400) / 2.610
+    (2.640); drop_mv 62.3 (62.6) / 33.1 (33.1) / 50.5 (53.9); op x_shift_mv 71.5 (71.5) / 33.6 (33.7) /
+    75.6 (76.8), out_shift_mv 1.12 (1.29) / 0.11 (0.02) / 15.8 (15.8); ac fhp_hz 4.80 (4.81) / 4.86
+    (4.88) / 5.29 (5.18), gain_db 25.99 / 25.99 / 25.97 (25.99 / 25.99 / 25.99), flp_khz 38.5 (39.0) /
+    28.2 (28.5) / 42.1 (42.6). No deck of the three benches fell back to ngspice's transient start,
+    drawn or schematic. The largest difference is at ff_hot, where the extracted devices carry the
+    drawn junction areas (pre_layout=0) in place of the model's estimate: If3 153 pA against 138,
+    r 1.1 % lower, f_hp 2 % higher. The extracted cell adds 45 fF from m1 to m2 and 47 fF from m2 to m3
+    (their Metal2 tracks run side by side to the spine), across halves 1 and 2; with a to m1 (13 fF) and
+    m3 to b (7 fF) in series they bridge a to b by 3.8 fF, 1/2600 of Cf (extracted netlist of the run
+    above). pex: 757 fF of wiring capacitance in all (hamic_pr.wiring_fF).
+    Open: the extracted netlist carries no .nodeset (signoff writes devices and capacitors only), so the
+    channel's decks on the drawn cell start without the guesses of item 40.
