@@ -130,3 +130,15 @@ def test_klvs_schematic_keeps_the_nodeset(tmp_path):
     n = klvs.lvs_schematic(os.path.join(ROOT, "spice", "hamic_pr.spice"), str(dst))
     assert n == 67                                                    # 7 PMOS, 48 + 12 NMOS
     assert ".nodeset" in dst.read_text()
+
+
+def test_nodeset_goes_into_the_extracted_cell():
+    import nodeset
+    sch = ".subckt c a b\nM1 a b a b m\n.nodeset v(a)=0.5 v(n1)=0.2\n.ends c\n"
+    lines = nodeset.nodesets(sch, "c")
+    assert lines == [".nodeset v(a)=0.5 v(n1)=0.2"]
+    ext = "* x\n.subckt c a b\nX0 a b n1 b sg13_lv_nmos w=1u\nC0 n1 b 1f\n.ends c\n"
+    out = nodeset.with_nodesets(ext, lines, "c")
+    assert out.index(".nodeset") < out.index(".ends c") and out.count(".nodeset") == 1
+    with pytest.raises(ValueError):                  # a node that the extraction does not have
+        nodeset.with_nodesets(ext.replace("n1", "n2"), lines, "c")

@@ -352,7 +352,7 @@ the ports a, b, vbpr, vdd, vss. Figures: `signoff run signoff/hamic_pr.toml` (dr
 `make klvs`, and `signoff sim signoff/hamic.toml pr op ac --corner tt,ss_cold,ff_hot --samples 0 -j 2`
 on the extracted cell (`--schematic` for the schematic's figures).
 
-44. **The pr bench read its sink current from a device inside the cell.** On the extracted cell every
+55. **The pr bench read its sink current from a device inside the cell.** On the extracted cell every
     run of bench/pr.sp stopped with "no such device or model name n.xdut.xms11.nsg13_lv_nmos" (signoff
     run signoff/hamic_pr.toml), so the row pr_r had no value. Cause: the extracted netlist renumbers its
     devices; only nets keep the schematic's names. Fix: isink_na is read from a replica of one sink
@@ -360,29 +360,48 @@ on the extracted cell (`--schematic` for the schematic's figures).
     by a VCVS: 7.40 / 7.10 / 7.74 nA at tt / ss_cold / ff_hot (7.40 from the cell's own XMS11 before,
     at tt). Its gates add their tunnelling current to vbpr: r_gohm moves from 2.2765 to 2.2778 at tt
     (`signoff sim signoff/hamic.toml pr --corner tt`, schematic, before and after).
-45. **The cell's own configuration took the bias block for a cell with no layout.** With hamic_bias
+56. **The cell's own configuration took the bias block for a cell with no layout.** With hamic_bias
     listed in signoff/hamic_pr.toml (the pr bench takes vbpr from it), signoff left row pr_r unmeasured
     ("hamic_bias has no layout yet; not measured"). Fix: the configuration lists hamic_pr alone and reads
     hamic_bias's schematic through `[spice] include`. The same run refused signoff/pending's key
     hamic_pr:well_junction, which must now name a check of hamic_pr's configuration: the row is
     renamed pr_well_junction (Makefile, measure/well.py and the cell's comment follow).
-46. **The drawn cell against the schematic.** drc: 0 errors; lvs (Magic, netgen): match, 33 devices
-    and 29 nets after parallel units merge; pex: pass; area 7,057 um2 (signoff run signoff/hamic_pr.toml). The kit's
-    KLayout deck: 0 mismatches (make klvs: klvs_mismatches = 0 over the four drawn leaves); it reads
-    the cell's .nodeset as a control statement and ignores it ("Control statement ignored: nodeset"),
-    as netgen does, so klvs.py needs no change. Checked that klvs catches faults on this cell: one
-    sink's width 0.15 -> 0.2 um in the netlist gave 4 mismatches, half 2's PMOS gate on vg1 gave 24.
+57. **The drawn cell against the schematic.** drc: 0 errors; lvs (Magic, netgen): match, 33 devices
+    and 29 nets after parallel units merge; pex: pass; area 7,057 um2 (signoff run
+    signoff/hamic_pr.toml). The kit's KLayout deck: 0 mismatches (make klvs: klvs_mismatches = 0 over
+    the four drawn leaves); it ignores the cell's .nodeset with a warning ("Control statement ignored:
+    nodeset"), and signoff's lvs passes with it, so klvs.py needs no change.
     Row pr_r (at least 1.8 GOhm): 2.278 / 2.402 / 2.610 GOhm at tt / ss_cold / ff_hot. On the channel,
     extracted (schematic) at tt / ss_cold / ff_hot: pr r_gohm 2.278 (2.278) / 2.402 (2.400) / 2.610
     (2.640); drop_mv 62.3 (62.6) / 33.1 (33.1) / 50.5 (53.9); op x_shift_mv 71.5 (71.5) / 33.6 (33.7) /
     75.6 (76.8), out_shift_mv 1.12 (1.29) / 0.11 (0.02) / 15.8 (15.8); ac fhp_hz 4.80 (4.81) / 4.86
     (4.88) / 5.29 (5.18), gain_db 25.99 / 25.99 / 25.97 (25.99 / 25.99 / 25.99), flp_khz 38.5 (39.0) /
     28.2 (28.5) / 42.1 (42.6). No deck of the three benches fell back to ngspice's transient start,
-    drawn or schematic. The largest difference is at ff_hot, where the extracted devices carry the
-    drawn junction areas (pre_layout=0) in place of the model's estimate: If3 153 pA against 138,
+    drawn or schematic. The largest difference is at ff_hot, where the extracted devices carry their
+    drawn junction areas (pre_layout=0; the cause is not isolated further): If3 153 pA against 138,
     r 1.1 % lower, f_hp 2 % higher. The extracted cell adds 45 fF from m1 to m2 and 47 fF from m2 to m3
     (their Metal2 tracks run side by side to the spine), across halves 1 and 2; with a to m1 (13 fF) and
     m3 to b (7 fF) in series they bridge a to b by 3.8 fF, 1/2600 of Cf (extracted netlist of the run
     above). pex: 757 fF of wiring capacitance in all (hamic_pr.wiring_fF).
-    Open: the extracted netlist carries no .nodeset (signoff writes devices and capacitors only), so the
-    channel's decks on the drawn cell start without the guesses of item 40.
+58. **The extracted cell lost its .nodeset.** signoff writes the extraction with devices and
+    capacitors only, so the channel's decks on the drawn cell started without item 40's guesses. Over 20
+    mismatch samples a corner (default draw; `signoff sim signoff/hamic.toml op --corner
+    tt,ss_cold,ff_hot -j 2`, --schematic for the schematic) the op decks fell back to ngspice's
+    transient start in 6 of 60 (tt 7, 15, 20; ss_cold 3, 10, 20), against 3 of 60 on the schematic
+    (ss_cold 7, 9, 10). Fix: `make extracted` writes Magic's extraction (signoff extract
+    signoff/hamic_pr.toml hamic_pr) with the schematic's .nodeset before its .ends
+    (layout/nodeset.py, which fails if a node it names is no net of the extraction), and
+    signoff/hamic.toml names that file as hamic_pr's `extracted` netlist; make sim and make test build
+    it. Then 5 of 60 fell back (tt 3; ss_cold 3, 4, 7, 8). The counts do not separate on 60 decks: the
+    extraction orders its devices otherwise, so a sample's mismatch draw is not the schematic's. The
+    fix keeps the guesses the same on both netlists; the fallbacks stay the open risk of item 40.
+    Nominal decks with it (pr op ac, --samples 0): none fell back; op x_shift_mv 71.5 / 33.8 / 75.5,
+    out_shift_mv 1.08 / 0.18 / 15.3, ac fhp_hz 4.79 / 4.88 / 5.26 at tt / ss_cold / ff_hot.
+59. **|x - vref| at ff_hot over mismatch reaches the op rows' 100 mV on the drawn cell.** The same
+    default-draw run gave x_shift_mv 65.1 to 100.17 at ff_hot (sample 17; y 100.22), sigma 9.55 mV,
+    against 63.4 to 92.9, sigma 8.44, on the schematic; with --seed 1 (--corner ff_hot) 67.4 to 94.4,
+    sigma 7.96, against 68.4 to 90.4, sigma 7.46. The nominal x lies 24 mV under the limit on both.
+    Cause not isolated: the draws differ sample by sample (item 58), and the extracted devices carry
+    their drawn junction areas and each finger of a four-finger unit its own draw. The margin at ff_hot
+    is the open risk op_x_ff_hot_margin (signoff/pending): the pseudo-resistor's drop at ff_hot with
+    its spread; not changed in the layout, which draws the cell as it stands.
