@@ -454,7 +454,8 @@ def draw_ota(out_dir):
 CELLS = {"hamic_caps": draw_caps,
          "hamic_tg_lk": lambda out: draw_tg("hamic_tg_lk", out),
          "hamic_tg": lambda out: draw_tg("hamic_tg", out),
-         "hamic_ota": draw_ota}
+         "hamic_ota": draw_ota,
+         "hamic_pr": lambda out: __import__("pr").draw(out, make_pcells, write)}
 
 
 def switch_cells():

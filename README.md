@@ -11,7 +11,7 @@ and stimulus without electrodes.
                           hamic_pr (x to out), S_RX across it
                             +-------/\/\/-------+
                             |     Cf 10 pF      |
- mea o--[S_MEA]--+          +--------||---------+
+ mea o--[S_MEA]--+          +--------||---------+      S_MEA: T-switch (hamic_tgt)
                  | Cs 200 pF|                   |
  we  o--[S_WE]---+ inn --||-+ x ---(-)          |
   |              |               hamic_ota -----+ out --[S_COL]--o col (5 pF)
@@ -20,64 +20,62 @@ and stimulus without electrodes.
  iout      hamic_rtest  inp --[S_REF]--o ref
   |        100k to vss  inp --[S_TREF]-- vss
  hamic_dac <-- t1..t15 (thermometer)       hamic_bias <-- iref: biases the OTA and the DAC units
+ S_HN, S_HP (en_hld): inn and inp to ref in IDLE and every dead time
 ```
 
-## Results (session 2)
+## Results
 
-Figures from the last `signoff run signoff/hamic.toml` of session 2 (the CI run on a clean clone after
-the composite-device pseudo-resistor), on the schematic netlists (no layout yet);
-rows that miss stand in `signoff/pending` with their reasons.
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| noise, 10 Hz to 10 kHz | <= 8 uVrms | 4.99 | 4.41 | 6.69 |
-| gain at 1 kHz | 25 to 27 dB | 25.98 | 25.98 | 25.96 |
-| f_hp | <= 10 Hz | 3.80 | 6.23 | 9.01 |
-| f_lp | >= 10 kHz | 59.2 | 58.0 | 56.0 |
-| phase margin | >= 60 deg | 88.0 | 89.2 | 87.5 |
-| TEST step ratio 15 / 1 | 14.25 to 15.75 | 14.98 | 14.97 | 14.95 |
-| supply power | <= 20 uW (tt) | 14.56 | | |
-| DAC INL, worst of 20 mismatch samples (stretch) | <= 0.5 LSB | 0.029 | | |
-| zero-code DAC leakage (stretch) | <= 200 pA (ff_hot) | | | 74.6 |
-| model noise agreement | <= 15 % | not built | not built | not built |
-
-The project's own rows (op, modes, mismatch) are in `signoff/hamic.toml`; those not met are: the OTA's
-sink margin at ss_cold (-22 mV), the MEA-mode gain and recovery at ff_hot (the MEA switch's gate
-current drifts the electrode) and the CC step at code 2 at ff_hot (29.9 mV against 30). |out - vref|
-over 20 mismatch samples at tt is 0.9 to 22.7 mV; a second draw is less kind (signoff/pending).
-
-The plan's budgets did not survive the kit in two places (docs/design-log.md): the input pair's gate
-tunnelling current is about 30 pA, not 0.3 pA, so the capacitors are ten times the plan's (Cs = 200 pF,
-Cf = 10 pF), and the pseudo-resistor is a two-stage element whose gates are held by source followers,
-so that it carries that current at every corner with a bounded resistance.
+RESULTS_PLACEHOLDER
 
 ## Using it
 
-Tools the project needs, on PATH: ngspice 45, Verilator, python3 with numpy and pytest, the IHP SG13G2
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Its last line is the verdict:
-only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is listed in
+Tools the project needs, on PATH: ngspice 45, Verilator, KLayout with the kit's Python (`$PYTHON_EXE`,
+for the kit's PCells and its KLayout LVS deck), python3 with numpy, pytest, gdstk and matplotlib (`.ci/run`
+installs the Python packages), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the verdict: only
+**SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 - `make sim`: runs the channel's benches at tt (`signoff sim signoff/hamic.toml BENCH --corner tt`) and
   prints the table of rows with their limits and figures.
-- `make test`: pytest on the measurement code, the decode logic's Verilator bench, `make well` (the
-  op bench at ff_hot with the pseudo-resistors' n-well junctions, which `signoff` refuses in a cell
-  netlist: the stand-in check of `signoff/pending`), the whole `signoff run signoff/hamic.toml`, then
-  prints `signoff/pending`. CI (`.ci/run`) runs it.
+- `make test`: pytest, the decode logic's Verilator bench, `make well` (the op bench at ff_hot with the
+  pseudo-resistors' n-well junctions, which `signoff` refuses in a cell netlist: the stand-in check of
+  `signoff/pending`), `make gds`, the whole `signoff run signoff/hamic.toml`, `make drawn`, then prints
+  `signoff/pending`. CI (`.ci/run`) runs it.
+- `make gds`: the drawn leaves' layouts in `build/gds/CELL.gds` (`layout/hamic_layout.py`, gdstk and the
+  kit's PCells); `make drawn`: `signoff run signoff/CELL.toml` of each drawn leaf (drc, lvs, pex and its
+  own row); `make klvs`: the kit's KLayout LVS deck on each drawn leaf; `make plots-layout`: the PNGs in
+  `docs/`.
 - `make gmid`: regenerates the gm/ID tables and prints the OTA's sizes.
+- `python3 -m measure.results`: the table above, from the last whole run's
+  `build/signoff/hamic/spec/values.csv`.
+
+## Where the design departs from the plan or the specification's wording
+
+- Cs = 200 pF and Cf = 10 pF, ten times the plan's: the input pair's gate tunnelling current (tens of pA
+  in the kit's 1.97 nm oxide, not the plan's 0.3 pA) makes shot noise that only Cs divides. The array
+  draws 0.42 mm2 of MIM with its dummy ring, over the kit's recommended MIM area per chip (MIM.gR, in
+  `signoff/pending`).
+- The pseudo-resistor carries that current: a chain of PMOS halves whose gates are held by NMOS source
+  followers (bias line vbpr), each far from its current limit (`spice/hamic_pr.spice`).
+- The input and test switches are NMOS T-switches and NMOS-weighted gates, not full transmission gates:
+  at the 0.2 V bath a PMOS does not conduct, and off it tunnels into the 10 GOhm electrode (design log,
+  items 35 to 39). S_COL, S_RX, S_RY and the hold switches stay transmission gates.
+- hamic_afe has an eighth enable, en_hld, for the hold switches of the second design review (R11).
 
 ## Contents
 
 | path | what |
 |---|---|
-| `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt (T-switch), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
-| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, op, modes, electrode; fixtures.sp (electrodes, cell, pads, references) |
-| `measure/` | Python that reduces the benches' waveforms: steps, corners, INL, loop gain, modes, noise split |
+| `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt and hamic_tgt_lk (T-switches), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
+| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, pr; the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
+| `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the operating-point guard (dc.py), the results table |
+| `layout/` | the gdstk script of the drawn leaves and its helpers (PCells, netlist sizes, KLayout LVS, plots) |
 | `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator); switch_sweep.py, the switches' device figures |
 | `rtl/`, `tb/` | the decode logic (SystemVerilog) and its Verilator bench |
-| `signoff/` | the locked limits (a copy of the lock), the configuration, the pending list |
-| `tests/` | pytest tests of the measurement code; deliberate test bugs in `tests/faults/` |
-| `docs/` | design log, review table; `doc/design_review.rst`: the second review's cases |
+| `signoff/` | the locked limits (a copy of the lock), the channel's configuration, one configuration a drawn leaf, the pending list |
+| `tests/` | pytest tests of the measurement and layout code; deliberate test bugs in `tests/faults/` |
+| `docs/` | design log, review table (`review.md`), the second review's cases (`design_review.rst`), layout pictures |
 
 The reasoning of the blocks follows "A 16-Channel CMOS Reconfigurable Recording Unit for Simultaneous
 In-Vitro Microelectrode Array (MEA) and Current-Clamp (CC) Measurements" (sections 2.3.1 to 2.3.4);

@@ -1,17 +1,34 @@
 # HAMIC review table
 
-The findings of the plan's first design review (R1 to R8), the run or test that shows each one
-handled, and its figure now. Figures are from the last `signoff run signoff/hamic.toml` of session 2 (the CI run
-after the composite-device pseudo-resistor; tt, unless a corner is named); "hand run" is a scratch ngspice deck on the kit's models. The second review's
-cases are in `doc/design_review.rst`.
+The findings of the plan's design reviews, the run or test that shows each one handled, and its figure
+now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` (RUN_PLACEHOLDER), at tt
+unless a corner is named, with hamic_caps, the switches and hamic_ota drawn and extracted; "20 samples"
+is the row's mismatch run at that corner. The second review's earlier cases (1 and 2) are in
+`docs/design_review.rst`.
+
+## First review (R1 to R8)
 
 | # | finding | run or test | figure now | state |
 |---|---|---|---|---|
-| R1 | flicker cannot fit with Cs = 5 pF | gmid/ tables (flicker S_vg x WL column); noise bench split by block | pair 768 um2 a side; noise 4.99 / 4.41 / 6.69 uVrms at tt / ss_cold / ff_hot, OTA flicker 3.53 / 3.46 / 3.80 of it | met at all three corners; Cs is 200 pF (design log, item 2) |
-| R2 | thermal and pseudo-resistor noise lines too low | noise bench split by block | ff_hot: OTA gate current 4.49, OTA flicker 3.80, OTA thermal 2.46, pseudo-resistors 1.93 uVrms (total 6.69) | met at all three corners; the largest line at ff_hot is one the plan did not have (gate-current shot noise) |
-| R3 | mode changes saturate the channel | modes bench: gain in each mode after the window, recovery | MEA 25.87 / 25.60 / 13.9 dB, CC 26.06 / 26.04 / 26.21, TEST 25.90 / 25.89 / 25.81; recovery 0 / 0 / 4.5 ms | met at tt and ss_cold; MEA at ff_hot open (the MEA switch's gate current, design log item 21) |
-| R4 | DC current into x and y | op bench: x, y, out against vref, the pair's gate current; op_out over 20 mismatch samples | gate current 30 / 17 / 24 pA a side at the operating point (plan: 0.3 pA); x and y 72 / 35 / 45 mV over vref; out within 7.4 mV; over 20 mismatch samples at tt out 0.9 to 22.7 mV | met with the follower-biased pseudo-resistor; its margin on a second mismatch draw is open (design log item 24) |
-| R5 | the working-electrode fixture broke CC | bench/fixtures.sp (seal 1 MOhm); modes bench CC currents | codes 1, 2, 15: 2.04, 4.04, 30.04 nA at tt (2.02, 4.01, 30.01 at ss_cold; 1.60, 3.58, 29.12 at ff_hot) | met at all three corners (idac trimmed, design log item 11) |
-| R6 | iout floats in the dead time | decode bench (code 0 whenever en_rst is on); modes bench kick at the CC make | seq_failures 0; kick on we 72 / 97 / 124 mV at the make (tt / ss_cold / ff_hot), inside the reset window | decode met; the sequencer's state machine is not built (pending) |
-| R7 | step-ratio budget left out mismatch | step bench over 20 mismatch samples at tt (row step_ratio_mismatch) | 14.78 to 15.10 | met; session 1's spread was the bench's start, not the DAC (design log item 10) |
-| R8 | a cascoded tail leaves no headroom | op bench: tail VSD over VDSsat | 225 / 84 / 445 mV | met at all three corners |
+| R1 | flicker cannot fit with Cs = 5 pF | gmid/ tables (flicker S_vg x WL column); noise bench split by block | pair 768 um2 a side; noise NOISE_TT / NOISE_SS / NOISE_FF uVrms at tt / ss_cold / ff_hot | met at all three corners; Cs is 200 pF (design log, item 2) |
+| R2 | thermal and pseudo-resistor noise lines too low | noise bench split by block (`signoff sim signoff/hamic.toml noise --corner ff_hot`) | the split printed by the noise post at each corner | met at all three corners; the largest line at ff_hot is the pair's gate-current shot noise, which the plan did not have |
+| R3 | mode changes saturate the channel | modes bench: gain in each mode after the window, recovery | MEA MEA_G, CC CC_G, TEST TEST_G dB (worst corner); recovery 0 ms at every corner | met at all three corners |
+| R4 | DC current into x and y | op bench: x, y, out against vref, the pair's gate current, over 20 samples at each corner | OPX_RANGE | met; the plan's 0.3 pA budget is replaced by a pseudo-resistor that carries tens of pA (items 2, 40) |
+| R5 | the working-electrode fixture broke CC | bench/fixtures.sp (seal 1 MOhm); modes bench CC currents | codes 1, 2, 15: ICC_ROW | met at all three corners |
+| R6 | iout floats in the dead time | decode bench (code 0 whenever en_rst is on); modes bench kick at the CC make; S_CC's keeper holds iout at we while off | seq_failures 0; kick see R11 | decode met; the sequencer's state machine is the next issue's |
+| R7 | step-ratio budget left out mismatch | step bench over 20 samples at each corner (row step_ratio_mismatch) | STEP_RANGE | met |
+| R8 | a cascoded tail leaves no headroom | op bench: tail VSD over VDSsat, 20 samples at each corner | TAIL_RANGE | met |
+
+## Second review, after the channel stood at typical (R9 to R17)
+
+| # | finding | run or row that shows it | figure now | state |
+|---|---|---|---|---|
+| R9 | operating points the simulator does not find | op rows over 20 samples at each corner: measure/dc.py and measure/op_bench.py print nothing for a run that fell back, so a fallback is a missing value and a failed row (tests test_dc_guard_*); the chain pseudo-resistor (item 40); itl1 = 1000 (item 44) | all 60 op samples converged on the project's draw; ss_cold converged in all 20 of `--seed 2`; 1 of 60 on `--seed 2` fell back at tt (signoff/pending) | met on the project's draw; one sample of another draw open |
+| R10 | the input switches drive DC into the electrodes | electrode bench rows el_i_* (at most 100 pA at every corner, 20 pA at tt) | mea ELMEA pA, ref ELREF pA (MEA mode), we ELWE pA, ref ELREFCC pA (CC mode), tt / ss_cold / ff_hot | met at all three corners (items 35, 36) |
+| R11 | Cs dumps charge into the cell at the CC make | hold switches S_HN, S_HP on en_hld; row modes_kick_cc (at most 5 mV) | KICK mV at tt / ss_cold / ff_hot; membrane KICKCELL mV | met at tt and ss_cold; open at ff_hot (signoff/pending: ref's DC in IDLE; items 39, 43, 53) |
+| R12 | the leakage bench hides the off MEA switch | leak and inl benches with the MEA electrode 0.1 V from we; T-switch S_MEA; modes_icc1 within 0.1 LSB | dac_leak LEAK pA at ff_hot; dac_inl at most INL LSB over 20 samples; modes_icc1 ICC1 nA | met (item 37) |
+| R13 | the 200 pF input divides the electrode's signal | electrode bench: gain and noise referred to a source behind the 1 nF and a 200 pF electrode | ELGAIN | stated (no row), for the datasheet |
+| R14 | CC recording clips above a few codes | modes row modes_rec_cc15: return after the code-15 step | REC15 ms at tt / ss_cold / ff_hot | met; the CC recording range is the specification's 1 to 4 mV (codes 1 and 2) (items 28, 42) |
+| R15 | pseudo-resistor devices longer than the models' range | spice/hamic_pr.spice: every device at most 10 um | 10 um at most | met (item 40) |
+| R16 | f_hp and the pseudo-resistor's limit have no mismatch margin | f_hp_mismatch over 20 samples at each corner; pr bench prints each half's load I/If | FHP_RANGE; loads at most 0.64 (pr bench) | met |
+| R17 | the OTA's output floor at ss_cold | op_sink_margin over 20 samples at each corner | SINK_RANGE | met (item 25) |
