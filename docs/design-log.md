@@ -392,7 +392,7 @@ signoff/hamic.toml BENCH --corner tt -j 2` on the extracted leaves.
     and power 14.59 uW at tt. Gain, f_lp and phase margin move by at most 0.14 kHz and 0.13 degrees.
     f_hp and the noise follow the DC level of x and y, set by the pair's gate current through TOhm,
     which moves with any change of the netlist (item 34): f_hp at tt read 3.80 Hz on the schematics
-    (README, session 2's run) and 3.33 Hz once the caps and switches were drawn (04ee868). They are
+    (the README of commit f7d1bca) and 3.33 Hz once the caps and switches were drawn (04ee868). They are
     not a figure of the OTA's wiring, whose DC is that of its devices. The OTA alone: open-loop gain
     76.48 / 76.56 / 75.24 dB at tt / ss_cold / ff_hot (`signoff run signoff/hamic_ota.toml`, row
     ota_a0, at least 60 dB); 1,367 fF of wiring, of it 162 fF on each input (120 fF to t: the gate
