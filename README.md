@@ -25,7 +25,62 @@ and stimulus without electrodes.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Figures of `signoff run signoff/hamic.toml` at commit 6fbd7d5 (the run of `make test`), tabled by
+`python3 -m measure.results`. hamic_caps, hamic_ota and the switches are simulated from their drawn and
+extracted layouts; hamic_pr, hamic_bias, hamic_dac and hamic_rtest from their schematics, so signoff calls
+every row "on the schematic" (netlist column). Rows with "(20)" give the range over 20 mismatch samples.
+Every row that misses, and why, stands in `signoff/pending`: the verdict is SIGNOFF OPEN, not PASS.
+
+| row | limit | tt | ss_cold | ff_hot | netlist |
+|---|---|---|---|---|---|
+| noise | <= 8 uVrms | 5.035 | 4.77 | 6.28 | schematic |
+| gain | 25 to 27 dB | 25.99 | 25.99 | 25.98 | schematic |
+| f_hp | <= 10 Hz | 5.25 | 5.561 | 4.189 | schematic |
+| f_lp | >= 10 kHz | 38.56 | 28.22 | 42.07 | schematic |
+| phase_margin | >= 60 deg | 114.2 | 142.1 | 103.7 | schematic |
+| step_ratio | 14.25 to 15.75 | 15.03 | 15.09 | 15 | schematic |
+| power | <= 20 uW | 14.61 |  |  | schematic |
+| model_noise | <= 15 % | no value | no value | no value | none |
+| dac_inl (stretch) | <= 0.5 LSB | 0.006475 to 0.03406 (20) |  |  | schematic |
+| dac_leak (stretch) | <= 200 pA |  |  | 42.37 | schematic |
+| op_x | <= 100 mV | no value | no value | no value | none |
+| op_y | <= 100 mV | no value | no value | no value | none |
+| op_out | <= 100 mV | no value | no value | no value | none |
+| op_tail_margin | >= 0 mV | no value | no value | no value | none |
+| op_sink_margin | >= 0 mV | no value | no value | no value | none |
+| modes_gain_mea | 25 to 27 dB | 25.95 | 25.92 | 26 | schematic |
+| modes_gain_cc | 25 to 27 dB | 26.07 | 26.06 | 26.14 | schematic |
+| modes_gain_test | 25 to 27 dB | 25.92 | 25.94 | 25.91 | schematic |
+| modes_icc1 | 1.8 to 2.2 nA | 2.033 | 2.01 | 2.071 | schematic |
+| modes_icc2 | 3 to 5 nA | 4.03 | 4.004 | 4.041 | schematic |
+| modes_icc15 | 29 to 31 nA | 29.99 | 29.96 | 29.58 | schematic |
+| modes_cc_step1 | >= 30 mV | 36.1 | 36.35 | 35.19 | schematic |
+| modes_cc_step2 | >= 30 mV | 33.98 | 34.93 | 33.22 | schematic |
+| modes_kick_cc | <= 5 mV | 0.7259 | 0.108 | 9.726 | schematic |
+| modes_rec_cc15 | <= 50 ms | 16.24 | 7.838 | 24.05 | schematic |
+| modes_recovery | <= 1 ms | 0 | 0 | 0 | schematic |
+| el_i_mea | <= 100 pA | 2.973 | 0.2733 | 31.01 | schematic |
+| el_i_mea_tt | <= 20 pA | 2.973 |  |  | schematic |
+| el_i_ref | <= 100 pA | 1.578 | 0.1504 | 17.16 | schematic |
+| el_i_ref_tt | <= 20 pA | 1.578 |  |  | schematic |
+| el_i_we | <= 100 pA | 4.285 | 0.5804 | 42.36 | schematic |
+| el_i_we_tt | <= 20 pA | 4.285 |  |  | schematic |
+| el_i_ref_cc | <= 100 pA | 1.835 | 0.1739 | 19.75 | schematic |
+| el_i_ref_cc_tt | <= 20 pA | 1.835 |  |  | schematic |
+| f_hp_mismatch | <= 10 Hz | no value | no value | no value | none |
+| step_ratio_mismatch | 14.25 to 15.75 | 14.88 to 15.19 (20) | 14.96 to 15.29 (20) | 14.9 to 15.18 (20) | schematic |
+| seq_failures | <= 0 | 0 |  |  | configured |
+| klvs_mismatches | <= 0 | 0 |  |  | configured |
+
+The op rows (op_x to op_sink_margin) and f_hp_mismatch have no value in the table because one of their 60
+samples (ss_cold sample 8) has no operating point that ngspice finds without its transient fallback, and
+such a run prints nothing (design review R9); the other 59 lie within each row (same run's log; on the
+earlier run at tt only: x 54 to 70 mV, out within 13 mV, least sink margin 41 mV, f_hp 4.2 to 6.0 Hz).
+Electrode figures (stated, no row; `signoff sim signoff/hamic.toml electrode --corner tt` at the same
+commit): gain from behind the 1 nF electrode 24.39 dB and noise referred to it 5.21 uVrms; behind a
+200 pF electrode 19.92 dB and 6.07 uVrms (the 200 pF input divides the electrode's signal: R13).
+Drawn leaves (`make drawn`): every leaf's own configuration ends SIGNOFF PASS but hamic_caps (OPEN: the
+kit's recommended MIM area per chip); `make klvs` reports 0 mismatches.
 
 ## Using it
 
