@@ -538,3 +538,16 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
     their drawn junction areas and each finger of a four-finger unit its own draw. The margin at ff_hot
     is the open risk op_x_ff_hot_margin (signoff/pending): the pseudo-resistor's drop at ff_hot with
     its spread; not changed in the layout, which draws the cell as it stands.
+
+## The whole run
+
+60. **One mismatch sample still has no operating point, and hamic_pr's extraction made it worse.** In the
+    run of `make test` on a clean clone with the drawn hamic_pr in the channel (its extraction with its
+    .nodeset added back), the nominal noise, ac, loop and electrode decks fell back to the transient
+    start at tt and one more corner, and op sample 6 at tt. The channel now simulates hamic_pr's
+    schematic (the drawn cell passes its own configuration); then only ss_cold sample 8 falls back, in
+    the op and ac decks (`signoff run signoff/hamic.toml`). Tried on that sample: itl1 3000 and 10000,
+    gminsteps, srcsteps, the pseudo-resistor's .nodeset moved after its devices (signoff's run netlist
+    puts it first, where ngspice ignores the inner nodes); gmin = 1e-12 converges it but adds an
+    unphysical conductance at every junction and moves x at ss_cold by about 10 mV. Open in
+    signoff/pending with the rows it leaves without a value.

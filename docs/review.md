@@ -23,7 +23,7 @@ is the row's mismatch run at that corner. The second review's earlier cases (1 a
 
 | # | finding | run or row that shows it | figure now | state |
 |---|---|---|---|---|
-| R9 | operating points the simulator does not find | op rows over 20 samples at each corner: measure/dc.py and measure/op_bench.py print nothing for a run that fell back, so a fallback is a missing value and a failed row (tests test_dc_guard_*); the chain pseudo-resistor (item 40); itl1 = 1000 (item 44) | all 60 op samples converged on the project's draw; ss_cold converged in all 20 of `--seed 2`; 1 of 60 on `--seed 2` fell back at tt (signoff/pending) | met on the project's draw; one sample of another draw open |
+| R9 | operating points the simulator does not find | op rows over 20 samples at each corner: measure/dc.py and measure/op_bench.py print nothing for a run that fell back, so a fallback is a missing value and a failed row (tests test_dc_guard_*); the chain pseudo-resistor (item 40); itl1 = 1000 (item 44) | 59 of 60 op samples converge on the project's draw (ss_cold sample 8 falls back, in op and ac); on `--seed 2` ss_cold converged in 20 of 20 and tt in 19 of 20 | open for one sample a draw (signoff/pending) |
 | R10 | the input switches drive DC into the electrodes | electrode bench rows el_i_* (at most 100 pA at every corner, 20 pA at tt) | mea 2.97 / 0.27 / 31.0 pA, ref 1.58 / 0.15 / 17.2 pA (MEA mode), we 4.29 / 0.58 / 42.4 pA, ref 1.83 / 0.17 / 19.7 pA (CC mode), tt / ss_cold / ff_hot | met at all three corners (items 35, 36) |
 | R11 | Cs dumps charge into the cell at the CC make | hold switches S_HN, S_HP on en_hld; row modes_kick_cc (at most 5 mV) | 0.73 / 0.11 / 9.73 mV at tt / ss_cold / ff_hot; membrane up to 3.3 mV | met at tt and ss_cold; open at ff_hot (signoff/pending: ref's DC in IDLE; items 39, 43, 53) |
 | R12 | the leakage bench hides the off MEA switch | leak and inl benches with the MEA electrode 0.1 V from we; T-switch S_MEA; modes_icc1 within 0.1 LSB | dac_leak 42.4 pA at ff_hot; dac_inl at most 0.034 LSB over 20 samples; modes_icc1 2.01 to 2.07 nA | met (item 37) |
