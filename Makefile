@@ -3,7 +3,6 @@
 #   make test   pytest, the decode logic's Verilator bench, the whole sign-off run, then signoff/pending
 #   make gmid   regenerate the gm/ID tables (gmid/tables, committed) and print the OTA's sizes
 #   make gds    the drawn leaves' layouts, build/gds/CELL.gds (layout/hamic_layout.py, gdstk)
-#   make extracted  hamic_pr's extraction with its schematic's .nodeset (signoff/hamic.toml's extracted)
 #   make klvs   the kit's KLayout LVS deck on each drawn leaf; prints klvs_mismatches = N
 #   make drawn  signoff run of each drawn leaf's own configuration (drc, lvs, pex, its row)
 #   make plots-layout  docs/layout_CELL.png of each drawn leaf
@@ -24,11 +23,11 @@ GDS_DIR := $(BUILD)/gds
 # the input switches (layout/switches.py)
 DRAWN   += hamic_tgs hamic_tgt hamic_tgt_lk hamic_tgk
 
-.PHONY: sim test pytest seq seq-test well pending gmid clean gds extracted klvs drawn plots-layout \
+.PHONY: sim test pytest seq seq-test well pending gmid clean gds klvs drawn plots-layout \
 	kit-python \
 	$(addprefix sim-,$(BENCHES))
 
-sim: extracted
+sim: gds
 	@$(MAKE) -s -j$(JOBS) $(addprefix sim-,$(BENCHES))
 	@python3 -m measure.table $(addprefix $(BUILD)/sim/,$(addsuffix .txt,$(BENCHES)))
 
@@ -38,7 +37,7 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 
 # The sign-off runs' verdicts decide (the channel's, then each drawn leaf's); the pending list is
 # printed whatever they are.
-test: pytest seq-test well extracted
+test: pytest seq-test well gds
 	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s drawn || rc=1; $(MAKE) -s pending; exit $$rc
 
 pytest:
@@ -66,12 +65,6 @@ well:
 # The drawn leaves: the kit's PCells are made under the kit's KLayout Python, placed and wired by gdstk.
 gds: kit-python
 	@python3 layout/hamic_layout.py --out $(GDS_DIR) $(DRAWN)
-
-# signoff writes a cell's extraction with devices and capacitors only; hamic_pr's operating point wants
-# its .nodeset (docs/design-log.md, item 58), so the channel simulates Magic's extraction with it added.
-extracted: gds
-	@$(SIGNOFF) extract signoff/hamic_pr.toml hamic_pr > /dev/null
-	@python3 layout/nodeset.py hamic_pr
 
 # The kit's KLayout LVS deck against spice/CELL.spice (layout/klvs.py); signoff's klvs bench judges N.
 klvs: gds

@@ -23,6 +23,12 @@ Xota  y x oo vdd vss vbp vbn vbnc vbpc hamic_ota
 Xcaps inn x out inp y vref hamic_caps
 Xprx  x out vbpr vdd vss hamic_pr
 Xpry  y vref vbpr vdd vss hamic_pr
+* starting guess for the operating point (design log, item 61): x, y and the pseudo-resistors' inner
+* sources m1 to m3 lie a few tens of mV above vref (the input pair's gate current through the chain),
+* out at vref. ngspice takes a .nodeset only on nodes defined before it, so the line stands here, after
+* both instances, and names the nets m1 to m3 that hamic_pr's schematic and its drawn cell share
+.nodeset v(x)=0.53 v(y)=0.53 v(out)=0.5
+.nodeset v(xprx.m1)=0.53 v(xprx.m2)=0.525 v(xprx.m3)=0.52 v(xpry.m1)=0.53 v(xpry.m2)=0.525 v(xpry.m3)=0.52
 * reset switches (en_rst): close across the pseudo-resistors during the settle window; the low-leakage
 * gate, since they sit on the TOhm-class nodes x and y
 Xsrx  x out en_rst vdd vss hamic_tg_lk

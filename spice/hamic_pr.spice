@@ -27,8 +27,9 @@
 * Every device is at most 10 um long (the kit's sg13_lv models are fitted to 10 um: review R15); the
 * limits come from the followers and widths, not from long stacks. Parallel fingers are separate
 * instances (the kit's m copies share one mismatch draw, so they would not average in simulation).
-* The .nodeset is a starting guess from the design's own DC (a and m1 to m3 a few tens of mV above
-* vref = 0.50 V, b at vref, the gates one follower VGS below); the solution found satisfies every node.
+* The channel (spice/hamic_afe.spice) gives m1 to m3 a starting guess (.nodeset) for its operating
+* point: ngspice takes a .nodeset only on nodes defined before it, so it stands in the level above,
+* after the instances, and names the nets m1 to m3 that the schematic and the drawn cell share.
 * The n-wells sit on m1 (PMOS E and 1), m2 and m3; their junctions to the substrate are not in this
 * netlist (signoff/pending, pr_well_junction): `make well` adds them at ff_hot.
 .subckt hamic_pr a b vbpr vdd vss
@@ -111,5 +112,4 @@ XMS31 vg3 vbpr ms3_1 vss sg13_lv_nmos w=0.15u l=10u
 XMS32 ms3_1 vbpr ms3_2 vss sg13_lv_nmos w=0.15u l=10u
 XMS33 ms3_2 vbpr ms3_3 vss sg13_lv_nmos w=0.15u l=10u
 XMS34 ms3_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u
-.nodeset v(a)=0.55 v(b)=0.5 v(m1)=0.54 v(m2)=0.53 v(m3)=0.51 v(vg1)=0.34 v(vg2)=0.33 v(vg3)=0.31
 .ends hamic_pr

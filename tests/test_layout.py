@@ -197,20 +197,7 @@ def test_pr_wells_match_the_junction_check():
         pr.check_wells({"m1": (1.0, 1.0), "m2": (1.0, 1.0), "m3": (1.0, 1.0)})
 
 
-def test_klvs_schematic_keeps_the_nodeset(tmp_path):
+def test_klvs_schematic_counts_the_pr_devices(tmp_path):
     dst = tmp_path / "pr.spice"
     n = klvs.lvs_schematic(os.path.join(ROOT, "spice", "hamic_pr.spice"), str(dst))
     assert n == 67                                                    # 7 PMOS, 48 + 12 NMOS
-    assert ".nodeset" in dst.read_text()
-
-
-def test_nodeset_goes_into_the_extracted_cell():
-    import nodeset
-    sch = ".subckt c a b\nM1 a b a b m\n.nodeset v(a)=0.5 v(n1)=0.2\n.ends c\n"
-    lines = nodeset.nodesets(sch, "c")
-    assert lines == [".nodeset v(a)=0.5 v(n1)=0.2"]
-    ext = "* x\n.subckt c a b\nX0 a b n1 b sg13_lv_nmos w=1u\nC0 n1 b 1f\n.ends c\n"
-    out = nodeset.with_nodesets(ext, lines, "c")
-    assert out.index(".nodeset") < out.index(".ends c") and out.count(".nodeset") == 1
-    with pytest.raises(ValueError):                  # a node that the extraction does not have
-        nodeset.with_nodesets(ext.replace("n1", "n2"), lines, "c")
