@@ -7,12 +7,15 @@
 #   make klvs   the kit's KLayout LVS deck on each drawn leaf; prints klvs_mismatches = N
 #   make drawn  signoff run of each drawn leaf's own configuration (drc, lvs, pex, its row)
 #   make plots-layout  docs/layout_CELL.png of each drawn leaf
-# Tools: ngspice, Verilator, signoff (the project's sign-off command) on PATH; python3 with numpy,
-# pytest, gdstk, matplotlib; PYTHON_EXE, the kit's KLayout Python (it runs the kit's PCells and LVS).
+#   make model  the Verilog-A channel model, build/model/hamic.osdi (OpenVAF)
+#   make model-params  model/params_CORNER.txt from the netlists signed off (model/params.py)
+# Tools: ngspice, Verilator, OpenVAF, signoff (the project's sign-off command) on PATH; python3 with
+# numpy, pytest, gdstk, matplotlib; PYTHON_EXE, the kit's KLayout Python (it runs the kit's PCells
+# and LVS).
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/hamic.toml
-BENCHES := noise ac loop step power inl leak op modes electrode
+BENCHES := noise ac loop step power inl leak op modes electrode model
 BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
@@ -25,10 +28,10 @@ GDS_DIR := $(BUILD)/gds
 DRAWN   += hamic_tgs hamic_tgt hamic_tgt_lk hamic_tgk
 
 .PHONY: sim test pytest seq seq-test well pending gmid clean gds extracted klvs drawn plots-layout \
-	kit-python \
+	kit-python model model-params \
 	$(addprefix sim-,$(BENCHES))
 
-sim: extracted
+sim: extracted model
 	@$(MAKE) -s -j$(JOBS) $(addprefix sim-,$(BENCHES))
 	@python3 -m measure.table $(addprefix $(BUILD)/sim/,$(addsuffix .txt,$(BENCHES)))
 
@@ -38,7 +41,7 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 
 # The sign-off runs' verdicts decide (the channel's, then each drawn leaf's); the pending list is
 # printed whatever they are.
-test: pytest seq-test well extracted
+test: pytest seq-test well extracted model
 	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s drawn || rc=1; $(MAKE) -s pending; exit $$rc
 
 pytest:
@@ -86,6 +89,19 @@ plots-layout: gds
 kit-python:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE (the kit's KLayout Python) is not set" >&2; exit 1; }
 	@$(PYTHON_EXE) -c "import klayout.db" || { echo "$(PYTHON_EXE) has no klayout module" >&2; exit 1; }
+
+# The channel's Verilog-A model; the model bench (measure/model_bench.py) loads it with pre_osdi.
+model: $(BUILD)/model/hamic.osdi
+
+$(BUILD)/model/hamic.osdi: model/hamic.va
+	@mkdir -p $(BUILD)/model
+	@openvaf $< -o $@ > $(BUILD)/model/openvaf.log 2>&1 || { cat $(BUILD)/model/openvaf.log; exit 1; }
+
+# The model's parameter tables (committed): from the channel's operating point and devices held at it,
+# on the netlists the sign-off simulates (the drawn leaves' extractions).
+model-params: gds
+	@for c in $(DRAWN); do $(SIGNOFF) extract signoff/$$c.toml $$c > /dev/null || exit 1; done
+	@python3 model/params.py
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"

@@ -82,6 +82,12 @@ commit): gain from behind the 1 nF electrode 24.39 dB and noise referred to it 5
 Drawn leaves (`make drawn`): every leaf's own configuration ends SIGNOFF PASS but hamic_caps (OPEN: the
 kit's recommended MIM area per chip); `make klvs` reports 0 mismatches.
 
+The Verilog-A model (`model/hamic.va`, milestone 3) against the transistors, same fixture
+(`signoff sim signoff/hamic.toml model --corner tt,ss_cold,ff_hot -j 2` on the tables of `make
+model-params`; design log, item 64): model_noise 1.04 / 1.04 / 0.92 % (at most 15) at tt / ss_cold /
+ff_hot; gain within 0.005 dB, f_hp within 4.0 %, f_lp within 1.8 %, the DAC at codes 1 and 15 within
+1.3 % (project rows model_gain, model_fhp, model_flp, model_dac1, model_dac15).
+
 ## Using it
 
 Tools the project needs, on PATH: ngspice 45, Verilator, KLayout with the kit's Python (`$PYTHON_EXE`,
@@ -93,15 +99,19 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 
 - `make sim`: runs the channel's benches at tt (`signoff sim signoff/hamic.toml BENCH --corner tt`) and
   prints the table of rows with their limits and figures.
-- `make test`: pytest, the decode logic's Verilator bench, `make well` (the op bench at ff_hot with the
-  pseudo-resistors' n-well junctions, which `signoff` refuses in a cell netlist: the stand-in check of
-  `signoff/pending`), `make gds`, the whole `signoff run signoff/hamic.toml`, `make drawn`, then prints
+- `make test`: pytest, the decode logic's Verilator bench, `make model`, `make well` (the op bench at
+  ff_hot with the pseudo-resistors' n-well junctions, which `signoff` refuses in a cell netlist: the
+  stand-in check of `signoff/pending`), `make gds`, the whole `signoff run signoff/hamic.toml`, `make drawn`, then prints
   `signoff/pending`. CI (`.ci/run`) runs it.
 - `make gds`: the drawn leaves' layouts in `build/gds/CELL.gds` (`layout/hamic_layout.py`, gdstk and the
   kit's PCells); `make drawn`: `signoff run signoff/CELL.toml` of each drawn leaf (drc, lvs, pex and its
   own row); `make klvs`: the kit's KLayout LVS deck on each drawn leaf; `make plots-layout`: the PNGs in
   `docs/`.
 - `make gmid`: regenerates the gm/ID tables and prints the OTA's sizes.
+- `make model`: compiles the channel's Verilog-A model with OpenVAF to `build/model/hamic.osdi` (ngspice
+  loads it with `pre_osdi`; its OSDI device takes hamic_afe's pins and a `.model` card of the corner's
+  table). `make model-params`: regenerates `model/params_CORNER.txt` from the channel's operating point
+  and its devices held there, on the netlists the sign-off simulates (`model/params.py`).
 - `python3 -m measure.results`: the table above, from the last whole run's
   `build/signoff/hamic/spec/values.csv`.
 
@@ -124,9 +134,10 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 |---|---|
 | `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt and hamic_tgt_lk (T-switches), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
 | `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, pr; the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
-| `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the operating-point guard (dc.py), the results table |
+| `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the model bench (model_bench.py), the operating-point guard (dc.py), the results table |
 | `layout/` | the gdstk script of the drawn leaves and its helpers (PCells, netlist sizes, KLayout LVS, plots) |
 | `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator); switch_sweep.py, the switches' device figures |
+| `model/` | the channel's Verilog-A model (hamic.va), its parameter generator (params.py) and one parameter table a corner |
 | `rtl/`, `tb/` | the decode logic (SystemVerilog) and its Verilator bench |
 | `signoff/` | the locked limits (a copy of the lock), the channel's configuration, one configuration a drawn leaf, the pending list |
 | `tests/` | pytest tests of the measurement and layout code; deliberate test bugs in `tests/faults/` |

@@ -551,3 +551,59 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
     puts it first, where ngspice ignores the inner nodes); gmin = 1e-12 converges it but adds an
     unphysical conductance at every junction and moves x at ss_cold by about 10 mV. Open in
     signoff/pending with the rows it leaves without a value.
+
+## Model
+
+The Verilog-A channel model (model/hamic.va, `make model`), its parameter tables (model/params.py, `make
+model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff/hamic.toml model
+--corner CORNER -j 2`), which simulates the transistors and the model in the same MEA-mode fixture.
+
+61. **The halves' law put the pseudo-resistor's r 22 % above the cell's.** hamic_pr's own comment gives
+    r = UT / (If_E + I) + sum of UT / (If_k - I) over its limited halves. With the pr bench's figures at
+    tt (`signoff sim signoff/hamic.toml pr --corner tt`: if1_pa 64.1, if2_pa 60.0, if3_pa 59.0 at 30 pA,
+    r_gohm 2.278), the law gives 2.79 GOhm. Cause: each half's gate follows its source through an NMOS
+    follower whose gain is below 1 (body effect), so VSG, and with it If, rises with the source; the law
+    holds VSG fixed. Fix: the model takes r, and the cell's noise current, from the cell itself, held at
+    the channel's operating point in model/params.py (AC current at 1 mHz, .noise at 1 Hz and 1 kHz).
+62. **The model's high-pass corner read 29 % above the transistors'.** With r taken as the impedance at
+    the cell's a terminal (2.34 GOhm at tt) the model bench gave fhp_model_hz 6.77 against fhp_tr_hz
+    5.25 at tt. Cause: below f_hp the channel's gain is 2 pi f Cs r, and the transistors' AC sweep of the
+    same run reads r = 3.02 GOhm at 0.01 Hz: x is the loop's virtual ground, so what counts is the
+    transfer from out to the current into x, and the cell's inner nodes shed part of the tens of pA the
+    chain carries (the followers' gates tunnel), so the current at a is not the current at b. Fix: rx is
+    that transfer (b driven, a held: 3.33 GOhm at tt on the schematics); ry stays the impedance that y
+    sees. Then fhp_model_hz 4.77 against 5.25 (9.2 %), the same bench at tt.
+63. **Tables from the schematics left the model 18 % off f_hp at ff_hot, and the DAC 3.3 % off.** On
+    parameters from the schematics the model bench gave at ff_hot: fhp_err_pct 17.7, noise_err_pct 6.65,
+    dac1_err_pct 3.25, dac15_err_pct 2.21 (`signoff sim signoff/hamic.toml model --corner ff_hot`).
+    Causes: (1) the sign-off simulates the drawn OTA's extraction, whose pair tunnels more: ig_pa 27.2
+    against 24.8 pA, x_shift_mv 82.9 against 76.8 (`signoff sim signoff/hamic.toml op --corner ff_hot
+    --samples 0`, with and without --schematic), so the pseudo-resistor carries more current and its r
+    is higher; (2) the DAC unit was the reference current over 10, but the reference copies' drains sit
+    at idac (about 0.3 V under vdd) and the units' at iout, and an off unit's steering switch leaks into
+    iout (1.55 pA a unit at ff_hot). Fix: model/params.py runs on the netlists that the sign-off
+    simulates (the drawn leaves' `signoff extract` outputs, found by connection, as the op bench does),
+    and characterises one DAC unit cell steered to iout at the bath level and to dump. Figures in 64.
+64. **The model against the transistors** (`signoff sim signoff/hamic.toml model --corner CORNER -j 2`,
+    tables of `make model-params`), tt / ss_cold / ff_hot:
+
+    | figure | tt | ss_cold | ff_hot | row |
+    |---|---|---|---|---|
+    | noise, transistors / model, uVrms | 5.035 / 4.982 | 4.770 / 4.721 | 6.280 / 6.222 | |
+    | noise_err_pct | 1.04 | 1.04 | 0.92 | model_noise, at most 15 |
+    | gain_err_db | 0.0001 | 0.0009 | 0.0049 | model_gain, at most 0.3 |
+    | f_hp, transistors / model, Hz | 5.250 / 5.221 | 5.561 / 5.555 | 4.189 / 4.023 | |
+    | fhp_err_pct | 0.57 | 0.12 | 3.96 | model_fhp, at most 20 |
+    | f_lp, transistors / model, kHz | 38.56 / 38.18 | 28.22 / 28.26 | 42.07 / 41.33 | |
+    | flp_err_pct | 0.98 | 0.17 | 1.76 | model_flp, at most 20 |
+    | DAC code 1, transistors / model, nA | 2.011 / 2.003 | 2.002 / 1.999 | 2.022 / 1.996 | |
+    | dac1_err_pct | 0.42 | 0.13 | 1.27 | model_dac1, at most 2 |
+    | DAC code 15, transistors / model, nA | 30.13 / 30.01 | 30.02 / 29.98 | 30.00 / 29.61 | |
+    | dac15_err_pct | 0.42 | 0.13 | 1.29 | model_dac15, at most 2 |
+
+    The planted fault tests/faults/model_no_flicker.patch (the OTA's flicker source dropped) reads
+    noise_err_pct 29.1 at tt on a patched copy (`make -B model`, then the same command), against 15;
+    signoff's own fault run of it (`signoff run --only faults` on a copy of the configuration holding
+    that [[fault]] alone) failed model_noise at all three corners, 19.3 to 32.0 % (32.0 at ss_cold).
+    The f_hp and noise of the transistors follow the DC level of x and y (items 48, 58): a netlist change
+    that moves the pair's gate current moves them, and the tables must then be generated again.
