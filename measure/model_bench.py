@@ -159,7 +159,8 @@ def main():
     try:
         source = root / "model" / "hamic.va"
         if not osdi.is_file() or osdi.stat().st_mtime < source.stat().st_mtime:
-            raise RuntimeError(f"no {osdi.relative_to(root)} newer than model/hamic.va: run `make model`")
+            raise RuntimeError(f"no {osdi.relative_to(root)} newer than model/hamic.va: "
+                               "run `make model`")
         if not table.is_file():
             raise RuntimeError(f"no {table.relative_to(root)}: run `python3 model/params.py`")
         texts = decks(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], osdi,

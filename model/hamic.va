@@ -5,7 +5,7 @@
 // small-signal r across Cf (x to out) and from y to vref; the switches as conductances driven by the
 // enables; the 4-bit thermometer DAC; the test resistor. Internal nodes carry the poles:
 //   high-pass  f_hp = 1 / (2 pi r_x Cf)                    (x, the virtual ground, held by the loop)
-//   low-pass   f_lp = gm1 beta / (2 pi C_L),  beta = Cf / (Cs + Cf + Cin)
+//   low-pass   f_lp = gm beta / (2 pi C_L),  beta = Cf / (Cs + Cf + Cin),  gm = gm1 k_b T0 / T
 //              C_L: the column's 5 pF through S_COL, the wire on out, Cf in series with Cs + Cin;
 //              and the pole of S_MEA's Ron against Cs, 1 / (2 pi Ron Cs)
 //   midband    H = -Cs / (Cf + (Cs + Cf + Cin) / A0),  A0 = gm1 / go
@@ -25,10 +25,12 @@
 //   each switch and the test resistor: thermal, 4 k T g
 // Bias: the OTA's and the DAC's currents are copies of iref (hamic_bias): k_b = I(iref) / 500 nA scales
 // gm1, the DAC unit and the supply current; the iref pin is a linear diode, at viref0 at 500 nA.
-// Supply: vdd enters only as the logic threshold of the enables and t lines (vdd / 2) and the DAC's
-// compliance; the noise terms do not read it (the bias comes from iref through cascoded mirrors).
+// Supply: vdd is the switches' gate drive, so each on conductance goes as vdd^e (e from its cell at
+// vdd -+ 10 %), and the logic threshold of the enables and t lines (vdd / 2) and the DAC's compliance;
+// the noise terms do not read it (the bias comes from iref through cascoded mirrors).
 // The model bench (measure/model_bench.py) checks the model at each corner's own temperature and supply,
-// where every law above is 1; off those points the laws are the model's, unchecked against transistors.
+// where every law above is 1; at tt it was also run at 1.08 and 1.32 V and at 0 C (design log, item 65).
+// r carries no law: f_hp off the table's point is the table's.
 // Continuous-time only (OpenVAF): smooth tanh thresholds, no events or delays.
 // Parameters: model/params_<corner>.txt (make model-params), one table a corner; the defaults below are
 // placeholders of the right order, and every one is set by the table.
@@ -97,6 +99,8 @@ parameter real ghnon = 1.2e-4 from (0:inf);
 parameter real ghnoff = 1e-15 from (0:inf);
 parameter real ghpon = 1.2e-4 from (0:inf);
 parameter real ghpoff = 1e-15 from (0:inf);
+parameter real emea = 0, ewe = 0, ecc = 0, eref = 0, etr = 0, etref = 0;   // on conductance ~ vdd^e
+parameter real ecol = 0, erx = 0, ery = 0, ehn = 0, ehp = 0;
 parameter real vsw = 0.05 from (0:inf);        // V, width of the enables' and t lines' threshold
 // test resistor, DAC, supply
 parameter real rtest = 100e3 from (0:inf);     // Ohm
@@ -111,20 +115,23 @@ parameter real cw_oo = 50e-15 from [0:inf);
 parameter real cw_io = 50e-15 from [0:inf);
 parameter real cw_rt = 50e-15 from [0:inf);
 
-real tk, kb, half, vid, ratio, code, sdac;
+real tempk, kb, half, vid, ratio, code, son, gm, gsw, supply;
 
-// smooth switch: conductance goff .. gon as the enable crosses vdd / 2
-`define SW(a, b, en, gon, goff) \
-    sdac = 0.5 * (1 + tanh((V(en, vss) - half) / vsw)); \
-    I(a, b) <+ (goff + (gon - goff) * sdac) * V(a, b); \
-    I(a, b) <+ white_noise(4 * `P_K * tk * (goff + (gon - goff) * sdac), "thermal");
-// one thermometer line: 1 when tk is high
+// smooth switch: conductance goff .. gon as the enable crosses vdd / 2; gon goes as vdd^e (the gates'
+// drive is vdd)
+`define SW(a, b, en, gon, goff, e) \
+    son = 0.5 * (1 + tanh((V(en, vss) - half) / vsw)); \
+    gsw = goff + (gon * pow(supply, e) - goff) * son; \
+    I(a, b) <+ gsw * V(a, b); \
+    I(a, b) <+ white_noise(4 * `P_K * tempk * gsw, "thermal");
+// one thermometer line: 1 when the line is high
 `define ON(t) 0.5 * (1 + tanh((V(t, vss) - half) / vsw))
 
 analog begin
-    tk = $temperature;
-    ratio = tk / tnom;
+    tempk = $temperature;
+    ratio = tempk / tnom;
     half = 0.5 * V(vdd, vss);
+    supply = max(V(vdd, vss) / vdd0, 0.1);
 
     // bias: the iref diode, and the currents it sets
     I(iref, vss) <+ iref0 / viref0 * V(iref, vss);
@@ -134,21 +141,21 @@ analog begin
     I(vdd, vss) <+ iq * kb;
 
     // switches (hamic_afe): input routing, reset, hold, column
-    `SW(mea, inn, en_mea, gmeaon, gmeaoff)
-    `SW(we, inn, en_we, gweon, gweoff)
-    `SW(iout, we, en_cc, gccon, gccoff)
-    `SW(ref, inp, en_ref, grefon, grefoff)
-    `SW(inn, rt, en_tst, gtron, gtroff)
-    `SW(inp, vss, en_tst, gtrefon, gtrefoff)
-    `SW(out, col, en_col, gcolon, gcoloff)
-    `SW(x, out, en_rst, grxon, grxoff)
-    `SW(y, vref, en_rst, gryon, gryoff)
-    `SW(inn, ref, en_hld, ghnon, ghnoff)
-    `SW(inp, ref, en_hld, ghpon, ghpoff)
+    `SW(mea, inn, en_mea, gmeaon, gmeaoff, emea)
+    `SW(we, inn, en_we, gweon, gweoff, ewe)
+    `SW(iout, we, en_cc, gccon, gccoff, ecc)
+    `SW(ref, inp, en_ref, grefon, grefoff, eref)
+    `SW(inn, rt, en_tst, gtron, gtroff, etr)
+    `SW(inp, vss, en_tst, gtrefon, gtrefoff, etref)
+    `SW(out, col, en_col, gcolon, gcoloff, ecol)
+    `SW(x, out, en_rst, grxon, grxoff, erx)
+    `SW(y, vref, en_rst, gryon, gryoff, ery)
+    `SW(inn, ref, en_hld, ghnon, ghnoff, ehn)
+    `SW(inp, ref, en_hld, ghpon, ghpoff, ehp)
 
     // test resistor (rhigh, thermal noise)
     I(rt, vss) <+ V(rt, vss) / rtest;
-    I(rt, vss) <+ white_noise(4 * `P_K * tk / rtest, "thermal");
+    I(rt, vss) <+ white_noise(4 * `P_K * tempk / rtest, "thermal");
 
     // capacitors: Cs from each input, Cf in feedback, the pair's input capacitance, wire loads
     I(inn, x) <+ ddt(cs * V(inn, x));
@@ -182,12 +189,14 @@ analog begin
     I(vn) <+ white_noise(svw * ratio * ratio / kb, "ota_white");
     I(vn) <+ flicker_noise(svf * ratio, 1, "ota_flicker");
 
-    // OTA: gm1 (y - x) into out, limited at the tail current, with output conductance gm1 / a0
+    // OTA: gm (y - x) into out, limited at the tail current, with output conductance gm / a0
+    // gm = I_D / (n U_T) in weak inversion: the bias current's share k_b, and 1 / T
+    gm = gm1 * kb / ratio;
     vid = V(y, vss) - V(x, vss) - V(vn);
-    I(out, vss) <+ -itail * kb * tanh(gm1 * vid / itail);
-    I(out, vss) <+ gm1 * kb / a0 * V(out, vref);
+    I(out, vss) <+ -itail * kb * tanh(gm * vid / (itail * kb));
+    I(out, vss) <+ gm / a0 * V(out, vref);
 
-    // DAC: unit k to iout when tk is high, 2 nA a unit as iref sets it, out of vdd; an off unit dumps
+    // DAC: unit k to iout when line tk is high, 2 nA a unit as iref sets it, out of vdd; an off unit dumps
     // its current and leaks ioff through its off steering switch
     code = `ON(t1) + `ON(t2) + `ON(t3) + `ON(t4) + `ON(t5) + `ON(t6) + `ON(t7) + `ON(t8)
          + `ON(t9) + `ON(t10) + `ON(t11) + `ON(t12) + `ON(t13) + `ON(t14) + `ON(t15);

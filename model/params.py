@@ -22,7 +22,8 @@ corner, in two ngspice runs a corner:
    - one DAC unit cell (hamic_dac's unit 1: source stack, cascode, steering switches, inverter), its
      gate line at the operating point's idac and iout at the bath level, steered to iout (the unit) and
      to dump (the leakage an off unit puts on iout);
-   - each switch cell at the potentials it works at, on and off: its conductance at 1 mHz;
+   - each switch cell at the potentials it works at, on and off: its conductance at 1 mHz; on, also
+     with its supply and enable 10 % under and over the corner's, for its law in vdd;
    - hamic_caps: Cs and Cf from AC currents at 1 kHz; hamic_rtest: its resistance.
 The input-referred OTA noise is the sum of the groups' drain noise over gm1^2 (equations in
 model/hamic.va). The model's laws in temperature and bias current apply about this table's point.
@@ -96,6 +97,7 @@ SWITCHES = {
 }
 F_CHAR_LOW, F_CHAR_HIGH = 1.0, 1e5       # Hz: the OTA groups' two noise points
 F_PR_LOW, F_PR_HIGH = 1.0, 1e3           # Hz: the pseudo-resistors' two noise points
+SUPPLY_STEP = 0.1                        # the switches' supply law from vdd (1 -+ 0.1)
 
 
 def spice_options():
@@ -233,6 +235,7 @@ def char_deck(corner, op, schematic):
         held[net] = True
         lines.append(f"V{net} {net} 0 dc {value:.9g}" + (" ac 1" if ac else ""))
     hold("vddc", op["v_vdd"])
+    hold("vddsw", op["v_vdd"])          # the switch cells' own supply, stepped for the supply law
     devs = devices("hamic_ota", schematic)
     for g, (gates, out, stops) in {**GROUPS, **OUT_GROUPS}.items():
         mine, inner = group(devs, gates, out, stops)
@@ -278,7 +281,7 @@ def char_deck(corner, op, schematic):
             if "t" in lev:
                 hold(f"{s}_t", lev["t"])
                 tie_node = f" {s}_t"
-            lines.append(f"X{s} {s}_a {s}_b {s}_en{tie_node} vddc 0 {cell}")
+            lines.append(f"X{s} {s}_a {s}_b {s}_en{tie_node} vddsw 0 {cell}")
     for which in ("cs", "cf"):
         for n in ("inn", "x", "out", "inp", "y", "vref"):
             hold(f"c{which}_{n}", op["v_" + n], ac=(which == "cs" and n == "inn")
@@ -317,6 +320,15 @@ def char_deck(corner, op, schematic):
                 "setplot noise1", "let s1 = onoise_spectrum[0]", "let s2 = onoise_spectrum[1]",
                 f'echo "{g}_s1 = $&s1" >> char_raw.txt',
                 f'echo "{g}_s2 = $&s2" >> char_raw.txt', "destroy all"]
+    # the switches' supply law: on conductance with supply and enables SUPPLY_STEP off the corner's
+    for tag, k in (("lo", 1 - SUPPLY_STEP), ("hi", 1 + SUPPLY_STEP)):
+        v = op["v_vdd"] * k
+        ctl.append(f"alter @vvddsw[dc] = {v:.9g}")
+        ctl += [f"alter @vs{name}_on_en[dc] = {v:.9g}" for name in SWITCHES]
+        ctl.append("ac lin 1 1m 1m")
+        for name in SWITCHES:
+            ctl.append(f"let g{name}{tag} = abs(i(Vs{name}_on_b))")
+            ctl.append(f'echo "s{name}_g{tag} = $&g{name}{tag}" >> char_raw.txt')
     for side in ("x", "y"):
         ctl += ["destroy all", f"noise v(n_pr{side}) Vrt_a lin 2 {F_PR_LOW} {F_PR_HIGH}",
                 "setplot noise1", "let s1 = onoise_spectrum[0]", "let s2 = onoise_spectrum[1]",
@@ -422,6 +434,9 @@ def params(corner, op, ch):
         out.append((f"g{name}on", ch[f"s{name}_gon"],
                     f"S, switch {name} on (char, {SWITCHES[name][0]})"))
         out.append((f"g{name}off", ch[f"s{name}_goff"], f"S, switch {name} off (char)"))
+        out.append((f"e{name}", math.log(ch[f"s{name}_ghi"] / ch[f"s{name}_glo"])
+                    / math.log((1 + SUPPLY_STEP) / (1 - SUPPLY_STEP)),
+                    f"its on conductance goes as vdd^e{name}: at vdd -+ {SUPPLY_STEP:.0%} (char)"))
     out.append(("rtest", 1 / ch["rt_g"], "Ohm, hamic_rtest (char)"))
     out.append(("iunit", abs(ch["dacon_i"]),
                 "A, a DAC unit steered to iout at the bath level, its gates at the op's idac (char)"))

@@ -607,3 +607,15 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     that [[fault]] alone) failed model_noise at all three corners, 19.3 to 32.0 % (32.0 at ss_cold).
     The f_hp and noise of the transistors follow the DC level of x and y (items 48, 58): a netlist change
     that moves the pair's gate current moves them, and the tables must then be generated again.
+65. **The model's low-pass corner had no law in supply or temperature.** The model bench off the corners'
+    own points, at tt (`signoff sim signoff/hamic.toml model --corner tt --at vdd=1.08,1.32` and `--at
+    temp=0`): with the switch conductances and gm1 held at the table's values, flp_err_pct read 14.8 at
+    1.08 V, 9.7 at 1.32 V and 7.0 at 0 C (transistors 33.2 / 42.3 / 41.0 kHz). Causes: the input
+    switches' NMOS take vdd as their gate drive, and S_MEA's Ron against Cs is one of the two poles;
+    the pair's gm = I_D / (n U_T) rises in the cold at the current iref sets. Fix: each switch's on
+    conductance goes as vdd^e, e from its cell at vdd -+ 10 % (model/params.py), and gm as T0 / T. Then
+    flp_err_pct 1.86 / 1.21 / 1.25, noise_err_pct 1.54 / 0.98 / 0.29, fhp_err_pct 2.49 / 1.80 / 6.43,
+    the DAC within 0.5 % (same commands); the corners' own figures (item 64) are unchanged, the laws
+    being 1 there. At 70 C the transistor deck's operating point fell back to ngspice's transient
+    start (`--at temp=70`), so the law is not checked there. f_hp carries no law: the pseudo-resistor's
+    r is the cell's at the table's point.
