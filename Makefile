@@ -1,6 +1,6 @@
 # HAMIC: the recording channel's jobs.
 #   make sim    the channel's benches at tt (signoff sim, one bench a job), then the table of results
-#   make test   pytest, the decode logic's Verilator bench, the whole sign-off run, then signoff/pending
+#   make test   pytest, the sequencer's Verilator bench, the whole sign-off run, then signoff/pending
 #   make gmid   regenerate the gm/ID tables (gmid/tables, committed) and print the OTA's sizes
 #   make gds    the drawn leaves' layouts, build/gds/CELL.gds (layout/hamic_layout.py, gdstk)
 #   make extracted  hamic_pr's extraction with its schematic's .nodeset (signoff/hamic.toml's extracted)
@@ -44,13 +44,13 @@ test: pytest seq-test well extracted
 pytest:
 	python3 -m pytest -q tests
 
-# The decode logic's bench: builds with Verilator and prints 'seq_failures = N' (signoff judges N).
+# The sequencer's cycle bench: builds with Verilator and prints 'seq_failures = N' (signoff judges N).
 seq:
 	@mkdir -p $(SEQ_DIR)
 	@verilator --binary -Wall -Wno-DECLFILENAME --top-module hamic_seq_tb -Mdir $(SEQ_DIR)/obj \
 		rtl/hamic_seq.sv tb/hamic_seq_tb.sv -o hamic_seq_tb > $(SEQ_DIR)/build.log 2>&1 \
 		|| { cat $(SEQ_DIR)/build.log; exit 1; }
-	@$(SEQ_DIR)/obj/hamic_seq_tb
+	@$(SEQ_DIR)/obj/hamic_seq_tb +verilator+quiet
 
 # In make test the bench must also find no failure on its own.
 seq-test:
