@@ -7,12 +7,15 @@
 #   make klvs   the kit's KLayout LVS deck on each drawn leaf; prints klvs_mismatches = N
 #   make drawn  signoff run of each drawn leaf's own configuration (drc, lvs, pex, its row)
 #   make plots-layout  docs/layout_CELL.png of each drawn leaf
+#   make cosim-lib  the sequencer's d_cosim library for bench/cosim.sp (build/cosim, Verilator)
+#   make flow   the sequencer through OpenROAD-flow-scripts (flow/config.mk) into build/flow, the kit's
+#               KLayout DRC and LVS decks on its GDS, then its slack, violations, area and mismatches
 # Tools: ngspice, Verilator, signoff (the project's sign-off command) on PATH; python3 with numpy,
 # pytest, gdstk, matplotlib; PYTHON_EXE, the kit's KLayout Python (it runs the kit's PCells and LVS).
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/hamic.toml
-BENCHES := noise ac loop step power inl leak op modes electrode
+BENCHES := noise ac loop step power inl leak op modes electrode cosim
 BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
@@ -25,10 +28,10 @@ GDS_DIR := $(BUILD)/gds
 DRAWN   += hamic_tgs hamic_tgt hamic_tgt_lk hamic_tgk
 
 .PHONY: sim test pytest seq seq-test well pending gmid clean gds extracted klvs drawn plots-layout \
-	kit-python \
+	kit-python flow cosim-lib \
 	$(addprefix sim-,$(BENCHES))
 
-sim: extracted
+sim: extracted cosim-lib
 	@$(MAKE) -s -j$(JOBS) $(addprefix sim-,$(BENCHES))
 	@python3 -m measure.table $(addprefix $(BUILD)/sim/,$(addsuffix .txt,$(BENCHES)))
 
@@ -38,7 +41,7 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 
 # The sign-off runs' verdicts decide (the channel's, then each drawn leaf's); the pending list is
 # printed whatever they are.
-test: pytest seq-test well extracted
+test: pytest seq-test well extracted cosim-lib
 	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s drawn || rc=1; $(MAKE) -s pending; exit $$rc
 
 pytest:
@@ -57,6 +60,40 @@ seq-test:
 	@mkdir -p $(BUILD)
 	@$(MAKE) -s seq | tee $(BUILD)/seq.txt
 	@grep -qx 'seq_failures = 0' $(BUILD)/seq.txt
+
+# The sequencer's flow: ORFS at $FLOW_HOME on flow/config.mk, from scratch each time (about 2 minutes on
+# 2 cores), with its minimal DRC deck (for the density rules) and its CDL; then the kit's DRC deck (main
+# and extra rules, density left out: a block is filled at the chip's level) on 6_final.gds (about 2
+# minutes) and the kit's LVS deck (flow/lvs.py: ORFS's `make lvs` runs none on ihp-sg13g2). Logs in
+# build/flow; only the figures are printed.
+FLOW_WORK := $(BUILD)/flow
+FLOW_RES  := $(FLOW_WORK)/results/ihp-sg13g2/hamic_seq/base
+FLOW_CDL  := $(FLOW_WORK)/objects/ihp-sg13g2/hamic_seq/base/6_final_concat.cdl
+KIT_DRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+flow: kit-python
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME (OpenROAD-flow-scripts' flow folder) is not set" >&2; exit 1; }
+	@rm -rf $(FLOW_WORK) && mkdir -p $(FLOW_WORK)
+	@env -u MAKEFLAGS -u MAKELEVEL -u PYTHON_EXE $(MAKE) -C $(FLOW_HOME) \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=2 \
+		finish drc $(CURDIR)/$(FLOW_CDL) > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -40 $(FLOW_WORK)/flow.log; exit 1; }
+	@$(PYTHON_EXE) $(KIT_DRC) --path=$(CURDIR)/$(FLOW_RES)/6_final.gds --run_dir=$(CURDIR)/$(FLOW_WORK)/kit_drc \
+		--no_density --mp=2 --density_thr=1 > $(FLOW_WORK)/kit_drc.log 2>&1 || { tail -20 $(FLOW_WORK)/kit_drc.log; exit 1; }
+	@python3 -m measure.flow --work $(FLOW_WORK) --kit-db $(FLOW_WORK)/kit_drc/6_final_hamic_seq_full.lyrdb
+	@$(PYTHON_EXE) flow/lvs.py --work $(FLOW_WORK)
+
+# The sequencer as ngspice's d_cosim loads it (bench/cosim.sp): ngspice's vlnggen runs Verilator on the
+# wrapper bench/hamic_seq_cosim.v and rtl/hamic_seq.sv into build/cosim/hamic_seq_cosim.so. vlnggen exits
+# 0 whatever happens, so the library's presence is the test.
+COSIM_DIR := $(BUILD)/cosim
+COSIM_LIB := $(COSIM_DIR)/hamic_seq_cosim.so
+cosim-lib: $(COSIM_LIB)
+
+$(COSIM_LIB): bench/hamic_seq_cosim.v rtl/hamic_seq.sv
+	@rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	@cd $(COSIM_DIR) && ngspice vlnggen -- --top-module hamic_seq_cosim $(CURDIR)/bench/hamic_seq_cosim.v \
+		$(CURDIR)/rtl/hamic_seq.sv > vlnggen.log 2>&1; test -f hamic_seq_cosim.so \
+		|| { cat vlnggen.log; echo "no $(COSIM_LIB): vlnggen failed" >&2; exit 1; }
 
 # Stand-in for what the sign-off tool refuses (signoff/pending, pr_well_junction): the op bench at
 # ff_hot with the pseudo-resistors' n-well junctions added (measure/well.py).

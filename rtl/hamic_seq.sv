@@ -14,16 +14,17 @@
 //   make: the new set closes (en_rst still on, code still 0)       WIN, first cycle
 //   reset window: en_rst on, code 0, for win cycles from the make  WIN
 //   en_rst opens; the code stays 0 one more cycle                  GUARD, 1 cycle
-//   the programmed code (CC), or the TEST toggle from its high half   RUN
+//   the programmed code (CC), or the TEST toggle from its low half    RUN
 // The hold switches (inn and inp to ref) thus never share a cycle, nor a neighbouring one, with a
 // switch on inn or inp (S_MEA, S_WE, S_REF, S_TR, S_TREF): the hold is itself break-before-make, and
 // the input nodes sit at the bath level at every make (design review R11). The dead time is the number
 // of cycles with every mode switch open, at least 3 (one of hold between its two guard cycles, over the
 // plan's least of 2); the modes bench holds for 52 (hold Ron x Cs). A change to IDLE ends after the
-// dead time with the hold on. The target is latched at the break: a request that moves during a
-// change is taken up once the new mode's window has ended, before its code applies.
-// TEST: the code toggles between the programmed code, latched at the start of each high half, and 0,
-// each half `half` cycles long; a toggle never closes en_rst (the step is the measurement). In CC the
+// dead time with the hold on. The target is latched as the change starts: a request that moves during
+// a change is taken up once the new mode's window has ended, before its code applies.
+// TEST: the code toggles between 0 and the programmed code, latched at the start of each high half, each
+// half `half` cycles long, from a low half (so the first step, too, starts from a settled baseline after
+// S_RX opens); a toggle never closes en_rst (the step is the measurement). In CC the
 // programmed code applies from the cycle after en_rst opens and follows code as it changes.
 // en_col follows col_sel. Every output is a flip-flop: no decode glitch reaches an analog switch or a
 // DAC unit, and all outputs move on the same clock edge, one cycle after the state that decides them.
@@ -78,8 +79,7 @@ module hamic_seq (
                         st  <= S_CODE0;
                         tgt <= mode_req;
                     end else if (st == S_GUARD) begin
-                        // TEST starts with the high half: the programmed code, latched
-                        st <= S_RUN; hi <= 1'b1; hcnt <= half_m1; tcode <= code;
+                        st <= S_RUN; hi <= 1'b0; hcnt <= half_m1;
                     end else if (cur == TEST) begin
                         if (hcnt == 16'd0) begin
                             hi <= !hi; hcnt <= half_m1;

@@ -14,7 +14,7 @@
 //   code   0 whenever en_rst is on, whenever en_cc is off, and in the cycle before a break
 //   thermo t[15:1] a run of ones from t[1]; in CC it equals the programmed code; in TEST it is the
 //          programmed code (latched at the start of the high half) or 0
-//   toggle in TEST each half of the toggle lasts exactly the programmed half period
+//   toggle in TEST each half of the toggle lasts exactly the programmed half period, from a low half
 //   col    en_col equals col_sel
 // and each requested mode is reached, with its set, at the cycle that the sequence gives. Prints each
 // failure and ends with 'seq_failures = N'; it exits 0 whatever N is (the sign-off row judges N).
@@ -205,6 +205,16 @@ module hamic_seq_tb;
         if (en_rst) fail($sformatf("en_rst still on after the %0d-cycle window", w));
         if (t != '0) fail("the code applied in the cycle en_rst opens");
         where = $sformatf("in mode %0d", m);
+        if (m == TEST) begin
+            // the toggle starts with a low half, then the programmed code
+            for (int k = 0; k < at_least(int'(half), 1); k++) begin
+                cycle();
+                if (t != '0) fail($sformatf("TEST code %0d in the first (low) half", units_now()));
+            end
+            cycle();
+            if (units_now() != p_code) fail($sformatf("TEST code %0d after the first half, programmed %0d",
+                                                      units_now(), p_code));
+        end
     endtask
 
     function automatic int units_now();
