@@ -89,3 +89,15 @@ Cpr   ref 0 0.5p
 Xafe  vdd 0 iref vref mea we ref col en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
 +     t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hamic_afe
 .ends fx_channel
+
+* The channel as fx_channel, with its DAC's thermometer lines driven from outside (the cosim bench's
+* logic) in place of the ideal decoder.
+.subckt fx_channel_t vdd bath mea we ref col en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
++ t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
+Xrefs vdd bath vref iref col fx_refs
+Cpm   mea 0 0.5p
+Cpw   we  0 0.5p
+Cpr   ref 0 0.5p
+Xafe  vdd 0 iref vref mea we ref col en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
++     t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 hamic_afe
+.ends fx_channel_t

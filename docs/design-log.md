@@ -551,3 +551,38 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
     puts it first, where ngspice ignores the inner nodes); gmin = 1e-12 converges it but adds an
     unphysical conductance at every junction and moves x at ss_cold by about 10 mV. Open in
     signoff/pending with the rows it leaves without a value.
+
+## Sequencer
+
+61. **ORFS's minimal DRC deck marks 15 density rules on the sequencer.** The first `make flow` (ORFS
+    `finish drc`) left one marker each of AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k
+    to M5Fil.h/k, TM1.c/d and TM2.c/d in 6_drc.lyrdb. Cause: these are the global densities of a
+    0.03 mm2 block with no fill and no top metal; they hold at the chip's level after fill (signoff's
+    own block drc leaves them out unless `density = true`). Fix: the judged count is the kit's deck
+    (run_drc.py, main and extra rules, `--no_density`) on 6_final.gds: 0 markers (row seq_drc); the
+    minimal deck's density markers are printed as density_markers (15), judged by no row (`signoff sim
+    signoff/hamic.toml flow --corner tt`).
+62. **ORFS's `make lvs` runs nothing on ihp-sg13g2.** The platform names no LVS deck, and the target
+    writes "LVS not supported on this platform" into 6_lvs.lvsdb and exits 0. Fix: flow/lvs.py runs the
+    kit's KLayout LVS deck on 6_final.gds against the flow's CDL with the standard cells' CDL appended
+    (6_final_concat.cdl) and counts the cross-reference's mismatches with layout/klvs.py's count:
+    lvs_mismatches = 0 (row seq_lvs, the same run).
+63. **The kit's DRC deck took every core.** run_drc.py gives each part of the deck as many threads as
+    the machine has cores unless `--density_thr` is given, so `--mp=2` ran two KLayout processes of 8
+    threads each. Fix: `--density_thr=1`, two processes of one thread (the machine is shared).
+64. **The cosim's reduction took the TEST make for a second CC make.** en_cc rises at both makes (TEST
+    closes S_WE and S_CC too), and the first run's post stopped with "expected one MEA make and one CC
+    make, found 1 and 2" (`signoff sim signoff/hamic.toml cosim --corner tt`). Fix: a CC make is a rise
+    of en_cc with en_tst off (measure/cosim.py). Then: ratio 14.95, kick at the CC make 0.88 mV, at the
+    MEA make 0.31 mV, dead time 52.0 us, no overlap of the hold with an input switch, en_rst on at every
+    make, no code in a reset window (the same command).
+65. **d_cosim gives 0 on every output at the operating point.** Read in ngspice's d_cosim source before
+    the first run: its outputs start at 0 and change only from its first step after t = 0, so the
+    channel's operating point would have been taken with S_RX, S_RY and the hold switches open, not in
+    IDLE where every other bench starts and where x and y are tied (design review R9). Fix: the wrapper
+    (bench/hamic_seq_cosim.v) exports en_rst and en_hld inverted and the deck inverts them back with
+    XSPICE inverters; while rst_n is low the wrapper shows IDLE's outputs, since Verilator sees no reset
+    edge at t = 0. The run's log has one d_cosim message at each make ("XSPICE time is behind vtime",
+    by 35 to 52 ns): the analog step that first meets the bridges' edges after a quiet stretch is cut
+    back to them; the edges land on the clock's cycle (the MEA make at 74.506 us: 74.5 us, the 1 ns
+    d_cosim delay and half the 10 ns edge).

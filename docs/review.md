@@ -15,7 +15,7 @@ is the row's mismatch run at that corner. The second review's earlier cases (1 a
 | R3 | mode changes saturate the channel | modes bench: gain in each mode after the window, recovery | MEA 25.92 to 26.00, CC 26.06 to 26.14, TEST 25.91 to 25.94 dB (worst corner); recovery 0 ms at every corner | met at all three corners |
 | R4 | DC current into x and y | op bench: x, y, out against vref, the pair's gate current, over 20 samples at each corner | 59 of 60 samples within 100 mV (ss_cold sample 8 has no operating point: signoff/pending); at tt x 54 to 70 mV, out within 13 mV (the earlier run at tt) | met; the plan's 0.3 pA budget is replaced by a pseudo-resistor that carries tens of pA (items 2, 40) |
 | R5 | the working-electrode fixture broke CC | bench/fixtures.sp (seal 1 MOhm); modes bench CC currents | codes 1, 2, 15: 2.01 to 2.07, 4.00 to 4.04, 29.58 to 29.99 nA over the corners | met at all three corners |
-| R6 | iout floats in the dead time | decode bench (code 0 whenever en_rst is on); modes bench kick at the CC make; S_CC's keeper holds iout at we while off | seq_failures 0; kick see R11 | decode met; the sequencer's state machine is the next issue's |
+| R6 | iout floats in the dead time | the sequencer's cycle bench (make seq: code 0 a cycle before the break and whenever en_rst is on, over the twelve mode changes); the cosim bench, the RTL driving the channel (`signoff sim signoff/hamic.toml cosim --corner tt`); modes bench kick at the CC make; S_CC's keeper holds iout at we while off | seq_failures 0; cosim: code in reset 0, kick at the CC make 0.88 mV, at the MEA make 0.31 mV; modes kick see R11 | met (the cosim at tt) |
 | R7 | step-ratio budget left out mismatch | step bench over 20 samples at each corner (row step_ratio_mismatch) | 14.88 to 15.19 / 14.96 to 15.29 / 14.90 to 15.18 at tt / ss_cold / ff_hot | met |
 | R8 | a cascoded tail leaves no headroom | op bench: tail VSD over VDSsat, 20 samples at each corner | 59 of 60 samples positive (as R4); 226 to 246 mV at tt | met |
 
