@@ -583,6 +583,6 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
     (bench/hamic_seq_cosim.v) exports en_rst and en_hld inverted and the deck inverts them back with
     XSPICE inverters; while rst_n is low the wrapper shows IDLE's outputs, since Verilator sees no reset
     edge at t = 0. The run's log has one d_cosim message at each make ("XSPICE time is behind vtime",
-    by 35 to 52 ns): the analog step that first meets the bridges' edges after a quiet stretch is cut
+    by 34 to 52 ns): the analog step that first meets the bridges' edges after a quiet stretch is cut
     back to them; the edges land on the clock's cycle (the MEA make at 74.506 us: 74.5 us, the 1 ns
     d_cosim delay and half the 10 ns edge).
