@@ -7,6 +7,7 @@
 #   make klvs   the kit's KLayout LVS deck on each drawn leaf; prints klvs_mismatches = N
 #   make drawn  signoff run of each drawn leaf's own configuration (drc, lvs, pex, its row)
 #   make plots-layout  docs/layout_CELL.png of each drawn leaf
+#   make plots-seq  docs/seq_cosim.png, the sequencer driving the channel (the cosim bench at tt)
 #   make cosim-lib  the sequencer's d_cosim library for bench/cosim.sp (build/cosim, Verilator)
 #   make flow   the sequencer through OpenROAD-flow-scripts (flow/config.mk) into build/flow, the kit's
 #               KLayout DRC and LVS decks on its GDS, then its slack, violations, area and mismatches
@@ -28,7 +29,7 @@ GDS_DIR := $(BUILD)/gds
 DRAWN   += hamic_tgs hamic_tgt hamic_tgt_lk hamic_tgk
 
 .PHONY: sim test pytest seq seq-test well pending gmid clean gds extracted klvs drawn plots-layout \
-	kit-python flow cosim-lib \
+	kit-python flow cosim-lib plots-seq \
 	$(addprefix sim-,$(BENCHES))
 
 sim: extracted cosim-lib
@@ -116,6 +117,11 @@ klvs: gds
 
 drawn: gds
 	@rc=0; for c in $(DRAWN); do $(SIGNOFF) run signoff/$$c.toml || rc=1; done; exit $$rc
+
+# docs/seq_cosim.png: the sequencer driving the channel (measure/plot_cosim.py on the cosim bench's run)
+plots-seq: cosim-lib
+	@$(SIGNOFF) sim $(CONFIG) cosim --corner tt > $(BUILD)/cosim/sim.txt 2>&1 || { cat $(BUILD)/cosim/sim.txt; exit 1; }
+	@python3 -m measure.plot_cosim $(BUILD)/signoff/hamic.sim.cosim/spec/cosim/tt/cosim.dat docs/seq_cosim.png
 
 plots-layout: gds
 	@for c in $(DRAWN); do python3 layout/plot.py $(GDS_DIR)/$$c.gds docs/layout_$$c.png || exit 1; done

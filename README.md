@@ -82,6 +82,29 @@ commit): gain from behind the 1 nF electrode 24.39 dB and noise referred to it 5
 Drawn leaves (`make drawn`): every leaf's own configuration ends SIGNOFF PASS but hamic_caps (OPEN: the
 kit's recommended MIM area per chip); `make klvs` reports 0 mismatches.
 
+### The sequencer
+
+`rtl/hamic_seq.sv` (sg13g2_stdcell, 1 MHz) holds the mode register and runs every mode change
+break-before-make: code to 0; a cycle later the break (every mode switch open, S_RX and S_RY closed); the
+hold switches on from the next cycle to a cycle before the make, after a programmable dead time (at least
+3 cycles); the make under a programmable reset window; then the code, or in TEST the 0 / code toggle at a
+programmable half period. Figures, each from the command named:
+
+| figure | limit | value | command |
+|---|---|---|---|
+| cycle-bench failures, twelve mode changes, three programmings | 0 | 0 | `make seq` |
+| worst setup / hold slack at 1 MHz, slow and fast Liberty | >= 0 ns | 797.0 / 0.085 ns | `signoff sim signoff/hamic.toml flow --corner tt` |
+| kit DRC markers (density at chip level), router violations, kit LVS mismatches | 0 | 0, 0, 0 | same |
+| die area (standard cells) | <= 42,000 um2 | 30,869 um2 (10,052) | same |
+| TEST step ratio, code 15 to 1, RTL driving the channel | 14.25 to 15.75 | 14.955 | `signoff sim signoff/hamic.toml cosim --corner tt` |
+| kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.88 / 0.31 mV | same |
+| dead time on the channel's enables; hold overlap; code in reset | >= 2 us; 0; 0 | 52.0 us; 0 ns; 0 | same |
+
+![the sequencer driving the channel](docs/seq_cosim.png)
+
+`docs/seq_cosim.png` (`make plots-seq`, the cosim run above): the enables that the RTL drove through IDLE,
+MEA, CC and TEST, col and the code, and the change from MEA to CC cycle by cycle.
+
 ## Using it
 
 Tools the project needs, on PATH: ngspice 45, Verilator, KLayout with the kit's Python (`$PYTHON_EXE`,
@@ -93,7 +116,7 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 
 - `make sim`: runs the channel's benches at tt (`signoff sim signoff/hamic.toml BENCH --corner tt`) and
   prints the table of rows with their limits and figures.
-- `make test`: pytest, the decode logic's Verilator bench, `make well` (the op bench at ff_hot with the
+- `make test`: pytest, the sequencer's Verilator cycle bench, `make well` (the op bench at ff_hot with the
   pseudo-resistors' n-well junctions, which `signoff` refuses in a cell netlist: the stand-in check of
   `signoff/pending`), `make gds`, the whole `signoff run signoff/hamic.toml`, `make drawn`, then prints
   `signoff/pending`. CI (`.ci/run`) runs it.
@@ -101,6 +124,10 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
   kit's PCells); `make drawn`: `signoff run signoff/CELL.toml` of each drawn leaf (drc, lvs, pex and its
   own row); `make klvs`: the kit's KLayout LVS deck on each drawn leaf; `make plots-layout`: the PNGs in
   `docs/`.
+- `make flow`: the sequencer through OpenROAD-flow-scripts (`$FLOW_HOME`, `flow/config.mk`) into
+  `build/flow`, then the kit's KLayout DRC and LVS decks on its GDS; prints slack, violations and area
+  (about 4 minutes on 2 cores). `make cosim-lib`: the sequencer's d_cosim library for `bench/cosim.sp`
+  (Verilator through ngspice's vlnggen), which `make sim` and `make test` build first.
 - `make gmid`: regenerates the gm/ID tables and prints the OTA's sizes.
 - `python3 -m measure.results`: the table above, from the last whole run's
   `build/signoff/hamic/spec/values.csv`.
@@ -123,11 +150,12 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 | path | what |
 |---|---|
 | `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt and hamic_tgt_lk (T-switches), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
-| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, pr; the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
+| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, pr, cosim (the sequencer's RTL through d_cosim, with its wrapper hamic_seq_cosim.v); the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
 | `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the operating-point guard (dc.py), the results table |
 | `layout/` | the gdstk script of the drawn leaves and its helpers (PCells, netlist sizes, KLayout LVS, plots) |
 | `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator); switch_sweep.py, the switches' device figures |
-| `rtl/`, `tb/` | the decode logic (SystemVerilog) and its Verilator bench |
+| `rtl/`, `tb/` | the sequencer (SystemVerilog) and its Verilator cycle bench |
+| `flow/` | the sequencer's OpenROAD flow on sg13g2_stdcell: config.mk, constraint.sdc, tracks, global routing, the kit's LVS (lvs.py) |
 | `signoff/` | the locked limits (a copy of the lock), the channel's configuration, one configuration a drawn leaf, the pending list |
 | `tests/` | pytest tests of the measurement and layout code; deliberate test bugs in `tests/faults/` |
 | `docs/` | design log, review table (`review.md`), the second review's cases (`design_review.rst`), layout pictures |
