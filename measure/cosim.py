@@ -16,6 +16,8 @@ code is the sum of the t lines over vdd, a probe in the deck):
   over the changes between two modes;
 - overlap_ns: total time with en_hld and a switch on inn or inp (en_mea, en_we, en_ref, en_tst) both above
   vdd / 2;
+- mixed_sets_ns: total time in which the mode switches on (above vdd / 2) form no row of the mode table
+  (none, MEA, CC, TEST): two modes' sets, or part of one, on together;
 - rst_off_at_make: makes at which en_rst was below vdd / 2 (0 expected);
 - code_in_reset: the largest code while en_rst is above vdd / 2 (0 expected).
 """
@@ -29,6 +31,8 @@ from measure import modes, steps, wrdata
 
 INPUTS = ("v(en_mea)", "v(en_we)", "v(en_ref)", "v(en_tst)")
 SETS = ("v(en_mea)", "v(en_we)", "v(en_cc)", "v(en_ref)", "v(en_tst)")
+# the rows of the mode table as {en_mea, en_we, en_cc, en_ref, en_tst}
+ROWS = {(0, 0, 0, 0, 0), (1, 0, 0, 1, 0), (0, 1, 1, 1, 0), (0, 1, 1, 0, 1)}
 
 
 def load_failed(log_text):
@@ -76,21 +80,26 @@ def reduce(d):
     figures["dead_us"] = min(dead) * 1e6
     rst = d["v(en_rst)"]
     figures["rst_off_at_make"] = float(sum(np.interp(m, t, rst) < half for m in makes))
+    on = np.vstack([d[n] > half for n in SETS]).T
+    bad = np.array([tuple(int(x) for x in row) not in ROWS for row in on])
+    figures["mixed_sets_ns"] = float(np.sum(np.diff(t)[bad[:-1] & bad[1:]])) * 1e9
     inputs_on = np.max(np.vstack([d[n] for n in INPUTS]), axis=0)
     figures["overlap_ns"] = overlap(t, d["v(en_hld)"], inputs_on, half) * 1e9
     code = d["v(code)"]
     in_reset = code[rst > half]
     figures["code_in_reset"] = float(np.max(in_reset)) if len(in_reset) else 0.0
-    # kicks at the makes that connect an electrode
-    mea_make = modes.rising(t, d["v(en_mea)"], half)
+    # kicks at the makes that connect an electrode: the last rise of en_mea before MEA's window ends,
+    # and of en_cc (with en_tst off) before CC's
+    mea_make = [x for x in modes.rising(t, d["v(en_mea)"], half) if x < opens[0]]
     cc_make = [x for x in modes.rising(t, d["v(en_cc)"], half)
-               if np.interp(x + 1e-6, t, d["v(en_tst)"]) < half]
-    if len(mea_make) != 1 or len(cc_make) != 1:
-        raise ValueError(f"expected one MEA make and one CC make, found {len(mea_make)} and {len(cc_make)}")
-    figures["kick_mea_mv"] = kick(t, d["v(mea)"], mea_make[0])
-    figures["kick_cc_mv"] = kick(t, d["v(we)"], cc_make[0])
-    cell_before = float(np.interp(cc_make[0], t, d["v(cell)"]))
-    sel = (t >= cc_make[0]) & (t <= cc_make[0] + 2e-3)
+               if x < opens[1] and np.interp(x + 1e-6, t, d["v(en_tst)"]) < half]
+    if not mea_make or not cc_make:
+        raise ValueError("no MEA make or no CC make before its window ended")
+    mea_make, cc_make = mea_make[-1], cc_make[-1]
+    figures["kick_mea_mv"] = kick(t, d["v(mea)"], mea_make)
+    figures["kick_cc_mv"] = kick(t, d["v(we)"], cc_make)
+    cell_before = float(np.interp(cc_make, t, d["v(cell)"]))
+    sel = (t >= cc_make) & (t <= cc_make + 2e-3)
     figures["kick_cell_mv"] = float(np.max(np.abs(d["v(cell)"][sel] - cell_before))) * 1e3
     # the TEST step ratio
     sel = t >= opens[2]

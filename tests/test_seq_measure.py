@@ -55,6 +55,7 @@ def test_cosim_reduction_reads_the_sequence():
     assert f["ratio"] == pytest.approx(15.0, rel=1e-4)
     assert f["dead_us"] == pytest.approx(52.0, abs=0.2)   # on a 0.1 us grid
     assert f["overlap_ns"] == 0
+    assert f["mixed_sets_ns"] == 0
     assert f["rst_off_at_make"] == 0
     assert f["code_in_reset"] == 0
     assert f["kick_mea_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -141,3 +142,14 @@ def test_flow_refuses_missing_or_inconsistent_reports(tmp_path):
     with pytest.raises(OSError):
         flow.figures(base, kit)
     assert flow.main(["--work", str(tmp_path / "nowhere"), "--kit-db", str(kit)]) == 1
+
+
+def test_cosim_reduction_sees_two_sets_on_together():
+    d = sequence_waves()
+    t = d["time"]
+    # make before break at MEA to CC: CC's set closes 1 us before MEA's opens
+    early = pulses(t, [(5.5e-3 - 1e-6, 5.5e-3)])
+    for name in ("v(en_we)", "v(en_cc)"):
+        d[name] = np.maximum(d[name], early)
+    f = cosim.reduce(d)
+    assert f["mixed_sets_ns"] == pytest.approx(1000, abs=300)   # on a 0.1 us grid
