@@ -72,10 +72,12 @@ def reduce(d):
     any_on = np.max(np.vstack([d[n] for n in SETS]), axis=0)
     makes = modes.rising(t, any_on, half)
     breaks = modes.falling(t, any_on, half)
-    if len(makes) != 3:
+    # three makes and two changes between modes in a right sequence; more where a faulty logic closes
+    # a set early (its other figures then show it)
+    if len(makes) < 3:
         raise ValueError(f"expected three makes, found {len(makes)}")
     dead = [m - max(b for b in breaks if b < m) for m in makes if any(b < m for b in breaks)]
-    if len(dead) != 2:
+    if len(dead) < 2:
         raise ValueError(f"expected two changes between modes, found {len(dead)}")
     figures["dead_us"] = min(dead) * 1e6
     rst = d["v(en_rst)"]

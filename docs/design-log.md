@@ -586,3 +586,12 @@ tt -j 2`, against the same with --schematic): gain 25.989 / 25.989 dB, f_lp 38.5
     by 34 to 52 ns): the analog step that first meets the bridges' edges after a quiet stretch is cut
     back to them; the edges land on the clock's cycle (the MEA make at 74.506 us: 74.5 us, the 1 ns
     d_cosim delay and half the 10 ns edge).
+66. **Under the planted make-before-break bug the cosim's reduction stopped instead of failing a row.**
+    With tests/faults/seq_make_before_break.patch applied in a clone and the library rebuilt (`make -s
+    cosim-lib`, then `signoff sim signoff/hamic.toml cosim --corner tt`), the post exited with "expected
+    three makes, found 4": the early set at IDLE to MEA is a make of its own, and a crash catches no
+    fault. Fix: at least three makes and two changes are asked for, the kicks are taken at the last make
+    of MEA and of CC before their windows end, and a new figure, mixed_sets_ns (time with the mode
+    switches on forming no row of the mode table), has its row cosim_mixed_sets. The same patched run
+    then reads mixed_sets_ns 2000 ns and overlap_ns 1000 ns (the hold with MEA's early set), and the
+    unpatched run 0 and 0; the fault seq_make_before_break_cosim aims at cosim_mixed_sets.
