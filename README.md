@@ -98,7 +98,7 @@ programmable half period. Figures, each from the command named:
 | die area (standard cells) | <= 42,000 um2 | 30,869 um2 (10,052) | same |
 | TEST step ratio, code 15 to 1, RTL driving the channel | 14.25 to 15.75 | 14.955 | `signoff sim signoff/hamic.toml cosim --corner tt` |
 | kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.88 / 0.31 mV | same |
-| dead time on the channel's enables; hold overlap; code in reset | >= 2 us; 0; 0 | 52.0 us; 0 ns; 0 | same |
+| dead time on the channel's enables; two sets on together; hold with an input switch; code in reset | >= 2 us; 0; 0; 0 | 52.0 us; 0 ns; 0 ns; 0 | same |
 
 ![the sequencer driving the channel](docs/seq_cosim.png)
 
