@@ -1,9 +1,10 @@
-HAMIC cosim: the sequencer's RTL (d_cosim, Verilator) drives the transistor channel through MEA, CC and TEST
-* rtl/hamic_seq.sv, compiled by `make cosim-lib` (ngspice's vlnggen on bench/hamic_seq_cosim.v) into
-* build/cosim/hamic_seq_cosim.so, runs on a 1 MHz d_osc clock. Its enables and thermometer lines reach the
-* channel (fx_channel_t: hamic_afe with the bench references and pads) through dac_bridges with the
-* fixtures' 10 ns logic edges; its register inputs (rst_n, mode_req, code, col_sel) are the deck's PWLs
-* through an adc_bridge, each edge a quarter cycle away from the clock's. Nothing here sets an enable.
+HAMIC cosim: the sequencer's RTL (d_cosim) drives the transistor channel through MEA, CC and TEST
+* rtl/hamic_seq.sv, compiled by `make cosim-lib` (ngspice's vlnggen, Verilator, on
+* bench/hamic_seq_cosim.v) into build/cosim/hamic_seq_cosim.so, runs on a 1 MHz d_osc clock. Its enables
+* and thermometer lines reach the channel (fx_channel_t: hamic_afe with the bench references and pads)
+* through dac_bridges with the fixtures' 10 ns logic edges; its register inputs (rst_n, mode_req, code,
+* col_sel) are the deck's PWLs through an adc_bridge, each edge a quarter cycle away from the clock's.
+* Nothing here sets an enable.
 * Schedule: reset for 5 us (IDLE), then MEA asked at 20 us, CC at 5.5 ms, TEST at 11 ms; in TEST the
 * code is 15, then 1 from a low half at 22.5 ms; the run ends at 29 ms, in the low half after three
 * periods of each code.
@@ -18,7 +19,7 @@ HAMIC cosim: the sequencer's RTL (d_cosim, Verilator) drives the transistor chan
 * detached when TEST is asked for (a tester has no electrodes), as in the modes bench.
 * measure/cosim.py reads the enables and the code (the sum of the t lines, a probe) back from the
 * waveform and reports the TEST step ratio (as measure/steps.py), the kick at each make (as
-* measure/modes.py), and the sequence as the channel saw it (dead time, hold overlap, reset at the makes).
+* measure/modes.py), and the sequence as the channel saw it (dead time, sets, hold, reset at the makes).
 .include bench/fixtures.sp
 .include spice/hamic_afe.spice
 .param treq1=20.25u treq2=5.50025m treq3=11.00025m tcode1=22.50025m ted=10n
@@ -27,8 +28,8 @@ Vdd  vdd 0 {vdd}
 * ---- logic: the clock, the register inputs, the sequencer, the bridges ----
 aclk 0 clk fx_clock
 .model fx_clock d_osc cntl_array=[-1 1] freq_array=[1Meg 1Meg] duty_cycle=0.5 init_phase=0
-* mode_req: IDLE 00, MEA 01, CC 10, TEST 11; code 15 from 10 us after the TEST request (in its dead time),
-* 1 from tcode1
+* mode_req: IDLE 00, MEA 01, CC 10, TEST 11; code 15 from 10 us after the TEST request (in its dead
+* time), 1 from tcode1
 Vrstn rstn_a 0 pwl(0 0 5.25u 0 {5.25u+ted} {vdd})
 Vm1   m1_a   0 pwl(0 0 {treq2} 0 {treq2+ted} {vdd})
 Vm0   m0_a   0 pwl(0 0 {treq1} 0 {treq1+ted} {vdd} {treq2} {vdd} {treq2+ted} 0 {treq3} 0 {treq3+ted} {vdd})

@@ -6,8 +6,8 @@
 // most significant down:
 //   din  = {clk, rst_n, mode_req[1:0], code[3:0], col_sel}
 //   dout = {en_mea, en_we, en_cc, en_ref, en_tst, en_col, en_rst_b, en_hld_b, t[15:1]}
-// d_cosim holds every output at 0 at the operating point and until its first step after t = 0, so the two
-// enables that are on in IDLE leave here inverted (en_rst_b, en_hld_b) and the deck inverts them back:
+// d_cosim holds every output at 0 at the operating point and until its first step after t = 0, so the
+// two enables that are on in IDLE leave here inverted (en_rst_b, en_hld_b) and the deck inverts them back:
 // the operating point is IDLE's. Verilator sees no edge of rst_n at t = 0, so the flip-flops take their
 // reset at the first clock edge; until then (rst_n low) the outputs are IDLE's here too.
 // The programming of the bench (dead time, reset window, TEST half period in cycles of 1 us) is fixed

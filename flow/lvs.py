@@ -2,8 +2,8 @@
 
 ORFS's own `make lvs` runs nothing on ihp-sg13g2 (the platform names no LVS deck: it writes "LVS not
 supported on this platform"), so this script runs the kit's deck,
-$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py, on 6_final.gds against the flow's CDL with the
-standard cells' CDL appended (6_final_concat.cdl), and counts every pair of the deck's cross-reference
+$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py, on 6_final.gds against the flow's CDL with
+the standard cells' CDL appended (6_final_concat.cdl), and counts every pair of the deck's cross-reference
 that is not a match (layout/klvs.py's count). Runs under the kit's KLayout Python:
 
     $PYTHON_EXE flow/lvs.py --work build/flow

@@ -14,8 +14,8 @@ code is the sum of the t lines over vdd, a probe in the deck):
   (the TEST make has no electrode: the tester's we is the DAC's path into the 100 kOhm at inn);
 - dead_us: the least time from the break (the last mode switch falling) to the make (the first rising),
   over the changes between two modes;
-- overlap_ns: total time with en_hld and a switch on inn or inp (en_mea, en_we, en_ref, en_tst) both above
-  vdd / 2;
+- overlap_ns: total time with en_hld and a switch on inn or inp (en_mea, en_we, en_ref, en_tst) both
+  above vdd / 2;
 - mixed_sets_ns: total time in which the mode switches on (above vdd / 2) form no row of the mode table
   (none, MEA, CC, TEST): two modes' sets, or part of one, on together;
 - rst_off_at_make: makes at which en_rst was below vdd / 2 (0 expected);

@@ -1,16 +1,16 @@
-"""Figures of the sequencer's OpenROAD flow (flow bench, `make flow`), each read from the flow's own reports.
+"""Figures of the sequencer's OpenROAD flow (flow bench, `make flow`), each from the flow's own reports.
 
-- setup_slack_ns, hold_slack_ns: worst slack over the flow's corners (slow and fast Liberty), from the final
-  report's metrics (6_report.json: finish__timing__setup__ws, finish__timing__hold__ws); the setup figure
+- setup_slack_ns, hold_slack_ns: worst slack over the flow's corners (slow and fast Liberty), from the
+  final report's metrics (6_report.json: finish__timing__setup__ws, finish__timing__hold__ws); the setup figure
   must agree with 'worst slack max' in 6_finish.rpt;
 - drc_violations: markers of the kit's KLayout deck (run_drc.py, main and extra rules, density left out)
   on the final GDS, counted as the items of its report database;
 - route_drc_violations: the detailed router's own count (5_route_drc.rpt, one marker a violation block);
-- density_markers: the global density rules of the flow's minimal deck (6_drc.lyrdb): a block is filled at
-  the chip's level, where the density rules apply; printed, judged by no row;
+- density_markers: the global density rules of the flow's minimal deck (6_drc.lyrdb): a block is filled
+  at the chip's level, where the density rules apply; printed, judged by no row;
 - area_um2, cell_area_um2: the die's area and the standard cells' area (6_report.json).
-A missing report, or one without the line or key that a figure comes from, is an error: nothing is printed
-for it and the script exits non-zero.
+A missing report, or one without the line or key that a figure comes from, is an error: nothing is
+printed for it and the script exits non-zero.
 """
 import argparse
 import json

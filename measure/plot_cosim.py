@@ -1,7 +1,8 @@
 """docs/seq_cosim.png: the sequencer's RTL driving the channel, from the cosim bench's waveform.
 
     signoff sim signoff/hamic.toml cosim --corner tt
-    python3 -m measure.plot_cosim build/signoff/hamic.sim.cosim/spec/cosim/tt/cosim.dat docs/seq_cosim.png
+    python3 -m measure.plot_cosim build/signoff/hamic.sim.cosim/spec/cosim/tt/cosim.dat \
+        docs/seq_cosim.png
 
 (make plots-seq runs both.) Top: the enables that the logic drove and col over the whole run (IDLE, MEA,
 CC, TEST with its 0 / 15 and 0 / 1 toggles); bottom: the change from MEA to CC, cycle by cycle: the code

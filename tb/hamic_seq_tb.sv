@@ -20,7 +20,8 @@
 // failure and ends with 'seq_failures = N'; it exits 0 whatever N is (the sign-off row judges N).
 module hamic_seq_tb;
     localparam logic [1:0] IDLE = 2'd0, MEA = 2'd1, CC = 2'd2, TEST = 2'd3;
-    // the mode switches as {en_mea, en_we, en_cc, en_ref, en_tst}, one row a mode (architecture, "Modes")
+    // the mode switches as {en_mea, en_we, en_cc, en_ref, en_tst}, one row a mode (architecture,
+    // "Modes")
     localparam logic [4:0] SET_NONE = 5'b00000, SET_MEA = 5'b10010, SET_CC = 5'b01110,
                            SET_TEST = 5'b01101;
 
