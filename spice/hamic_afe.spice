@@ -23,7 +23,7 @@ Xota  y x oo vdd vss vbp vbn vbnc vbpc hamic_ota
 Xcaps inn x out inp y vref hamic_caps
 Xprx  x out vbpr vdd vss hamic_pr
 Xpry  y vref vbpr vdd vss hamic_pr
-* starting guess for the operating point (design log, item 61): x, y and the pseudo-resistors' inner
+* starting guess for the operating point (design log, item 72): x, y and the pseudo-resistors' inner
 * sources m1 to m3 lie a few tens of mV above vref (the input pair's gate current through the chain),
 * out at vref. ngspice takes a .nodeset only on nodes defined before it, so the line stands here, after
 * both instances, and names the nets m1 to m3 that hamic_pr's schematic and its drawn cell share
