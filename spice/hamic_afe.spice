@@ -23,11 +23,12 @@ Xota  y x oo vdd vss vbp vbn vbnc vbpc hamic_ota
 Xcaps inn x out inp y vref hamic_caps
 Xprx  x out vbpr vdd vss hamic_pr
 Xpry  y vref vbpr vdd vss hamic_pr
-* starting guess for the operating point (design log, item 72): x, y and the pseudo-resistors' inner
-* sources m1 to m3 lie a few tens of mV above vref (the input pair's gate current through the chain),
-* out at vref. ngspice takes a .nodeset only on nodes defined before it, so the line stands here, after
-* both instances, and names the nets m1 to m3 that hamic_pr's schematic and its drawn cell share
-.nodeset v(x)=0.53 v(y)=0.53 v(out)=0.5
+* starting guess for the operating point (design log, item 72): the pseudo-resistors' inner sources m1
+* to m3 lie a few tens of mV above vref (the input pair's gate current through the chain). ngspice takes
+* a .nodeset only on nodes defined before it, so the line stands here, after both instances, and names
+* the nets m1 to m3 that hamic_pr's schematic and its drawn cell share. x, y and out get none: with x
+* and y set near vref, Newton converged in one mismatch sample at ff_hot to a second DC solution (x and
+* y 0.76 V, out 0.06 V, the pair's tail collapsed); without them it finds the channel's normal one
 .nodeset v(xprx.m1)=0.53 v(xprx.m2)=0.525 v(xprx.m3)=0.52 v(xpry.m1)=0.53 v(xpry.m2)=0.525 v(xpry.m3)=0.52
 * reset switches (en_rst): close across the pseudo-resistors during the settle window; the low-leakage
 * gate, since they sit on the TOhm-class nodes x and y

@@ -17,13 +17,18 @@
 * two drains (c) sits between two current-limited devices, and ngspice's operating point fell back to its
 * transient start in most mismatch decks with two such stages; the chain has no such node, and no PMOS
 * stacks (whose inner nodes are of the same kind). It falls back far less often, not never (design log,
-* item 40; signoff/pending, pr_op_fallback). The gate current flows into x and y at every corner and in
+* item 40; signoff/pending). The gate current flows into x and y at every corner and in
 * every sample (op bench, ig_pa), so the limited halves face it.
-* Corner shape (pr bench, if1_pa to if3_pa, at ss_cold / tt / ff_hot): halves 1 and 2 (0.3 um PMOS,
-* followers of W/L 8 in deep weak inversion) have If 143 / 65 / 41 pA and set r at tt and ff_hot; half 3
-* (0.15 um fingers, followers of W/L 0.125, whose VGS rises in the cold faster than the PMOS threshold)
-* has 29 / 60 / 139 pA and sets r at ss_cold, where the gate current is lowest. In series r adds:
-* r_gohm 2.28 / 2.22 / 2.60 at 18 / 30 / 18 pA, with each half's I/If at most 0.62 (load1 to load3).
+* Corner shape (pr bench, if1_pa to if3_pa, at ss_cold / tt / ff_hot, `signoff run signoff/hamic_pr.toml`
+* on the drawn cell): halves 1 and 2 (0.4 um PMOS, followers of W/L 8 in deep weak inversion) have If
+* 202 / 83 / 49 pA and set r at tt and ff_hot; half 3 (0.15 um fingers, followers of W/L 0.125, whose
+* VGS rises in the cold faster than the PMOS threshold) has 28 / 59 / 153 pA and sets r at ss_cold,
+* where the gate current is lowest. r_gohm 2.26 / 1.82 / 2.13 at 18 / 30 / 18 pA, each half's I/If at
+* most 0.63 (load1 to load3). The halves' sum of UT/(If - I) reads about a fifth above the cell's r: the
+* followers' gain is below 1 (design log, item 61), so r is the bench's figure, not the sum's.
+* Width of halves 1 and 2: 0.3 um left |x - vref| at ff_hot over mismatch at 104 mV on the drawn cell
+* (op row, at most 100); 0.4 um raises their If (65 to 83 pA at tt, 41 to 49 at ff_hot) and lowers r at
+* tt to 1.82 GOhm (pr_r, at least 1.8): design log, item 73.
 * Every device is at most 10 um long (the kit's sg13_lv models are fitted to 10 um: review R15); the
 * limits come from the followers and widths, not from long stacks. Parallel fingers are separate
 * instances (the kit's m copies share one mismatch draw, so they would not average in simulation).
@@ -33,11 +38,11 @@
 * The n-wells sit on m1 (PMOS E and 1), m2 and m3; their junctions to the substrate are not in this
 * netlist (signoff/pending, pr_well_junction): `make well` adds them at ff_hot.
 .subckt hamic_pr a b vbpr vdd vss
-* opposite half, a to m1: 0.3 um / 10 um on vg1, the same device as half 1 (its If is half 1's)
-XMPE1 a vg1 m1 m1 sg13_lv_pmos w=0.3u l=10u
-* half 1, m1 to m2: 0.3 um / 10 um; 0.3 um is a width whose If falls at ff_hot (0.63 of tt with this
-* follower), 10 um the longest length in the kit's fitted range
-XMP11 m2 vg1 m1 m1 sg13_lv_pmos w=0.3u l=10u
+* opposite half, a to m1: 0.4 um / 10 um on vg1, the same device as half 1 (its If is half 1's)
+XMPE1 a vg1 m1 m1 sg13_lv_pmos w=0.4u l=10u
+* half 1, m1 to m2: 0.4 um / 10 um; its If falls at ff_hot (0.59 of tt with this follower), 10 um the
+* longest length in the kit's fitted range
+XMP11 m2 vg1 m1 m1 sg13_lv_pmos w=0.4u l=10u
 * follower 1: 4 in series x 4 in parallel of the 0.6 um / 0.3 um four-finger unit (W/L 8, deep weak
 * inversion at 7.5 nA: If ss/tt high, ff/tt low), 11.5 um2 of gate for matching
 XMF11a vdd m1 mf1_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
@@ -62,7 +67,7 @@ XMS12 ms1_1 vbpr ms1_2 vss sg13_lv_nmos w=0.15u l=10u
 XMS13 ms1_2 vbpr ms1_3 vss sg13_lv_nmos w=0.15u l=10u
 XMS14 ms1_3 vbpr vss vss sg13_lv_nmos w=0.15u l=10u
 * half 2, m2 to m3: as half 1
-XMP21 m3 vg2 m2 m2 sg13_lv_pmos w=0.3u l=10u
+XMP21 m3 vg2 m2 m2 sg13_lv_pmos w=0.4u l=10u
 * follower 2 and sink 2: as follower 1 and sink 1
 XMF21a vdd m2 mf2_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4
 XMF21b vdd m2 mf2_1 vss sg13_lv_nmos w=0.6u l=0.3u ng=4

@@ -663,3 +663,23 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     switches on forming no row of the mode table), has its row cosim_mixed_sets. The same patched run
     then reads mixed_sets_ns 2000 ns and overlap_ns 1000 ns (the hold with MEA's early set), and the
     unpatched run 0 and 0; the fault seq_make_before_break_cosim aims at cosim_mixed_sets.
+
+## The operating point, and the drawn pseudo-resistor in the channel
+
+72. **The last mismatch samples without an operating point (R9).** After item 60, ss_cold sample 8 fell
+    back in the op and ac decks, and the channel could not take hamic_pr's extraction. ngspice's debug
+    log of that sample's op deck (the deck of `signoff sim signoff/hamic.toml op --corner ss_cold
+    --samples 20`, re-run with `set ngdebug`) showed the two causes: the plain Newton iteration ran to
+    NaN, and the dynamic gmin stepping then stalled near 2.9e-12 S, where every smaller step failed and
+    the step shrank to nothing; ngspice allows each gmin or source step itl2 iterations (50, floored at
+    100), against itl1 = 1000 for the first iteration. Attempts, each judged on `signoff sim signoff/hamic.toml op --corner C --samples 20 --seed
+    N`: (a) the pseudo-resistors' inner sources m1 to m3 as a .nodeset in hamic_afe after the two
+    instances (the cell's own .nodeset acted on its ports only: item 58): sample 8 converged, but seed 0
+    sample 14 at ss_cold fell back; (b) with (a), gminfactor = 3: 1 of 160 samples fell back (ss_cold,
+    seed 1); (c) with (a), vntol = 1e-5: 1 of 60 fell back (ss_cold, seed 1); (d) with (a), itl2 = 1000
+    and nodedamping (ngspice scales a DC Newton step larger than 10 V; the kit's PSP models limit no
+    step): see the figures below. A .nodeset on x, y and out as well made the op bench at ff_hot, seed
+    2, sample 20002 converge directly to a second DC solution (x and y 0.76 V, out 0.06 V, the pair's
+    tail collapsed, 2.3 nA of gate current); without it, the same deck finds the channel's normal
+    operating point, so x, y and out get no starting guess. Kept: (a) and (d); the cell's .nodeset,
+    layout/nodeset.py and `make extracted` went, and the channel simulates hamic_pr's extraction.
