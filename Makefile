@@ -12,6 +12,16 @@
 #   make cosim-lib  the sequencer's d_cosim library for bench/cosim.sp (build/cosim, Verilator)
 #   make flow   the sequencer through OpenROAD-flow-scripts (flow/config.mk) into build/flow, the kit's
 #               KLayout DRC and LVS decks on its GDS, then its slack, violations, area and mismatches
+#   make plots  docs/ac_gain.png, noise_density.png, step.png, dac.png, modes.png (measure/plots.py) from
+#               the run folders of RUN (default build/signoff/hamic/spec, the whole `signoff run`'s)
+#   make datasheet  docs/datasheet.md (measure/datasheet.py) from RUN's values.csv and folders, the
+#               schematic run SCHEM_RUN, build/gds and the PNGs in docs/. Neither target simulates.
+#   make datasheet-schematic  the binding rows' benches on the schematics at the three corners (signoff
+#               sim --schematic) into build/signoff/hamic.schematic, the datasheet's schematic column
+#   make datasheet-runs  the benches that the plots and the datasheet read, at the three corners without
+#               mismatch samples, into build/signoff/hamic.datasheet: RUN while no whole run exists
+#               (make plots datasheet RUN=build/signoff/hamic.datasheet/spec); DS_FLAGS=--schematic
+#               runs it on the schematics
 # Tools: ngspice, Verilator, OpenVAF, signoff (the project's sign-off command) on PATH; python3 with
 # numpy, pytest, gdstk, matplotlib; PYTHON_EXE, the kit's KLayout Python (it runs the kit's PCells
 # and LVS).
@@ -31,7 +41,8 @@ GDS_DIR := $(BUILD)/gds
 DRAWN   += hamic_tgs hamic_tgt hamic_tgt_lk hamic_tgk
 
 .PHONY: sim test pytest seq seq-test well pending gmid clean gds klvs drawn plots-layout \
-	kit-python model model-params flow cosim-lib plots-seq \
+	kit-python model model-params flow cosim-lib plots-seq plots datasheet datasheet-schematic \
+	datasheet-runs \
 	$(addprefix sim-,$(BENCHES))
 
 sim: gds model cosim-lib
@@ -149,3 +160,34 @@ gmid:
 
 clean:
 	rm -rf $(BUILD)
+
+# ---- the datasheet ----
+# A run's name (measure/runs.py): a whole run's report.json checked against HEAD, or the provenance.txt
+# that the two targets below write beside their spec folder: the command, and the commit the tree stood
+# at when the run started (with a note when tracked files outside docs/ differed from it).
+RUN       ?= $(BUILD)/signoff/hamic/spec
+SCHEM_RUN ?= $(BUILD)/signoff/hamic.schematic/spec
+DS_BENCHES := noise ac loop step power inl leak modes electrode
+SCHEM_CMD := $(SIGNOFF) sim $(CONFIG) noise ac loop step power --corner tt,ss_cold,ff_hot --schematic \
+	--samples 0 -j 2 --out $(BUILD)/signoff/hamic.schematic
+DS_FLAGS  ?=
+DS_CMD    := $(SIGNOFF) sim $(CONFIG) $(DS_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 $(DS_FLAGS) \
+	-j 2 --out $(BUILD)/signoff/hamic.datasheet
+# $(call run-named,COMMAND,FOLDER): run COMMAND, then write FOLDER/provenance.txt; COMMAND's status stands
+define run-named
+	@commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!docs' || echo ' with uncommitted changes'); \
+	$(1); rc=$$?; test -d $(2)/spec || exit 1; \
+	printf 'command = %s\ncommit = %s\n' "$(strip $(subst -j 2 ,,$(1)))" "$$commit" > $(2)/provenance.txt; exit $$rc
+endef
+
+datasheet-schematic: gds
+	$(call run-named,$(SCHEM_CMD),$(BUILD)/signoff/hamic.schematic)
+
+datasheet-runs: gds
+	$(call run-named,$(DS_CMD),$(BUILD)/signoff/hamic.datasheet)
+
+plots:
+	@python3 -m measure.plots --run $(RUN)
+
+datasheet:
+	@python3 -m measure.datasheet --run $(RUN) --schematic-run $(SCHEM_RUN)

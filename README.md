@@ -141,6 +141,11 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
   and its devices held there, on the netlists the sign-off simulates (`model/params.py`).
 - `python3 -m measure.results`: the table above, from the last whole run's
   `build/signoff/hamic/spec/values.csv`.
+- `make plots`, `make datasheet`: the datasheet's curves (`measure/plots.py`: docs/ac_gain.png,
+  noise_density.png, step.png, dac.png, modes.png) and `docs/datasheet.md` (`measure/datasheet.py`) from
+  the run folders of `RUN` (default `build/signoff/hamic/spec`, the whole run's) and the schematic run of
+  `make datasheet-schematic`; neither simulates. `make datasheet-runs` runs the benches they read at the
+  three corners, without mismatch, for use as `RUN=build/signoff/hamic.datasheet/spec`.
 
 ## Where the design departs from the plan or the specification's wording
 
@@ -161,7 +166,7 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 |---|---|
 | `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt and hamic_tgt_lk (T-switches), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
 | `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, pr, cosim (the sequencer's RTL through d_cosim, with its wrapper hamic_seq_cosim.v); the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
-| `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the model bench (model_bench.py), the operating-point guard (dc.py), the results table |
+| `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the model bench (model_bench.py), the operating-point guard (dc.py), the results table, the datasheet's curves and generator (plots.py, datasheet.py; runs.py reads the runs) |
 | `layout/` | the gdstk script of the drawn leaves and its helpers (PCells, netlist sizes, KLayout LVS, plots) |
 | `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator); switch_sweep.py, the switches' device figures |
 | `model/` | the channel's Verilog-A model (hamic.va), its parameter generator (params.py) and one parameter table a corner |
@@ -169,7 +174,7 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 | `flow/` | the sequencer's OpenROAD flow on sg13g2_stdcell: config.mk, constraint.sdc, tracks, global routing, the kit's LVS (lvs.py) |
 | `signoff/` | the locked limits (a copy of the lock), the channel's configuration, one configuration a drawn leaf, the pending list |
 | `tests/` | pytest tests of the measurement and layout code; deliberate test bugs in `tests/faults/` |
-| `docs/` | design log, review table (`review.md`), the second review's cases (`design_review.rst`), layout pictures |
+| `docs/` | the datasheet (`datasheet.md`, generated) and its curves, design log, review table (`review.md`), the second review's cases (`design_review.rst`), layout pictures |
 
 The reasoning of the blocks follows "A 16-Channel CMOS Reconfigurable Recording Unit for Simultaneous
 In-Vitro Microelectrode Array (MEA) and Current-Clamp (CC) Measurements" (sections 2.3.1 to 2.3.4);
