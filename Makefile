@@ -173,11 +173,14 @@ SCHEM_CMD := $(SIGNOFF) sim $(CONFIG) noise ac loop step power --corner tt,ss_co
 DS_FLAGS  ?=
 DS_CMD    := $(SIGNOFF) sim $(CONFIG) $(DS_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 $(DS_FLAGS) \
 	-j 2 --out $(BUILD)/signoff/hamic.datasheet
-# $(call run-named,COMMAND,FOLDER): run COMMAND, then write FOLDER/provenance.txt; COMMAND's status stands
+# $(call run-named,COMMAND,FOLDER): run COMMAND, then write FOLDER/provenance.txt. A missed row does not
+# fail the target (the datasheet states each row's status, and --corner runs the rows held at tt alone,
+# el_i_*_tt and power, at every corner too); a run that leaves no values.csv does.
+DIRTY := git diff --quiet HEAD -- . ':!docs' || echo ' with uncommitted changes'
 define run-named
-	@commit=$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!docs' || echo ' with uncommitted changes'); \
-	$(1); rc=$$?; test -d $(2)/spec || exit 1; \
-	printf 'command = %s\ncommit = %s\n' "$(strip $(subst -j 2 ,,$(1)))" "$$commit" > $(2)/provenance.txt; exit $$rc
+	@commit=$$(git rev-parse --short HEAD)$$($(DIRTY)); \
+	$(1); test -f $(2)/spec/values.csv || { echo "$(2): the run left no values.csv" >&2; exit 1; }; \
+	printf 'command = %s\ncommit = %s\n' "$(strip $(subst -j 2 ,,$(1)))" "$$commit" > $(2)/provenance.txt
 endef
 
 datasheet-schematic: gds

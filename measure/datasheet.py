@@ -1,6 +1,7 @@
 """docs/datasheet.md from a sign-off run (make datasheet).
 
-    python3 -m measure.datasheet [--run DIR[=NAME]] [--schematic-run DIR[=NAME]] [--out docs/datasheet.md]
+    python3 -m measure.datasheet [--run DIR[=NAME]] [--schematic-run DIR[=NAME]]
+        [--out docs/datasheet.md]
 
 --run is the run whose rows the datasheet gives (default build/signoff/hamic/spec, that of `signoff run
 signoff/hamic.toml`); --schematic-run holds the binding rows' benches run with --schematic at each
@@ -30,18 +31,20 @@ from measure.table import rows as config_rows
 CONFIG = "signoff/hamic.toml"
 PENDING = "signoff/pending"
 BINDING = ["noise", "gain", "f_hp", "f_lp", "phase_margin", "step_ratio", "power"]
-ARCH = '"HAMIC architecture" (/work/shared/architecture.md)'
+ARCH = 'the "HAMIC architecture"'
 
 # "HAMIC architecture", section "Ports of hamic_afe", with en_hld of the second design review (R11)
 PINS = [
     ("vdd, vss", "supply", "1.08 to 1.32 V, 0", "one analog supply"),
     ("iref", "in", "500 nA", "bench reference current, sunk into the IP's diode"),
     ("vref", "in", "0.50 V", "OTA input common mode and output DC"),
-    ("mea, we, ref", "analog", "0 to 0.6 V", "MEA electrode, working electrode, reference (bath) electrode"),
+    ("mea, we, ref", "analog", "0 to 0.6 V",
+     "MEA electrode, working electrode, reference (bath) electrode"),
     ("col", "out", "vref +- 0.1 V", "column line, through S_COL"),
     ("en_mea, en_we, en_cc, en_ref, en_tst, en_col, en_rst", "in", "0 / vdd",
      "switch enables from the sequencer (active high)"),
-    ("en_hld", "in", "0 / vdd", "hold switches S_HN, S_HP: inn and inp to ref in IDLE and every dead time"),
+    ("en_hld", "in", "0 / vdd",
+     "hold switches S_HN, S_HP: inn and inp to ref in IDLE and every dead time"),
     ("t1 ... t15", "in", "0 / vdd", "thermometer code: unit k to iout when tk = 1, to dump when 0"),
 ]
 
@@ -133,7 +136,7 @@ def rows_table(config, run, pending):
     lines = ["| row | limit | tt | ss_cold | ff_hot | about |", "|---|---|---|---|---|---|"]
     for row in config_rows(config):
         tag = " (stretch)" if row.get("stretch") else ""
-        about = row.get("about", "").replace("|", "/")
+        about = row.get("about", "").replace("|", "\\|")
         lines.append(f"| {row['name']}{tag} | {limit_text(row)} | "
                      + " | ".join(cell(row, c, run, values, pending) for c in runs.CORNERS)
                      + f" | {about} |")
@@ -182,7 +185,8 @@ def electrode_caps():
     small = re.search(r"alter\s+@c\.xmea\.cdl\[capacitance\]\s*=\s*(\S+)",
                       Path("bench/electrode.sp").read_text())
     if not fix or not small:
-        raise ValueError("the electrode capacitances are not found in bench/fixtures.sp, bench/electrode.sp")
+        raise ValueError("the electrode capacitances are not found in bench/fixtures.sp and "
+                         "bench/electrode.sp")
     return param_value(fix.group(1)), param_value(small.group(1))
 
 
@@ -212,8 +216,8 @@ def electrode_section(run, values):
             figs.update(runs.figures(run.file("electrode", corner, log)))
         need = ["gain_el_db", "vn_el_uvrms", "gain_el200_db", "vn_el200_uvrms"]
         if any(k not in figs for k in need):
-            lines.append(f"| {corner} | no value (the run printed {', '.join(sorted(figs)) or 'nothing'})"
-                         " | | | | | |")
+            printed = ", ".join(sorted(figs)) or "nothing"
+            lines.append(f"| {corner} | no value (the run printed {printed}) | | | | | |")
             continue
         found = True
         cin = input_capacitance(figs["gain_el_db"], figs["gain_el200_db"], c_big, c_small)
@@ -223,14 +227,14 @@ def electrode_section(run, values):
                      f"{cin * a / (1 - a) * 1e9:.2f} |")
     lines.append("")
     if found:
-        lines.append(f"Gains and noise from a source behind the fixture's electrode ({c_big * 1e9:g} nF "
-                     f"double layer, 10 kOhm, 10 GOhm) and behind the same electrode with "
+        lines.append(f"Gains and noise from a source behind the fixture's electrode ({c_big * 1e9:g} "
+                     f"nF double layer, 10 kOhm, 10 GOhm) and behind the same electrode with "
                      f"{c_small * 1e12:g} pF; noise over 10 Hz to 10 kHz without the electrode's own "
-                     "thermal noise (measure/electrode.py). The input capacitance is derived from the two "
-                     "gains as a capacitive divider, G = G0 Ce / (Ce + Cin); the last column is the least "
-                     "electrode capacitance that loses at most 1 dB, Cin x 0.891 / 0.109.")
-    lines += ["", "DC current out of each electrode pin (rows el_i_*, operating points with the fixtures; "
-              "MEA mode for mea and ref, CC mode at code 0 for we and ref):", "",
+                     "thermal noise (measure/electrode.py). The input capacitance is derived from the "
+                     "two gains as a capacitive divider, G = G0 Ce / (Ce + Cin); the last column is the "
+                     "least electrode capacitance that loses at most 1 dB, Cin x 0.891 / 0.109.")
+    lines += ["", "DC current out of each electrode pin (rows el_i_*, operating points with the "
+              "fixtures; MEA mode for mea and ref, CC mode at code 0 for we and ref):", "",
               "| pin | tt, pA | ss_cold, pA | ff_hot, pA |", "|---|---|---|---|"]
     for label, row in (("mea (MEA)", "el_i_mea"), ("ref (MEA)", "el_i_ref"), ("we (CC)", "el_i_we"),
                        ("ref (CC)", "el_i_ref_cc")):
@@ -252,8 +256,8 @@ def power_section(run, values, config):
         raise ValueError("bench/fixtures.sp: no Iiref from vdd")
     i_ref = param_value(iref.group(1))
     vdd = corner_vdd(config)
-    lines = ["| corner | supply power, uW | of it the reference iref (bench), uW | the channel's own, uW |",
-             "|---|---|---|---|"]
+    lines = ["| corner | supply power, uW | of it the reference iref (bench), uW "
+             "| the channel's own, uW |", "|---|---|---|---|"]
     got = values.get("power", {})
     for corner in runs.CORNERS:
         if corner in got:
@@ -275,6 +279,12 @@ def drawn_cells(config):
     return [(c["name"], c["layout"]) for c in data.get("cell", []) if c.get("layout")]
 
 
+def undrawn_cells(config):
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {name for name, _ in drawn_cells(config)}
+    return [c for c in data.get("library", {}).get("cells", []) if c not in drawn]
+
+
 def area_section(config, values):
     lines = ["| leaf | width, um | height, um | area, um2 |", "|---|---|---|---|"]
     total = 0.0
@@ -287,10 +297,10 @@ def area_section(config, values):
     lines.append(f"| all drawn leaves (sum of boxes) | | | {total:,.0f} |")
     seq = values.get("seq_area", {}).get("tt")
     lines += ["", "Bounding boxes of the top cells of build/gds/CELL.gds (`make gds`, gdstk); the drawn "
-              "leaves are those with a layout key in signoff/hamic.toml. hamic_bias, hamic_dac and "
-              "hamic_rtest are not drawn yet."]
-    lines.append(f"The sequencer (hamic_seq, OpenROAD flow): die area {fmt(seq)} um2 (row seq_area)." if seq
-                 is not None else "The sequencer's die area (row seq_area) is not in this run.")
+              "leaves are those with a layout key in signoff/hamic.toml; not drawn yet: "
+              f"{', '.join(undrawn_cells(config)) or 'none'}."]
+    lines.append(f"The sequencer (hamic_seq, OpenROAD flow): die area {fmt(seq)} um2 (row seq_area)."
+                 if seq is not None else "The sequencer's die area (row seq_area) is not in this run.")
     return lines
 
 
@@ -304,8 +314,8 @@ def cc_range_section(run, values):
              "1 MOhm, access 10 MOhm, membrane 100 MOhm parallel 20 pF).", ""]
     lines += ["| figure | tt |", "|---|---|"]
     labels = {"modes_icc1": "current into the cell at code 1, nA", "modes_icc2": "at code 2, nA",
-              "modes_icc15": "at code 15, nA", "modes_cc_step1": "|col step| at code 1, mV",
-              "modes_cc_step2": "|col step| from code 1 to 2, mV",
+              "modes_icc15": "at code 15, nA", "modes_cc_step1": "col step at code 1 (magnitude), mV",
+              "modes_cc_step2": "col step from code 1 to 2 (magnitude), mV",
               "modes_rec_cc15": "out back within 10 mV after code 15 returns to 0, ms"}
     for key, label in labels.items():
         lines.append(f"| {label} | {fmt(got[key]) if got[key] is not None else 'no value'} |")
@@ -318,20 +328,22 @@ def cc_range_section(run, values):
         per_code = abs(m["out1"])
         if per_code > 0:
             n = int(abs(m["out15"]) // per_code)
-            lines += ["", f"Recording range at tt: out moves {per_code:.1f} mV a code and ends code 15 "
-                      f"{abs(m['out15']):.0f} mV from vref, where it is clipped, so codes 1 to about {n} are "
-                      "recorded without clipping (the ratio of the two figures above, an estimate); that "
-                      "covers the specification's 1 to 4 mV subthreshold signals "
-                      f"({m['cell1']:.2f} mV on the membrane a unit). Code 15 clips the output; "
-                      "modes_rec_cc15 is the time to record again after it (design review R14)."]
+            lines += ["", f"Recording range at tt: out moves {per_code:.1f} mV a code and stands "
+                      f"{abs(m['out15']):.0f} mV from vref at the end of code 15, where it is clipped, "
+                      f"so codes 1 to about {n} are recorded without clipping (the ratio of the two "
+                      f"figures, an estimate), about {n * m['cell1']:.1f} mV on the membrane at "
+                      f"{m['cell1']:.2f} mV a unit; the specification's subthreshold signals are 1 to "
+                      "4 mV. After code 15, modes_rec_cc15 is the time until the channel records again "
+                      "(design review R14)."]
     else:
         lines += ["", "The modes bench's waveform (modes.dat at tt) is not in this run."]
     return lines
 
 
 def cc_levels(d):
-    """Steps of the membrane (cell) and of out at the CC codes 1, 2 and 15 of the modes bench, in mV: means
-    over two periods of the 1 kHz sine, from 1 ms after each code edge, against the two before it."""
+    """Steps of the membrane (cell) and of out at the CC codes 1, 2 and 15 of the modes bench, in mV:
+    means over two periods of the 1 kHz sine, from 1 ms after each code edge, against the two before
+    it."""
     t, code = d["time"], d["v(code)"]
     out = d["v(xdut.xafe.out)"] - d["v(xdut.vref)"]
     cellv = d["v(cell)"]
@@ -344,7 +356,8 @@ def cc_levels(d):
         raise ValueError(f"modes.dat: the CC codes 1, 2, 15 are not found in the code ({edges[:6]})")
 
     def step(v, te):
-        return 1e3 * (segments.mean_over(t, v, te + 1e-3, te + 3e-3) - segments.mean_over(t, v, te - 2e-3, te))
+        after = segments.mean_over(t, v, te + 1e-3, te + 3e-3)
+        return 1e3 * (after - segments.mean_over(t, v, te - 2e-3, te))
     end15 = found[15.0] + 2.9e-3
     return {"cell1": abs(step(cellv, found[1.0])), "cell2": abs(step(cellv, found[2.0])),
             "out1": step(out, found[1.0]),
@@ -357,7 +370,8 @@ def seq_programming():
     clk = re.search(r"input\s+logic\s+clk,\s*//\s*(.+)", rtl)
     least = re.search(r"dead,\s*//.*values under (\d+) give", rtl)
     wrap = Path("bench/hamic_seq_cosim.v").read_text()
-    prog = {k: int(v) for k, v in re.findall(r"localparam\s+\[\d+:0\]\s+(DEAD|WIN|HALF)\s*=\s*\d+'d(\d+)", wrap)}
+    found = re.findall(r"localparam\s+\[\d+:0\]\s+(DEAD|WIN|HALF)\s*=\s*\d+'d(\d+)", wrap)
+    prog = {k: int(v) for k, v in found}
     if not clk or not least or set(prog) != {"DEAD", "WIN", "HALF"}:
         raise ValueError("the sequencer's clock, least dead time or programming is not found in "
                          "rtl/hamic_seq.sv and bench/hamic_seq_cosim.v")
@@ -380,17 +394,18 @@ def timing_section(values):
              "| step | time | measured on the channel (cosim, modes rows at tt) |", "|---|---|---|",
              "| code to 0, old set still on | 1 cycle (1 us) | |",
              f"| break: every mode switch opens, en_rst closes; hold on a cycle later | dead time "
-             f"{prog['DEAD']} cycles ({prog['DEAD']} us; programmable, at least {least}) | least dead time "
-             f"{v('cosim_dead', 'us')}; two modes' sets together {v('cosim_mixed_sets', 'ns')}; hold with an "
-             f"input switch {v('cosim_hold_overlap', 'ns')} |",
-             "| hold off, then the make: the new set closes under en_rst | 1 cycle before the make | kick "
-             f"at the CC make {v('cosim_kick_cc', 'mV')} (sequencer), {v('modes_kick_cc', 'mV')} (modes "
-             f"bench); at the MEA make {v('cosim_kick_mea', 'mV')} |",
+             f"{prog['DEAD']} cycles ({prog['DEAD']} us; programmable, at least {least}) | least dead "
+             f"time {v('cosim_dead', 'us')}; two modes' sets together {v('cosim_mixed_sets', 'ns')}; "
+             f"hold with an input switch {v('cosim_hold_overlap', 'ns')} |",
+             "| hold off, then the make: the new set closes under en_rst | 1 cycle before the make | "
+             f"kick at the CC make {v('cosim_kick_cc', 'mV')} (sequencer), "
+             f"{v('modes_kick_cc', 'mV')} (modes bench); at the MEA make {v('cosim_kick_mea', 'mV')} |",
              f"| reset window from the make (S_RX, S_RY on, code 0) | {prog['WIN']} cycles "
              f"({prog['WIN'] * cyc * 1e3:g} ms) | out within 10 mV of vref after S_RX opens: "
              f"{v('modes_recovery', 'ms')} |",
              "| guard, then the programmed code (CC) or the TEST toggle | 1 cycle | |",
-             f"| TEST half period | {prog['HALF']} cycles ({1 / (2 * prog['HALF'] * cyc):g} Hz toggle) | |"]
+             f"| TEST half period | {prog['HALF']} cycles ({1 / (2 * prog['HALF'] * cyc):g} Hz "
+             "toggle) | |"]
     return lines
 
 
@@ -442,7 +457,8 @@ def curves_section(docs):
     for png in sorted(docs.glob("layout_*.png")):
         cell_name = png.stem[len("layout_"):]
         lines += [f"![layout of {cell_name}]({png.name})", "",
-                  f"Layout of {cell_name} (`make gds plots-layout`, layout/plot.py on build/gds/{cell_name}.gds).",
+                  f"Layout of {cell_name} (`make gds plots-layout`, layout/plot.py on "
+                  f"build/gds/{cell_name}.gds).",
                   ""]
     seq = docs / "seq_cosim.png"
     if seq.is_file():
@@ -463,11 +479,11 @@ def build(config, run, schem, docs):
         "Generated by `python3 -m measure.datasheet` (`make datasheet`); do not edit by hand. Rows from "
         f"`{run.name}` ({run.spec}); the schematic column from `{schem.name}` ({schem.spec}).",
         "",
-        "HAMIC is one dual-mode recording channel, hard IP on IHP SG13G2 (sg13_lv MOS only, 1.08 to 1.32 V, "
-        "0 to 70 C): a capacitively coupled amplifier of gain Cs/Cf = 200 pF / 10 pF (26 dB, 10 Hz to "
-        "10 kHz) records a microelectrode-array electrode (MEA) or a cell that its 4-bit thermometer DAC "
-        "(2 nA units) current-clamps through a working electrode (CC); in TEST the DAC drives an on-chip "
-        "100 kOhm at the amplifier input. Block diagram and design notes: README.md.",
+        "HAMIC is one dual-mode recording channel, hard IP on IHP SG13G2 (sg13_lv MOS only, 1.08 to "
+        "1.32 V, 0 to 70 C): a capacitively coupled amplifier of gain Cs/Cf = 200 pF / 10 pF (26 dB, "
+        "10 Hz to 10 kHz) records a microelectrode-array electrode (MEA) or a cell that its 4-bit "
+        "thermometer DAC (2 nA units) current-clamps through a working electrode (CC); in TEST the DAC "
+        "drives an on-chip 100 kOhm at the amplifier input. Block diagram and design notes: README.md.",
         "",
         "## Pins",
         "",
@@ -476,17 +492,18 @@ def build(config, run, schem, docs):
         "| pin | direction | level | meaning |", "|---|---|---|---|",
     ]
     out += [f"| {a} | {b} | {c} | {d} |" for a, b, c, d in PINS]
-    out += ["", "## Modes", "", f"From {ARCH}, section \"Modes\"; S_COL is on whenever the column selects "
-            "the channel.", "",
+    out += ["", "## Modes", "", f"From {ARCH}, section \"Modes\"; S_COL is on whenever the column "
+            "selects the channel.", "",
             "| mode | S_MEA | S_WE | S_CC | S_REF | S_TR, S_TREF | S_RX, S_RY | hold | DAC code |",
             "|---|---|---|---|---|---|---|---|---|"]
     out += ["| " + " | ".join(m) + " |" for m in MODES]
     out += ["", "### Mode-change timing", ""] + timing_section(values)
     out += ["", "## Rows at each corner", "",
-            f"Every row of {CONFIG} (the locked specification's and the project's own) from `{run.name}`; "
-            f"netlists as signoff reports them: {', '.join(netlists(run))}. A row on mismatch samples gives "
-            "its worst sample and its range. 'pending': the row stands in signoff/pending with its reason; "
-            "'not in this run': the run did not simulate the row's bench at that corner.", ""]
+            f"Every row of {CONFIG} (the locked specification's and the project's own) from "
+            f"`{run.name}`; netlists as signoff reports them: {', '.join(netlists(run))}. A row on "
+            "mismatch samples gives its worst sample and its range. 'pending': the row stands in "
+            "signoff/pending with its reason; 'not in this run': the run did not simulate the row's "
+            "bench at that corner.", ""]
     out += rows_table(config, run, pending)
     out += ["", "## Binding rows on the schematics", "",
             f"The binding rows from `{run.name}` against the same benches on every leaf's schematic "
@@ -503,7 +520,8 @@ def build(config, run, schem, docs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/hamic/spec", metavar="DIR[=NAME]")
-    parser.add_argument("--schematic-run", default="build/signoff/hamic.schematic/spec", metavar="DIR[=NAME]")
+    parser.add_argument("--schematic-run", default="build/signoff/hamic.schematic/spec",
+                        metavar="DIR[=NAME]")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default="docs/datasheet.md")
     args = parser.parse_args(argv)

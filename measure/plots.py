@@ -47,9 +47,10 @@ def pick(run_list, bench, corner, name):
 
 
 def title(ax, text, run_names):
-    """The plot's subject, then the run(s) it came from, wrapped to the figure's width."""
-    lines = textwrap.wrap(text, 105) + textwrap.wrap("; ".join(sorted(set(run_names))), 105)
-    ax.set_title("\n".join(lines), fontsize=7)
+    """The plot's subject, then the run(s) it came from, wrapped to the figure's width, over the
+    whole figure."""
+    lines = textwrap.wrap(text, 110) + textwrap.wrap("; ".join(sorted(set(run_names))), 110)
+    ax.figure.suptitle("\n".join(lines), fontsize=7)
 
 
 def save(fig, path, run_names):
@@ -158,30 +159,47 @@ def plot_step(run_list, out):
     save(fig, out / "step.png", [run.name])
 
 
-def plot_dac(run_list, out):
-    run, path = pick(run_list, "inl", "tt", "inl.dat")
+def dac_inl(path):
+    """(currents for codes 0..15, INL, DNL, LSB) of one inl bench run."""
     d = wrdata.read(path)
     table = inl.levels(d["time"], d["v(code)"], d["i(vwe)"])
-    codes = np.arange(16)
-    missing = [c for c in codes if float(c) not in table]
+    missing = [c for c in range(16) if float(c) not in table]
     if missing:
         raise ValueError(f"{path}: codes never held: {missing}")
-    cur = np.abs([table[float(c)] for c in codes])
-    err, dnl, lsb = inl.inl_dnl(cur)
-    fig, (left, right) = plt.subplots(1, 2, figsize=(7.6, 3.6))
+    cur = np.abs([table[float(c)] for c in range(16)])
+    return (cur, *inl.inl_dnl(cur))
+
+
+def plot_dac(run_list, out):
+    run, path = pick(run_list, "inl", "tt", "inl.dat")
+    cur, err, dnl, lsb = dac_inl(path)
+    samples = sorted(run.spec.glob("inl/tt_sample_*/inl.dat"))
+    codes = np.arange(16)
+    fig, (left, right) = plt.subplots(1, 2, figsize=(7.6, 3.8))
     left.plot(codes, cur * 1e9, "o-", color="k", ms=3, lw=1)
     left.set_xlabel("code")
     left.set_ylabel("current into we, nA")
     left.grid(True, lw=0.3)
-    left.text(0.03, 0.92, f"LSB {abs(lsb) * 1e9:.4f} nA", transform=left.transAxes, fontsize=8)
-    right.bar(codes - 0.18, err, width=0.36, label=f"INL, max |{np.max(np.abs(err)):.4f}| LSB")
-    right.bar(codes + 0.18, dnl, width=0.36, label=f"DNL, max |{np.max(np.abs(dnl)):.4f}| LSB")
+    left.text(0.03, 0.92, f"LSB {abs(lsb) * 1e9:.4f} nA (nominal)", transform=left.transAxes, fontsize=8)
+    worst = 0.0
+    for k, sample in enumerate(samples):
+        s_err = dac_inl(sample)[1]
+        worst = max(worst, float(np.max(np.abs(s_err))))
+        right.plot(codes, s_err, color="0.6", lw=0.7,
+                   label=f"INL of {len(samples)} mismatch samples, worst {worst:.3g} LSB"
+                   if k == len(samples) - 1 else None)
+    right.plot(codes, err, "o-", color="tab:blue", ms=3, lw=1,
+               label=f"INL nominal, max {np.max(np.abs(err)):.2g} LSB")
+    right.plot(codes, dnl, "s--", color="tab:orange", ms=3, lw=1,
+               label=f"DNL nominal, max {np.max(np.abs(dnl)):.2g} LSB")
     right.axhline(0, color="k", lw=0.5)
     right.set_xlabel("code")
     right.set_ylabel("LSB (endpoint fit)")
     right.legend(fontsize=7)
     right.grid(True, lw=0.3)
-    title(left, "DAC transfer at tt, CC mode, we held at 0.2 V (inl bench)", [run.name])
+    what = (f"nominal and {len(samples)} mismatch samples" if samples
+            else "nominal run (the run has no mismatch samples of the inl bench)")
+    title(left, f"DAC transfer and INL at tt, CC mode, we held at 0.2 V (inl bench): {what}", [run.name])
     save(fig, out / "dac.png", [run.name])
 
 
@@ -190,12 +208,13 @@ def plot_modes(run_list, out):
     d = wrdata.read(path)
     t = d["time"]
     vdd = float(np.max(d["v(en_rst)"]))
-    fig, (lanes, outp) = plt.subplots(2, 1, figsize=(7.6, 5.0), sharex=True,
-                                      gridspec_kw={"height_ratios": [1.3, 2]})
-    for k, name in enumerate(["en_rst", "en_mea", "en_cc", "en_tst"]):
+    half = vdd / 2
+    fig, (lanes, outp, zoom) = plt.subplots(3, 1, figsize=(7.6, 7.0),
+                                            gridspec_kw={"height_ratios": [1.2, 2, 2]})
+    names = ["en_rst", "en_mea", "en_cc", "en_tst"]
+    for k, name in enumerate(names):
         lanes.plot(t * 1e3, 1.4 * k + d[f"v({name})"] / vdd, lw=0.9)
-    lanes.set_yticks([1.4 * k + 0.5 for k in range(4)], ["en_rst", "en_mea", "en_cc", "en_tst"],
-                     fontsize=7)
+    lanes.set_yticks([1.4 * k + 0.5 for k in range(len(names))], names, fontsize=7)
     code = lanes.twinx()
     code.plot(t * 1e3, d["v(code)"], color="0.4", lw=0.8, ls="--")
     code.set_ylabel("code (dashed)", fontsize=7)
@@ -203,12 +222,31 @@ def plot_modes(run_list, out):
     outp.set_ylabel("out - vref, mV")
     outp.set_xlabel("time, ms")
     outp.grid(True, lw=0.3)
-    half = vdd / 2
     for edge in segments.edges(t, (d["v(en_rst)"] > half).astype(float)):
         outp.axvline(edge[0] * 1e3, color="tab:green", lw=0.6, ls=":")
     outp.set_ylim(-450, 250)
+    lanes.set_xlim(outp.get_xlim())
+    # the change from MEA to CC: the break (en_mea falls), the dead time, the make (en_cc rises)
+    mea = d["v(en_mea)"] > half
+    breaks = t[1:][mea[:-1] & ~mea[1:]]
+    if len(breaks) == 0:
+        raise ValueError(f"{path}: no MEA break in the waveform")
+    t0 = float(breaks[0])
+    sel = (t >= t0 - 20e-6) & (t <= t0 + 200e-6)
+    zoom.plot((t[sel] - t0) * 1e6, d["v(we)"][sel] * 1e3, color="tab:purple", lw=1.0, label="we")
+    zoom.plot((t[sel] - t0) * 1e6, d["v(xdut.xafe.xch.inn)"][sel] * 1e3, color="tab:orange", lw=1.0,
+              label="inn")
+    zoom.set_ylabel("mV")
+    zoom.set_xlabel("time from the MEA break, us")
+    zoom.grid(True, lw=0.3)
+    zoom.legend(fontsize=7, loc="upper left")
+    ens = zoom.twinx()
+    for k, name in enumerate(["en_mea", "en_cc", "en_rst"]):
+        ens.plot((t[sel] - t0) * 1e6, 1.2 * k + d[f"v({name})"][sel] / vdd, lw=0.8, ls="--",
+                 label=name)
+    ens.set_yticks([1.2 * k + 0.5 for k in range(3)], ["en_mea", "en_cc", "en_rst"], fontsize=7)
     title(lanes, "IDLE, MEA, CC (codes 1, 2, 15, 0) and TEST at tt through the mode-change sequence "
-                 "(modes bench; dotted: en_rst edges)", [run.name])
+                 "(modes bench; dotted: en_rst edges); below, the change from MEA to CC", [run.name])
     save(fig, out / "modes.png", [run.name])
 
 

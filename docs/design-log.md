@@ -663,3 +663,22 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     switches on forming no row of the mode table), has its row cosim_mixed_sets. The same patched run
     then reads mixed_sets_ns 2000 ns and overlap_ns 1000 ns (the hold with MEA's early set), and the
     unpatched run 0 and 0; the fault seq_make_before_break_cosim aims at cosim_mixed_sets.
+
+## Datasheet
+
+73. **On the drawn leaves' extractions the channel's operating point falls back at tt.** At 3342192
+    (the channel on hamic_pr's extraction since c8edf6f) `signoff sim signoff/hamic.toml ac --corner tt
+    --samples 0` and the same with `noise` print no figure: "Transient op started" after dynamic gmin,
+    true gmin and source stepping fail, and the guard (measure/dc.py) stops the post; the noise run takes
+    4.7 minutes where it converges in 0.5. The same ac deck with `--schematic` converges (gain 25.99 dB,
+    f_hp 4.80 Hz, f_lp 38.98 kHz at tt); at ac861fb the noise deck on the extractions falls back again.
+    Cause: not found in this work (the pending row pr_extracted_in_channel saw the same decks fall back
+    with hamic_pr's extraction before the nodeset of c8edf6f). Fix: open; the first datasheet and its
+    curves come from runs on the schematics (`make datasheet-schematic`, `make datasheet-runs
+    DS_FLAGS=--schematic`), and signoff/pending's datasheet row says so.
+74. **The supply power has no split by block.** The datasheet asks for power by block, and the power
+    deck prints only the mean vdd current. Cause: the blocks of hamic_afe share one vdd net; ngspice's
+    `.probe i(X,pin)` makes no vector for an instance inside a subcircuit (checked on ngspice 45 with a
+    two-level deck of resistors), and the drawn leaves' extracted devices are renumbered, so a device's
+    current cannot be named in the deck either. Fix: the datasheet gives the total (row power) with the
+    share of the bench's 500 nA reference, and says that the split inside the channel is not measured.
