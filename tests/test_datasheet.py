@@ -159,3 +159,19 @@ def test_gds_area(tmp_path):
     assert runs.gds_area(tmp_path / "leaf.gds") == ("leaf", pytest.approx(12.5), pytest.approx(4.0))
     with pytest.raises(FileNotFoundError):
         runs.gds_area(tmp_path / "none.gds")
+
+
+def test_cc_levels():
+    t = np.linspace(0, 40e-3, 40001)
+    code = np.select([t < 10e-3, t < 20e-3, t < 25e-3, t < 30e-3], [0.0, 1.0, 2.0, 15.0], 0.0)
+    d = {"time": t, "v(code)": code, "v(xdut.vref)": np.full_like(t, 0.5),
+         "v(cell)": -0.07 + 1.8e-3 * np.minimum(code, 2),
+         "v(xdut.xafe.out)": 0.5 - 36e-3 * np.minimum(code, 2) - 0.3 * (code == 15)}
+    m = datasheet.cc_levels(d)
+    assert m["cell1"] == pytest.approx(1.8, rel=1e-3)
+    assert m["cell2"] == pytest.approx(1.8, rel=1e-3)
+    assert m["out1"] == pytest.approx(-36.0, rel=1e-3)
+    assert m["out15"] == pytest.approx(-372.0, rel=1e-3)
+    d["v(code)"] = np.minimum(code, 2)
+    with pytest.raises(ValueError, match="codes 1, 2, 15"):
+        datasheet.cc_levels(d)
