@@ -28,7 +28,7 @@
 * followers' gain is below 1 (design log, item 61), so r is the bench's figure, not the sum's.
 * Width of halves 1 and 2: 0.3 um left |x - vref| at ff_hot over mismatch at 104 mV on the drawn cell
 * (op row, at most 100); 0.4 um raises their If (65 to 83 pA at tt, 41 to 49 at ff_hot) and lowers r at
-* tt to 1.82 GOhm (pr_r, at least 1.8): design log, item 73.
+* tt to 1.82 GOhm (pr_r, at least 1.8): design log, item 75.
 * Every device is at most 10 um long (the kit's sg13_lv models are fitted to 10 um: review R15); the
 * limits come from the followers and widths, not from long stacks. Parallel fingers are separate
 * instances (the kit's m copies share one mismatch draw, so they would not average in simulation).

@@ -672,8 +672,8 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     --samples 20`, re-run with `set ngdebug`) showed the two causes: the plain Newton iteration ran to
     NaN, and the dynamic gmin stepping then stalled near 2.9e-12 S, where every smaller step failed and
     the step shrank to nothing; ngspice allows each gmin or source step itl2 iterations (50, floored at
-    100), against itl1 = 1000 for the first iteration. Attempts, each judged on `signoff sim signoff/hamic.toml op --corner C --samples 20 --seed
-    N`: (a) the pseudo-resistors' inner sources m1 to m3 as a .nodeset in hamic_afe after the two
+    100), against itl1 = 1000 for the first iteration. Attempts, each judged on `signoff sim
+    signoff/hamic.toml op --corner C --samples 20 --seed N`: (a) the pseudo-resistors' inner sources m1 to m3 as a .nodeset in hamic_afe after the two
     instances (the cell's own .nodeset acted on its ports only: item 58): sample 8 converged, but seed 0
     sample 14 at ss_cold fell back; (b) with (a), gminfactor = 3: 1 of 160 samples fell back (ss_cold,
     seed 1); (c) with (a), vntol = 1e-5: 1 of 60 fell back (ss_cold, seed 1); (d) with (a), itl2 = 1000
@@ -683,3 +683,22 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     tail collapsed, 2.3 nA of gate current); without it, the same deck finds the channel's normal
     operating point, so x, y and out get no starting guess. Kept: (a) and (d); the cell's .nodeset,
     layout/nodeset.py and `make extracted` went, and the channel simulates hamic_pr's extraction.
+
+## Datasheet
+
+73. **On the drawn leaves' extractions the channel's operating point falls back at tt.** At 3342192
+    (the channel on hamic_pr's extraction since c8edf6f) `signoff sim signoff/hamic.toml ac --corner tt
+    --samples 0` and the same with `noise` print no figure: "Transient op started" after dynamic gmin,
+    true gmin and source stepping fail, and the guard (measure/dc.py) stops the post; the noise run takes
+    4.7 minutes where it converges in 0.5. The same ac deck with `--schematic` converges (gain 25.99 dB,
+    f_hp 4.80 Hz, f_lp 38.98 kHz at tt); at ac861fb the noise deck on the extractions falls back again.
+    Cause: not found in this work (the pending row pr_extracted_in_channel saw the same decks fall back
+    with hamic_pr's extraction before the nodeset of c8edf6f). Fix: open; the first datasheet and its
+    curves come from runs on the schematics (`make datasheet-schematic`, `make datasheet-runs
+    DS_FLAGS=--schematic`), and signoff/pending's datasheet row says so.
+74. **The supply power has no split by block.** The datasheet asks for power by block, and the power
+    deck prints only the mean vdd current. Cause: the blocks of hamic_afe share one vdd net; ngspice's
+    `.probe i(X,pin)` makes no vector for an instance inside a subcircuit (checked on ngspice 45 with a
+    two-level deck of resistors), and the drawn leaves' extracted devices are renumbered, so a device's
+    current cannot be named in the deck either. Fix: the datasheet gives the total (row power) with the
+    share of the bench's 500 nA reference, and says that the split inside the channel is not measured.
