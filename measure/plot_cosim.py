@@ -4,7 +4,9 @@
     python3 -m measure.plot_cosim build/signoff/hamic.sim.cosim/spec/cosim/tt/cosim.dat \
         docs/seq_cosim.png
 
-(make plots-seq runs both.) Top: the enables that the logic drove and col over the whole run (IDLE, MEA,
+(make plots-seq runs both.) A third argument names the run in the title when the waveform comes from
+another run, e.g. build/signoff/hamic/spec/cosim/tt/cosim.dat and "signoff run signoff/hamic.toml at
+COMMIT". Top: the enables that the logic drove and col over the whole run (IDLE, MEA,
 CC, TEST with its 0 / 15 and 0 / 1 toggles); bottom: the change from MEA to CC, cycle by cycle: the code
 at 0, the break, the hold one cycle after it and until a cycle before the make, en_rst over the make.
 """
@@ -33,15 +35,16 @@ def lanes(ax, d, t_unit, span):
 
 
 def main(argv):
-    if len(argv) != 2:
+    if len(argv) not in (2, 3):
         print(__doc__)
         return 2
+    run = argv[2] if len(argv) == 3 else RUN
     d = wrdata.read(argv[0])
     t = d["time"]
     fig, (top, mid, low) = plt.subplots(3, 1, figsize=(8.0, 7.5), dpi=100,
                                         gridspec_kw={"height_ratios": [3, 1.3, 3]})
     lanes(top, d, 1e-3, (0.0, float(t[-1])))
-    top.set_title(f"hamic_seq driving the channel at tt ({RUN})", fontsize=9)
+    top.set_title(f"hamic_seq driving the channel at tt ({run})", fontsize=9)
     mid.plot(t / 1e-3, (d["v(col)"] - d["v(xdut.vref)"]) * 1e3, lw=0.8, color="k")
     mid.set_ylim(-80, 20)
     mid.set_ylabel("col - vref, mV", fontsize=8)

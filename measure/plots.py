@@ -171,34 +171,55 @@ def dac_inl(path):
 
 
 def plot_dac(run_list, out):
-    run, path = pick(run_list, "inl", "tt", "inl.dat")
-    cur, err, dnl, lsb = dac_inl(path)
-    samples = sorted(run.spec.glob("inl/tt_sample_*/inl.dat"))
+    """The DAC's transfer and INL at tt: the nominal run where the run has one (signoff sim), else the
+    mismatch samples alone (a whole signoff run runs the inl bench only on its 20 samples)."""
+    nominal = None
+    try:
+        run, path = pick(run_list, "inl", "tt", "inl.dat")
+        nominal = dac_inl(path)
+        samples = sorted(run.spec.glob("inl/tt_sample_*/inl.dat"))
+    except FileNotFoundError:
+        found = [(r, sorted(r.spec.glob("inl/tt_sample_*/inl.dat"))) for r in run_list]
+        found = [(r, s) for r, s in found if s]
+        if not found:
+            raise
+        run, samples = found[0]
     codes = np.arange(16)
     fig, (left, right) = plt.subplots(1, 2, figsize=(7.6, 3.8))
-    left.plot(codes, cur * 1e9, "o-", color="k", ms=3, lw=1)
     left.set_xlabel("code")
     left.set_ylabel("current into we, nA")
     left.grid(True, lw=0.3)
-    left.text(0.03, 0.92, f"LSB {abs(lsb) * 1e9:.4f} nA (nominal)", transform=left.transAxes, fontsize=8)
     worst = 0.0
     for k, sample in enumerate(samples):
-        s_err = dac_inl(sample)[1]
+        s_cur, s_err = dac_inl(sample)[:2]
         worst = max(worst, float(np.max(np.abs(s_err))))
+        last = k == len(samples) - 1
+        left.plot(codes, s_cur * 1e9, color="0.6", lw=0.7,
+                  label=f"{len(samples)} mismatch samples" if last else None)
         right.plot(codes, s_err, color="0.6", lw=0.7,
                    label=f"INL of {len(samples)} mismatch samples, worst {worst:.3g} LSB"
-                   if k == len(samples) - 1 else None)
-    right.plot(codes, err, "o-", color="tab:blue", ms=3, lw=1,
-               label=f"INL nominal, max {np.max(np.abs(err)):.2g} LSB")
-    right.plot(codes, dnl, "s--", color="tab:orange", ms=3, lw=1,
-               label=f"DNL nominal, max {np.max(np.abs(dnl)):.2g} LSB")
+                   if last else None)
+    if nominal is not None:
+        cur, err, dnl, lsb = nominal
+        left.plot(codes, cur * 1e9, "o-", color="k", ms=3, lw=1, label="nominal")
+        left.text(0.03, 0.92, f"LSB {abs(lsb) * 1e9:.4f} nA (nominal)", transform=left.transAxes,
+                  fontsize=8)
+        right.plot(codes, err, "o-", color="tab:blue", ms=3, lw=1,
+                   label=f"INL nominal, max {np.max(np.abs(err)):.2g} LSB")
+        right.plot(codes, dnl, "s--", color="tab:orange", ms=3, lw=1,
+                   label=f"DNL nominal, max {np.max(np.abs(dnl)):.2g} LSB")
+    left.legend(fontsize=7, loc="lower right")
     right.axhline(0, color="k", lw=0.5)
     right.set_xlabel("code")
     right.set_ylabel("LSB (endpoint fit)")
     right.legend(fontsize=7)
     right.grid(True, lw=0.3)
-    what = (f"nominal and {len(samples)} mismatch samples" if samples
-            else "nominal run (the run has no mismatch samples of the inl bench)")
+    if nominal is not None and samples:
+        what = f"nominal and {len(samples)} mismatch samples"
+    elif nominal is not None:
+        what = "nominal run (the run has no mismatch samples of the inl bench)"
+    else:
+        what = f"{len(samples)} mismatch samples (the run has no nominal inl run)"
     title(left, f"DAC transfer and INL at tt, CC mode, we held at 0.2 V (inl bench): {what}", [run.name])
     save(fig, out / "dac.png", [run.name])
 

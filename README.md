@@ -25,39 +25,41 @@ and stimulus without electrodes.
 
 ## Results
 
-Figures of `signoff run signoff/hamic.toml` at commit 6fbd7d5 (the run of `make test`), tabled by
-`python3 -m measure.results`. hamic_caps, hamic_ota and the switches are simulated from their drawn and
-extracted layouts; hamic_pr, hamic_bias, hamic_dac and hamic_rtest from their schematics, so signoff calls
-every row "on the schematic" (netlist column). Rows with "(20)" give the range over 20 mismatch samples.
-Every row that misses, and why, stands in `signoff/pending`: the verdict is SIGNOFF OPEN, not PASS.
+Figures of `signoff run signoff/hamic.toml` at commit 5af8290, tabled by `python3 -m measure.results`.
+hamic_caps, hamic_ota, hamic_pr and the switches are simulated from their drawn and extracted layouts;
+hamic_bias, hamic_dac and hamic_rtest, not drawn, from their schematics, so signoff calls every row "on
+the schematic" (netlist column). Rows with "(20)" give the range over 20 mismatch samples. The one row
+that misses (modes_kick_cc at ff_hot) stands in `signoff/pending` with its reason: the verdict is
+SIGNOFF OPEN, not PASS. The same run's faults: each of its six [[fault]] entries (five deliberate test bugs in `tests/faults/`)
+is caught by the row it aims at.
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| noise | <= 8 uVrms | 5.035 | 4.77 | 6.28 | schematic |
-| gain | 25 to 27 dB | 25.99 | 25.99 | 25.98 | schematic |
-| f_hp | <= 10 Hz | 5.25 | 5.561 | 4.189 | schematic |
-| f_lp | >= 10 kHz | 38.56 | 28.22 | 42.07 | schematic |
+| noise | <= 8 uVrms | 5.069 | 4.791 | 6.286 | schematic |
+| gain | 25 to 27 dB | 25.99 | 25.99 | 25.97 | schematic |
+| f_hp | <= 10 Hz | 6.834 | 5.996 | 5.613 | schematic |
+| f_lp | >= 10 kHz | 38.54 | 28.21 | 42.18 | schematic |
 | phase_margin | >= 60 deg | 114.2 | 142.1 | 103.7 | schematic |
-| step_ratio | 14.25 to 15.75 | 15.03 | 15.09 | 15 | schematic |
+| step_ratio | 14.25 to 15.75 | 15.04 | 15.1 | 14.99 | schematic |
 | power | <= 20 uW | 14.61 |  |  | schematic |
-| model_noise | <= 15 % | no value | no value | no value | none |
-| dac_inl (stretch) | <= 0.5 LSB | 0.006475 to 0.03406 (20) |  |  | schematic |
+| model_noise | <= 15 % | 0.9057 | 0.8367 | 0.744 | schematic |
+| dac_inl (stretch) | <= 0.5 LSB | 0.01001 to 0.03493 (20) |  |  | schematic |
 | dac_leak (stretch) | <= 200 pA |  |  | 42.37 | schematic |
-| op_x | <= 100 mV | no value | no value | no value | none |
-| op_y | <= 100 mV | no value | no value | no value | none |
-| op_out | <= 100 mV | no value | no value | no value | none |
-| op_tail_margin | >= 0 mV | no value | no value | no value | none |
-| op_sink_margin | >= 0 mV | no value | no value | no value | none |
-| modes_gain_mea | 25 to 27 dB | 25.95 | 25.92 | 26 | schematic |
-| modes_gain_cc | 25 to 27 dB | 26.07 | 26.06 | 26.14 | schematic |
-| modes_gain_test | 25 to 27 dB | 25.92 | 25.94 | 25.91 | schematic |
-| modes_icc1 | 1.8 to 2.2 nA | 2.033 | 2.01 | 2.071 | schematic |
-| modes_icc2 | 3 to 5 nA | 4.03 | 4.004 | 4.041 | schematic |
-| modes_icc15 | 29 to 31 nA | 29.99 | 29.96 | 29.58 | schematic |
-| modes_cc_step1 | >= 30 mV | 36.1 | 36.35 | 35.19 | schematic |
-| modes_cc_step2 | >= 30 mV | 33.98 | 34.93 | 33.22 | schematic |
-| modes_kick_cc | <= 5 mV | 0.7259 | 0.108 | 9.726 | schematic |
-| modes_rec_cc15 | <= 50 ms | 16.24 | 7.838 | 24.05 | schematic |
+| op_x | <= 100 mV | 48.66 to 61.05 (20) | 22.06 to 29.57 (20) | 61.67 to 93.84 (20) | schematic |
+| op_y | <= 100 mV | 48.71 to 61.35 (20) | 22.04 to 29.66 (20) | 61.7 to 93.9 (20) | schematic |
+| op_out | <= 100 mV | 0.679 to 9.621 (20) | 0.347 to 10.71 (20) | 0.423 to 25.39 (20) | schematic |
+| op_tail_margin | >= 0 mV | 236.1 to 251.7 (20) | 89.99 to 99.07 (20) | 393.4 to 430.8 (20) | schematic |
+| op_sink_margin | >= 0 mV | 40.91 to 70.53 (20) | 54.72 to 83.14 (20) | 21.92 to 61.35 (20) | schematic |
+| modes_gain_mea | 25 to 27 dB | 25.94 | 25.92 | 25.99 | schematic |
+| modes_gain_cc | 25 to 27 dB | 26.08 | 26.07 | 26.14 | schematic |
+| modes_gain_test | 25 to 27 dB | 25.91 | 25.94 | 25.88 | schematic |
+| modes_icc1 | 1.8 to 2.2 nA | 2.032 | 2.01 | 2.07 | schematic |
+| modes_icc2 | 3 to 5 nA | 4.03 | 4.004 | 4.04 | schematic |
+| modes_icc15 | 29 to 31 nA | 29.98 | 29.96 | 29.58 | schematic |
+| modes_cc_step1 | >= 30 mV | 35.45 | 36.17 | 34.61 | schematic |
+| modes_cc_step2 | >= 30 mV | 32.92 | 34.74 | 32.25 | schematic |
+| modes_kick_cc | <= 5 mV | 0.726 | 0.1077 | 9.725 | schematic |
+| modes_rec_cc15 | <= 50 ms | 16.3 | 7.694 | 23.69 | schematic |
 | modes_recovery | <= 1 ms | 0 | 0 | 0 | schematic |
 | el_i_mea | <= 100 pA | 2.973 | 0.2733 | 31.01 | schematic |
 | el_i_mea_tt | <= 20 pA | 2.973 |  |  | schematic |
@@ -67,26 +69,48 @@ Every row that misses, and why, stands in `signoff/pending`: the verdict is SIGN
 | el_i_we_tt | <= 20 pA | 4.285 |  |  | schematic |
 | el_i_ref_cc | <= 100 pA | 1.835 | 0.1739 | 19.75 | schematic |
 | el_i_ref_cc_tt | <= 20 pA | 1.835 |  |  | schematic |
-| f_hp_mismatch | <= 10 Hz | no value | no value | no value | none |
-| step_ratio_mismatch | 14.25 to 15.75 | 14.88 to 15.19 (20) | 14.96 to 15.29 (20) | 14.9 to 15.18 (20) | schematic |
+| f_hp_mismatch | <= 10 Hz | 4.912 to 6.697 (20) | 3.809 to 7.77 (20) | 2.757 to 6.248 (20) | schematic |
+| step_ratio_mismatch | 14.25 to 15.75 | 14.84 to 15.17 (20) | 14.91 to 15.26 (20) | 14.88 to 15.14 (20) | schematic |
+| model_gain | <= 0.3 dB | 0.00119 | 0.001414 | 0.01856 | schematic |
+| model_fhp | <= 20 % | 0.4519 | 0.1082 | 2.712 | schematic |
+| model_flp | <= 20 % | 0.9055 | 0.2059 | 1.985 | schematic |
+| model_dac1 | <= 2 % | 0.4028 | 0.1473 | 1.273 | schematic |
+| model_dac15 | <= 2 % | 0.4079 | 0.1316 | 1.292 | schematic |
 | seq_failures | <= 0 | 0 |  |  | configured |
+| seq_setup_slack | >= 0 ns | 797 |  |  | configured |
+| seq_hold_slack | >= 0 ns | 0.0851 |  |  | configured |
+| seq_drc | <= 0 | 0 |  |  | configured |
+| seq_route_drc | <= 0 | 0 |  |  | configured |
+| seq_lvs | <= 0 | 0 |  |  | configured |
+| seq_area | <= 42000 um2 | 3.087e+04 |  |  | configured |
+| cosim_step_ratio | 14.25 to 15.75 | 14.91 |  |  | schematic |
+| cosim_kick_cc | <= 5 mV | 0.88 |  |  | schematic |
+| cosim_kick_mea | <= 5 mV | 0.3116 |  |  | schematic |
+| cosim_dead | >= 2 us | 52 |  |  | schematic |
+| cosim_mixed_sets | <= 0 ns | 0 |  |  | schematic |
+| cosim_hold_overlap | <= 0 ns | 0 |  |  | schematic |
+| cosim_rst_at_make | <= 0 | 0 |  |  | schematic |
+| cosim_code_in_reset | <= 0.5 | 0 |  |  | schematic |
 | klvs_mismatches | <= 0 | 0 |  |  | configured |
 
-The op rows (op_x to op_sink_margin) and f_hp_mismatch have no value in the table because one of their 60
-samples (ss_cold sample 8) has no operating point that ngspice finds without its transient fallback, and
-such a run prints nothing (design review R9); the other 59 lie within each row (same run's log; on the
-earlier run at tt only: x 54 to 70 mV, out within 13 mV, least sink margin 41 mV, f_hp 4.2 to 6.0 Hz).
-Electrode figures (stated, no row; `signoff sim signoff/hamic.toml electrode --corner tt` at the same
-commit): gain from behind the 1 nF electrode 24.39 dB and noise referred to it 5.21 uVrms; behind a
-200 pF electrode 19.92 dB and 6.07 uVrms (the 200 pF input divides the electrode's signal: R13).
+The datasheet (`docs/datasheet.md`, generated by `make datasheet` from the same run) gives each row with
+its limit and state, the binding rows on the schematics as well, and the curves below.
+
+![gain against frequency at the three corners](docs/ac_gain.png)
+
+`docs/ac_gain.png` (`make plots`, from the run above): MEA-mode gain from the mea pin to col at tt,
+ss_cold and ff_hot, with the -3 dB corners.
+
+Electrode figures (stated, no row; the electrode bench of the same run, tt / ss_cold / ff_hot): gain
+from behind the 1 nF electrode 24.39 / 24.24 / 24.51 dB and noise referred to it 5.25 / 4.92 / 6.63
+uVrms; behind a 200 pF electrode 19.92 / 19.50 / 20.34 dB and 6.14 / 5.56 / 8.65 uVrms (the 200 pF input
+divides the electrode's signal: R13).
 Drawn leaves (`make drawn`): every leaf's own configuration ends SIGNOFF PASS but hamic_caps (OPEN: the
 kit's recommended MIM area per chip); `make klvs` reports 0 mismatches.
 
-The Verilog-A model (`model/hamic.va`, milestone 3) against the transistors, same fixture
-(`signoff sim signoff/hamic.toml model --corner tt,ss_cold,ff_hot -j 2` on the tables of `make
-model-params`; design log, item 64): model_noise 1.04 / 1.04 / 0.92 % (at most 15) at tt / ss_cold /
-ff_hot; gain within 0.005 dB, f_hp within 4.0 %, f_lp within 1.8 %, the DAC at codes 1 and 15 within
-1.3 % (project rows model_gain, model_fhp, model_flp, model_dac1, model_dac15).
+The Verilog-A model (`model/hamic.va`, milestone 3) against the transistors, same fixture (the model
+bench of the same run, on the tables of `make model-params`): model_noise 0.91 / 0.84 / 0.74 % (at most
+15) at tt / ss_cold / ff_hot; the other model rows are in the table above.
 
 ### The sequencer
 
@@ -94,22 +118,24 @@ ff_hot; gain within 0.005 dB, f_hp within 4.0 %, f_lp within 1.8 %, the DAC at c
 break-before-make: code to 0; a cycle later the break (every mode switch open, S_RX and S_RY closed); the
 hold switches on from the next cycle to a cycle before the make, after a programmable dead time (at least
 3 cycles); the make under a programmable reset window; then the code, or in TEST the 0 / code toggle at a
-programmable half period. Figures, each from the command named:
+programmable half period. Figures from the whole run above (`signoff run signoff/hamic.toml` at
+5af8290); `make seq` and `make flow` give the same figures alone:
 
-| figure | limit | value | command |
-|---|---|---|---|
-| cycle-bench failures, twelve mode changes, three programmings | 0 | 0 | `make seq` |
-| worst setup / hold slack at 1 MHz, slow and fast Liberty | >= 0 ns | 797.0 / 0.085 ns | `signoff sim signoff/hamic.toml flow --corner tt` |
-| kit DRC markers (density at chip level), router violations, kit LVS mismatches | 0 | 0, 0, 0 | same |
-| die area (standard cells) | <= 42,000 um2 | 30,869 um2 (10,052) | same |
-| TEST step ratio, code 15 to 1, RTL driving the channel | 14.25 to 15.75 | 14.955 | `signoff sim signoff/hamic.toml cosim --corner tt` |
-| kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.88 / 0.31 mV | same |
-| dead time on the channel's enables; two sets on together; hold with an input switch; code in reset | >= 2 us; 0; 0; 0 | 52.0 us; 0 ns; 0 ns; 0 | same |
+| figure | limit | value |
+|---|---|---|
+| cycle-bench failures, twelve mode changes, three programmings | 0 | 0 |
+| worst setup / hold slack at 1 MHz, slow and fast Liberty (flow bench) | >= 0 ns | 797.0 / 0.085 ns |
+| kit DRC markers (density at chip level), router violations, kit LVS mismatches | 0 | 0, 0, 0 |
+| die area | <= 42,000 um2 | 30,869 um2 |
+| TEST step ratio, code 15 to 1, RTL driving the channel (cosim bench) | 14.25 to 15.75 | 14.91 |
+| kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.88 / 0.31 mV |
+| dead time on the channel's enables; two sets on together; hold with an input switch; code in reset | >= 2 us; 0; 0; 0 | 52 us; 0 ns; 0 ns; 0 |
 
 ![the sequencer driving the channel](docs/seq_cosim.png)
 
-`docs/seq_cosim.png` (`make plots-seq`, the cosim run above): the enables that the RTL drove through IDLE,
-MEA, CC and TEST, col and the code, and the change from MEA to CC cycle by cycle.
+`docs/seq_cosim.png` (`python3 -m measure.plot_cosim` on the cosim waveform of the run above): the
+enables that the RTL drove through IDLE, MEA, CC and TEST, col and the code, and the change from MEA to
+CC cycle by cycle.
 
 ## Using it
 

@@ -678,7 +678,8 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     sample 14 at ss_cold fell back; (b) with (a), gminfactor = 3: 1 of 160 samples fell back (ss_cold,
     seed 1); (c) with (a), vntol = 1e-5: 1 of 60 fell back (ss_cold, seed 1); (d) with (a), itl2 = 1000
     and nodedamping (ngspice scales a DC Newton step larger than 10 V; the kit's PSP models limit no
-    step): see the figures below. A .nodeset on x, y and out as well made the op bench at ff_hot, seed
+    step): 180 of 180 op samples converged (seeds 0, 1 and 2 at tt, ss_cold and ff_hot, on the drawn
+    cells with hamic_pr's extraction and the halves of item 75). A .nodeset on x, y and out as well made the op bench at ff_hot, seed
     2, sample 20002 converge directly to a second DC solution (x and y 0.76 V, out 0.06 V, the pair's
     tail collapsed, 2.3 nA of gate current); without it, the same deck finds the channel's normal
     operating point, so x, y and out get no starting guess. Kept: (a) and (d); the cell's .nodeset,
@@ -702,3 +703,14 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     two-level deck of resistors), and the drawn leaves' extracted devices are renumbered, so a device's
     current cannot be named in the deck either. Fix: the datasheet gives the total (row power) with the
     share of the bench's 500 nA reference, and says that the split inside the channel is not measured.
+75. **x at ff_hot over mismatch passed the op rows' 100 mV on the drawn pseudo-resistor.** With hamic_pr's
+    extraction in the channel (item 72), |x - vref| at ff_hot reached 103.9 mV on seed 0 and 102.1 on
+    seed 1 (`signoff sim signoff/hamic.toml op --corner ff_hot --samples 20 --seed N`; 97.4 on its
+    schematic in item 59): the input pair's gate current meets halves 1 and 2 at 41 pA of If there.
+    Fix: halves 1 and 2 (and the opposite half, the same device) from 0.3 to 0.4 um. The pr bench on the
+    drawn cell (`signoff run signoff/hamic_pr.toml`, SIGNOFF PASS): If of half 1 202 / 83 / 49 pA and r
+    2.26 / 1.82 / 2.13 GOhm at ss_cold / tt / ff_hot (pr_r at least 1.8, so tt keeps 1 % of margin);
+    op_x at ff_hot 93.8 / 92.9 / 94.5 mV on seeds 0 / 1 / 2, the nominal noise 5.07 / 4.79 / 6.29 uVrms
+    (`signoff sim signoff/hamic.toml noise --corner C`): the noise deck that fell back in item 73
+    converges at the three corners, as does the loop deck. A 0.45 um width left r at tt at 1.70 GOhm,
+    under pr_r (`signoff sim signoff/hamic_pr.toml pr --corner tt --schematic`). The wells (layout/pr.py) did not change.

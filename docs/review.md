@@ -1,8 +1,8 @@
 # HAMIC review table
 
 The findings of the plan's design reviews, the run or test that shows each one handled, and its figure
-now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` (the run of `make test` at commit 6fbd7d5), at tt
-unless a corner is named, with hamic_caps, the switches and hamic_ota drawn and extracted; "20 samples"
+now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` at commit 5af8290, at tt
+unless a corner is named, with hamic_caps, the switches, hamic_ota and hamic_pr drawn and extracted; "20 samples"
 is the row's mismatch run at that corner. The second review's earlier cases (1 and 2) are in
 `docs/design_review.rst`.
 
@@ -23,12 +23,12 @@ is the row's mismatch run at that corner. The second review's earlier cases (1 a
 
 | # | finding | run or row that shows it | figure now | state |
 |---|---|---|---|---|
-| R9 | operating points the simulator does not find | op rows over 20 samples at each corner: measure/dc.py and measure/op_bench.py print nothing for a run that fell back, so a fallback is a missing value and a failed row (tests test_dc_guard_*); the chain pseudo-resistor (item 40); itl1 = 1000 (item 44) | 59 of 60 op samples converge on the project's draw (ss_cold sample 8 falls back, in op and ac); on `--seed 2` ss_cold converged in 20 of 20 and tt in 19 of 20 | open for one sample a draw (signoff/pending) |
+| R9 | operating points the simulator does not find | op rows over 20 samples at each corner: measure/dc.py and measure/op_bench.py print nothing for a run that fell back, so a fallback is a missing value and a failed row (tests test_dc_guard_*); the chain pseudo-resistor (item 40); itl1 = 1000 (item 44); the pseudo-resistors' inner sources as a .nodeset in hamic_afe, itl2 = 1000 and nodedamping (item 72) | 60 of 60 op samples and 60 of 60 ac samples converge on the project's draw, on the drawn cells with hamic_pr's extraction; 180 of 180 op samples over seeds 0, 1 and 2 (`signoff sim signoff/hamic.toml op --corner C --samples 20 --seed N`) | met |
 | R10 | the input switches drive DC into the electrodes | electrode bench rows el_i_* (at most 100 pA at every corner, 20 pA at tt) | mea 2.97 / 0.27 / 31.0 pA, ref 1.58 / 0.15 / 17.2 pA (MEA mode), we 4.29 / 0.58 / 42.4 pA, ref 1.83 / 0.17 / 19.7 pA (CC mode), tt / ss_cold / ff_hot | met at all three corners (items 35, 36) |
-| R11 | Cs dumps charge into the cell at the CC make | hold switches S_HN, S_HP on en_hld; row modes_kick_cc (at most 5 mV) | 0.73 / 0.11 / 9.73 mV at tt / ss_cold / ff_hot; membrane up to 3.3 mV | met at tt and ss_cold; open at ff_hot (signoff/pending: ref's DC in IDLE; items 39, 43, 53) |
+| R11 | Cs dumps charge into the cell at the CC make | hold switches S_HN, S_HP on en_hld; row modes_kick_cc (at most 5 mV) | 0.73 / 0.11 / 9.73 mV at tt / ss_cold / ff_hot; membrane up to 3.1 mV | met at tt and ss_cold; open at ff_hot (signoff/pending: ref's DC in IDLE; items 39, 43, 53) |
 | R12 | the leakage bench hides the off MEA switch | leak and inl benches with the MEA electrode 0.1 V from we; T-switch S_MEA; modes_icc1 within 0.1 LSB | dac_leak 42.4 pA at ff_hot; dac_inl at most 0.034 LSB over 20 samples; modes_icc1 2.01 to 2.07 nA | met (item 37) |
-| R13 | the 200 pF input divides the electrode's signal | electrode bench: gain and noise referred to a source behind the 1 nF and a 200 pF electrode | behind 1 nF: 24.39 dB, 5.21 uVrms; behind 200 pF: 19.92 dB, 6.07 uVrms at tt (`signoff sim signoff/hamic.toml electrode --corner tt`) | stated (no row), for the datasheet |
-| R14 | CC recording clips above a few codes | modes row modes_rec_cc15: return after the code-15 step | 16.2 / 7.8 / 24.1 ms at tt / ss_cold / ff_hot | met; the CC recording range is the specification's 1 to 4 mV (codes 1 and 2) (items 28, 42) |
+| R13 | the 200 pF input divides the electrode's signal | electrode bench: gain and noise referred to a source behind the 1 nF and a 200 pF electrode | behind 1 nF: 24.39 / 24.24 / 24.51 dB, 5.25 / 4.92 / 6.63 uVrms; behind 200 pF: 19.92 / 19.50 / 20.34 dB, 6.14 / 5.56 / 8.65 uVrms at tt / ss_cold / ff_hot | stated (no row), in the datasheet; behind 200 pF at ff_hot the noise passes 8 uVrms (the limit is the channel's, AC-grounded at its pin) |
+| R14 | CC recording clips above a few codes | modes row modes_rec_cc15: return after the code-15 step | 16.3 / 7.7 / 23.7 ms at tt / ss_cold / ff_hot | met; the CC recording range is the specification's 1 to 4 mV (codes 1 and 2) (items 28, 42) |
 | R15 | pseudo-resistor devices longer than the models' range | spice/hamic_pr.spice: every device at most 10 um | 10 um at most | met (item 40) |
-| R16 | f_hp and the pseudo-resistor's limit have no mismatch margin | f_hp_mismatch over 20 samples at each corner; pr bench prints each half's load I/If | f_hp 5.25 / 5.56 / 4.19 Hz nominal; 59 of 60 samples within 10 Hz (ss_cold sample 8 falls back); 4.2 to 6.0 Hz at tt; loads at most 0.64 (pr bench) | met |
-| R17 | the OTA's output floor at ss_cold | op_sink_margin over 20 samples at each corner | 59 of 60 samples positive (ss_cold sample 8 falls back); at tt 41 to 75 mV | met (item 25) |
+| R16 | f_hp and the pseudo-resistor's limit have no mismatch margin | f_hp_mismatch over 20 samples at each corner; pr bench prints each half's load I/If | f_hp 6.83 / 6.00 / 5.61 Hz nominal at tt / ss_cold / ff_hot; 2.8 to 7.8 Hz over the 60 samples; loads at most 0.63 (pr bench, `signoff run signoff/hamic_pr.toml`) | met (items 40, 75) |
+| R17 | the OTA's output floor at ss_cold | op_sink_margin over 20 samples at each corner | 21.9 mV at least over the 60 samples (ff_hot sample 16) | met (item 25) |
