@@ -28,7 +28,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/hamic.toml
-BENCHES := noise ac loop step power inl leak op modes electrode model cosim
+BENCHES := noise ac loop step power power_split inl leak op modes electrode model cosim
 BUILD   := build
 SEQ_DIR := $(BUILD)/seq
 JOBS    ?= 4
@@ -167,7 +167,7 @@ clean:
 # at when the run started (with a note when tracked files outside docs/ differed from it).
 RUN       ?= $(BUILD)/signoff/hamic/spec
 SCHEM_RUN ?= $(BUILD)/signoff/hamic.schematic/spec
-DS_BENCHES := noise ac loop step power inl leak modes electrode
+DS_BENCHES := noise ac loop step power power_split inl leak modes electrode
 SCHEM_CMD := $(SIGNOFF) sim $(CONFIG) noise ac loop step power --corner tt,ss_cold,ff_hot --schematic \
 	--samples 0 -j 2 --out $(BUILD)/signoff/hamic.schematic
 DS_FLAGS  ?=

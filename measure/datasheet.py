@@ -244,33 +244,39 @@ def electrode_section(run, values):
     return lines
 
 
-def corner_vdd(config):
-    data = tomllib.loads(Path(config).read_text())
-    inc = tomllib.loads(Path(data["include"]).read_text()) if "include" in data else {}
-    return {c["name"]: float(c["vdd"]) for c in inc.get("corner", []) + data.get("corner", [])}
+SPLIT = [("p_ota_uw", "OTA"), ("p_bias_uw", "bias"), ("p_pr_uw", "pseudo-resistors"),
+         ("p_dac_uw", "DAC"), ("p_switches_uw", "switches"), ("p_iref_uw", "reference iref (bench)")]
 
 
 def power_section(run, values, config):
-    iref = re.search(r"^\s*Iiref\s+vdd\s+iref\s+(\S+)", Path("bench/fixtures.sp").read_text(), re.M)
-    if not iref:
-        raise ValueError("bench/fixtures.sp: no Iiref from vdd")
-    i_ref = param_value(iref.group(1))
-    vdd = corner_vdd(config)
-    lines = ["| corner | supply power, uW | of it the reference iref (bench), uW "
-             "| the channel's own, uW |", "|---|---|---|---|"]
+    """The power row at each corner, and its split by block from the power_split bench's printed
+    figures (command.log) in the same run."""
+    lines = ["| corner | supply power (row power), uW | by the split bench, uW | "
+             + " | ".join(f"{label}, uW" for _, label in SPLIT) + " |",
+             "|---|---|---|" + "---|" * len(SPLIT)]
     got = values.get("power", {})
     for corner in runs.CORNERS:
-        if corner in got:
-            p_ref = i_ref * vdd[corner] * 1e6
-            lines.append(f"| {corner} | {fmt(got[corner])} | {p_ref:.3g} | {fmt(got[corner] - p_ref)} |")
-        elif run.has("power", corner):
-            lines.append(f"| {corner} | no value | | |")
-    lines += ["", f"Power row (limit at tt only): MEA mode, code 0, the mean vdd current of a transient "
-              f"times vdd, with the {i_ref * 1e9:g} nA reference that the bench pushes from vdd. "
-              "The split among the OTA, bias, DAC and switches inside hamic_afe is not measured: "
-              "the blocks share one vdd net, ngspice's .probe does not reach pins of instances inside "
-              "subcircuits, and the drawn leaves' extracted devices are renumbered. The plan's budget "
-              f"(OTA 11 uA, bias 1.5 uA with iref, DAC 0.05 uA) stands in {ARCH}, section Budgets."]
+        row = fmt(got[corner]) if corner in got else "no value"
+        if not run.has("power_split", corner):
+            lines.append(f"| {corner} | {row} | not in this run |" + " |" * len(SPLIT))
+            continue
+        figs = runs.figures(run.file("power_split", corner, "command.log"))
+        need = ["p_total_uw"] + [k for k, _ in SPLIT]
+        if any(k not in figs for k in need):
+            printed = ", ".join(sorted(figs)) or "nothing"
+            lines.append(f"| {corner} | {row} | no value (the bench printed {printed}) |"
+                         + " |" * len(SPLIT))
+            continue
+        lines.append(f"| {corner} | {row} | {figs['p_total_uw']:.4g} | "
+                     + " | ".join(f"{figs[k]:.4g}" for k, _ in SPLIT) + " |")
+    lines += ["", "Power row (limit at tt only): MEA mode, code 0, the mean vdd current of a transient "
+              "(100 to 300 us) times vdd, with the 500 nA reference that the bench pushes from vdd. The "
+              "split comes from the power_split bench (measure/power_split.py): the same set-up and "
+              "window, with each block's vdd pin behind its own 0 V source in a copy of hamic_afe; the "
+              "bias block carries the mirrors that bias the OTA, the pseudo-resistors and the DAC; the "
+              "pseudo-resistors' and switches' figures are their n-well and inverter currents. The "
+              f"plan's budget (OTA 11 uA, bias 1.5 uA with iref, DAC 0.05 uA) stands in {ARCH}, "
+              "section Budgets."]
     return lines
 
 

@@ -175,3 +175,21 @@ def test_cc_levels():
     d["v(code)"] = np.minimum(code, 2)
     with pytest.raises(ValueError, match="codes 1, 2, 15"):
         datasheet.cc_levels(d)
+
+
+def test_power_section_reads_the_split(tmp_path):
+    run = runs.Run(tmp_path, "r")
+    folder = tmp_path / "power_split" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        "p_total_uw = 14.6\np_bias_uw = 0.9\np_ota_uw = 12.99\np_pr_uw = 0.053\np_dac_uw = 0.06\n"
+        "p_switches_uw = 0.00012\np_iref_uw = 0.6\n")
+    (tmp_path / "power_split" / "ff_hot").mkdir()
+    (tmp_path / "power_split" / "ff_hot" / "command.log").write_text("p_total_uw = 20\n")
+    lines = datasheet.power_section(run, {"power": {"tt": 14.61}}, "signoff/hamic.toml")
+    tt = next(line for line in lines if line.startswith("| tt |"))
+    assert "| 14.61 | 14.6 | 12.99 | 0.9 | 0.053 | 0.06 | 0.00012 | 0.6 |" in tt
+    cold = next(line for line in lines if line.startswith("| ss_cold |"))
+    assert "no value | not in this run" in cold
+    hot = next(line for line in lines if line.startswith("| ff_hot |"))
+    assert "no value (the bench printed p_total_uw)" in hot

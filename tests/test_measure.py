@@ -382,3 +382,53 @@ def test_results_table_shows_corners_samples_and_missing_values(tmp_path):
     assert text[2] == "| gain | 25 to 27 dB | 25.99 | no value | 25.5 | extracted |"
     assert text[3] == "| inl | <= 0.5 | 0.01 to 0.03 (2) |  |  | schematic |"
     assert text[4] == "| p | <= 20 | no value |  |  | none |"
+
+
+# ---- power_split: the copy of hamic_afe with each block's vdd pin behind a 0 V source ----
+
+def test_power_split_meters_every_vdd_pin_of_the_channel():
+    from pathlib import Path
+    from measure import power_split
+    text = Path("spice/hamic_afe.spice").read_text()
+    split, metered = power_split.split_afe(text)
+    # every instance of hamic_afe_open with a vdd pin is metered, and no vdd pin is left on the net
+    body = split[split.index(".subckt hamic_afe_open"):split.index(".ends hamic_afe_open")]
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            assert "vdd" not in fields[1:-1], line
+    assert {"xota", "xbias", "xdac", "xprx", "xpry", "xsmea"} <= set(metered)
+    for inst in metered:
+        assert f"Vp_{inst} vdd vdd_{inst} 0" in split
+    # the rest of the file (hamic_afe, which instantiates hamic_afe_open) is untouched
+    assert split[split.index(".subckt hamic_afe "):] == text[text.index(".subckt hamic_afe "):] + (
+        "" if text.endswith("\n") else "\n")
+
+
+def test_power_split_refuses_an_unknown_block_and_a_lost_one():
+    import pytest
+    from measure import power_split
+    afe = (".subckt hamic_afe_open vdd vss\nXota a b vdd vss hamic_ota\nXbias c vdd vss hamic_bias\n"
+           "Xdac d vdd vss hamic_dac\nXprx e vdd vss hamic_pr\n{extra}.ends hamic_afe_open\n")
+    power_split.split_afe(afe.format(extra=""))
+    with pytest.raises(ValueError, match="hamic_ldo"):
+        power_split.split_afe(afe.format(extra="Xldo f vdd vss hamic_ldo\n"))
+    with pytest.raises(ValueError, match="lost a block"):
+        power_split.split_afe(afe.format(extra="").replace("Xota a b vdd vss hamic_ota\n", ""))
+
+
+def test_power_split_figures_add_up_and_refuse_a_missing_line():
+    import pytest
+    from measure import power_split
+    metered = {"xota": "hamic_ota", "xbias": "hamic_bias", "xdac": "hamic_dac", "xprx": "hamic_pr",
+               "xsmea": "hamic_tgt"}
+    raw = ("total = -1.0e-05\nvdd = 1.2\nxota = 8e-06\nxbias = 1e-06\nxdac = 5e-08\nxprx = 4e-08\n"
+           "xsmea = 1e-10\n")
+    got = power_split.figures(raw, metered)
+    assert got["p_total_uw"] == pytest.approx(12.0)
+    assert got["p_ota_uw"] == pytest.approx(9.6)
+    assert got["p_iref_uw"] == pytest.approx(12.0 - 1.2 * (8 + 1 + 0.05 + 0.04 + 0.0001))
+    with pytest.raises(ValueError, match="xdac"):
+        power_split.figures(raw.replace("xdac = 5e-08\n", ""), metered)
+    with pytest.raises(ValueError, match="not a figure line"):
+        power_split.figures(raw + "garbage\n", metered)

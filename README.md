@@ -192,7 +192,7 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 |---|---|
 | `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt and hamic_tgt_lk (T-switches), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
 | `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, pr, cosim (the sequencer's RTL through d_cosim, with its wrapper hamic_seq_cosim.v); the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
-| `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the model bench (model_bench.py), the operating-point guard (dc.py), the results table, the datasheet's curves and generator (plots.py, datasheet.py; runs.py reads the runs) |
+| `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the power split by block (power_split.py), the model bench (model_bench.py), the operating-point guard (dc.py), the results table, the datasheet's curves and generator (plots.py, datasheet.py; runs.py reads the runs) |
 | `layout/` | the gdstk script of the drawn leaves and its helpers (PCells, netlist sizes, KLayout LVS, plots) |
 | `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator); switch_sweep.py, the switches' device figures |
 | `model/` | the channel's Verilog-A model (hamic.va), its parameter generator (params.py) and one parameter table a corner |

@@ -701,8 +701,12 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     deck prints only the mean vdd current. Cause: the blocks of hamic_afe share one vdd net; ngspice's
     `.probe i(X,pin)` makes no vector for an instance inside a subcircuit (checked on ngspice 45 with a
     two-level deck of resistors), and the drawn leaves' extracted devices are renumbered, so a device's
-    current cannot be named in the deck either. Fix: the datasheet gives the total (row power) with the
-    share of the bench's 500 nA reference, and says that the split inside the channel is not measured.
+    current cannot be named in the deck either. First fix: the datasheet gave the total (row power) with
+    the share of the bench's 500 nA reference. Fix: the power_split bench (measure/power_split.py) runs
+    the power deck's set-up and window on a copy of hamic_afe.spice in which each block's vdd pin is
+    reached through its own 0 V source; at tt on the schematics (`signoff sim signoff/hamic.toml
+    power_split --corner tt --schematic`) it reads 14.61 uW in all, of which OTA 12.99, bias 0.90,
+    pseudo-resistors 0.053, DAC 0.060, switches 0.0001 and the bench's reference 0.60 uW.
 75. **x at ff_hot over mismatch passed the op rows' 100 mV on the drawn pseudo-resistor.** With hamic_pr's
     extraction in the channel (item 72), |x - vref| at ff_hot reached 103.9 mV on seed 0 and 102.1 on
     seed 1 (`signoff sim signoff/hamic.toml op --corner ff_hot --samples 20 --seed N`; 97.4 on its
