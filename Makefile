@@ -1,6 +1,7 @@
 # HAMIC: the recording channel's jobs.
 #   make sim    the channel's benches at tt (signoff sim, one bench a job), then the table of results
-#   make test   pytest, the sequencer's Verilator bench, the whole sign-off run, then signoff/pending
+#   make test   pytest, the sequencer's Verilator bench, the whole sign-off run, each drawn leaf's run,
+#               the curves of make plots from the whole run into build/plots, then signoff/pending
 #   make gmid   regenerate the gm/ID tables (gmid/tables, committed) and print the OTA's sizes
 #   make gds    the drawn leaves' layouts, build/gds/CELL.gds (layout/hamic_layout.py, gdstk)
 #   make klvs   the kit's KLayout LVS deck on each drawn leaf; prints klvs_mismatches = N
@@ -13,7 +14,8 @@
 #   make flow   the sequencer through OpenROAD-flow-scripts (flow/config.mk) into build/flow, the kit's
 #               KLayout DRC and LVS decks on its GDS, then its slack, violations, area and mismatches
 #   make plots  docs/ac_gain.png, noise_density.png, step.png, dac.png, modes.png (measure/plots.py) from
-#               the run folders of RUN (default build/signoff/hamic/spec, the whole `signoff run`'s)
+#               the run folders of RUN (default build/signoff/hamic/spec, the whole `signoff run`'s), into
+#               PLOTS_OUT (default docs)
 #   make datasheet  docs/datasheet.md (measure/datasheet.py) from RUN's values.csv and folders, the
 #               schematic run SCHEM_RUN, build/gds and the PNGs in docs/. Neither target simulates.
 #   make datasheet-schematic  the binding rows' benches on the schematics at the three corners (signoff
@@ -56,7 +58,8 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 # The sign-off runs' verdicts decide (the channel's, then each drawn leaf's); the pending list is
 # printed whatever they are.
 test: pytest seq-test well gds model cosim-lib
-	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s drawn || rc=1; $(MAKE) -s pending; exit $$rc
+	@$(SIGNOFF) run $(CONFIG); rc=$$?; $(MAKE) -s drawn || rc=1; \
+	$(MAKE) -s plots PLOTS_OUT=$(BUILD)/plots || rc=1; $(MAKE) -s pending; exit $$rc
 
 pytest:
 	python3 -m pytest -q tests
@@ -189,8 +192,9 @@ datasheet-schematic: gds
 datasheet-runs: gds
 	$(call run-named,$(DS_CMD),$(BUILD)/signoff/hamic.datasheet)
 
+PLOTS_OUT ?= docs
 plots:
-	@python3 -m measure.plots --run $(RUN)
+	@python3 -m measure.plots --run $(RUN) --out $(PLOTS_OUT)
 
 datasheet:
 	@python3 -m measure.datasheet --run $(RUN) --schematic-run $(SCHEM_RUN)

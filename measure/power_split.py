@@ -18,6 +18,8 @@ uW (mean current times the mean vdd):
   p_dac_uw        hamic_dac's vdd pin
   p_switches_uw   the vdd pins of the switches (their inverters and PMOS n-wells)
   p_iref_uw       what vdd gives outside hamic_afe: the bench's 500 nA reference into iref
+and the OTA's mean supply current i_ota_ua (the project's row power_ota_current: the architecture's
+budget of 11 uA, at every corner, as the bias holds the OTA's current against vdd and temperature).
 Exits non-zero when ngspice fails, its operating point fell back to the transient start, or a block of
 hamic_afe_open has no vdd pin in the copy.
 """
@@ -103,6 +105,7 @@ def figures(raw, metered):
     for block, cells in BLOCKS.items():
         out[f"p_{block}_uw"] = sum(values[i] for i, c in metered.items() if c in cells) * vdd * 1e6
     out["p_iref_uw"] = out["p_total_uw"] - sum(out[f"p_{b}_uw"] for b in BLOCKS)
+    out["i_ota_ua"] = sum(values[i] for i, c in metered.items() if c in BLOCKS["ota"]) * 1e6
     return out
 
 

@@ -427,6 +427,7 @@ def test_power_split_figures_add_up_and_refuse_a_missing_line():
     got = power_split.figures(raw, metered)
     assert got["p_total_uw"] == pytest.approx(12.0)
     assert got["p_ota_uw"] == pytest.approx(9.6)
+    assert got["i_ota_ua"] == pytest.approx(8.0)
     assert got["p_iref_uw"] == pytest.approx(12.0 - 1.2 * (8 + 1 + 0.05 + 0.04 + 0.0001))
     with pytest.raises(ValueError, match="xdac"):
         power_split.figures(raw.replace("xdac = 5e-08\n", ""), metered)

@@ -150,8 +150,8 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
   prints the table of rows with their limits and figures.
 - `make test`: pytest, the sequencer's Verilator cycle bench, `make model`, `make cosim-lib`, `make well` (the op bench at ff_hot with the
   pseudo-resistors' n-well junctions, which `signoff` refuses in a cell netlist: the stand-in check of
-  `signoff/pending`), `make gds`, the whole `signoff run signoff/hamic.toml`, `make drawn`, then prints
-  `signoff/pending`. CI (`.ci/run`) runs it.
+  `signoff/pending`), `make gds`, the whole `signoff run signoff/hamic.toml`, `make drawn`, the curves of `make plots` from
+  that run into `build/plots` (`docs/` keeps the committed ones), then prints `signoff/pending`. CI (`.ci/run`) runs it.
 - `make gds`: the drawn leaves' layouts in `build/gds/CELL.gds` (`layout/hamic_layout.py`, gdstk and the
   kit's PCells); `make drawn`: `signoff run signoff/CELL.toml` of each drawn leaf (drc, lvs, pex and its
   own row); `make klvs`: the kit's KLayout LVS deck on each drawn leaf; `make plots-layout`: the PNGs in

@@ -706,7 +706,10 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     the power deck's set-up and window on a copy of hamic_afe.spice in which each block's vdd pin is
     reached through its own 0 V source; at tt on the schematics (`signoff sim signoff/hamic.toml
     power_split --corner tt --schematic`) it reads 14.61 uW in all, of which OTA 12.99, bias 0.90,
-    pseudo-resistors 0.053, DAC 0.060, switches 0.0001 and the bench's reference 0.60 uW.
+    pseudo-resistors 0.053, DAC 0.060, switches 0.0001 and the bench's reference 0.60 uW. The OTA's
+    current (10.83 / 10.81 / 10.77 uA at tt / ss_cold / ff_hot on the drawn leaves, `signoff sim
+    signoff/hamic.toml power_split --corner tt,ss_cold,ff_hot`) is the project's row power_ota_current,
+    at most the plan's 11 uA: signoff runs no bench that no row uses.
 75. **x at ff_hot over mismatch passed the op rows' 100 mV on the drawn pseudo-resistor.** With hamic_pr's
     extraction in the channel (item 72), |x - vref| at ff_hot reached 103.9 mV on seed 0 and 102.1 on
     seed 1 (`signoff sim signoff/hamic.toml op --corner ff_hot --samples 20 --seed N`; 97.4 on its
