@@ -1,6 +1,6 @@
 HAMIC modes: IDLE, MEA, CC and TEST in sequence through the mode-change sequence, driven by the enables
 * Sequence (architecture, "Modes"), clock 1 us: code to 0 a cycle before the break; at the break all mode
-* switches open and S_RX, S_RY close; a cycle later the hold switches (en_hld) tie inn and inp to ref,
+* switches open and S_RX, S_RY close; a cycle later the hold switches (en_hld) tie inn to ref and we, inp to ref,
 * and a cycle before the make they open again; then the new set closes (the make); S_RX, S_RY open after
 * the 5 ms settle window. In IDLE the hold switches are on. The dead time is 52 cycles: the hold switch
 * works against Cs = 200 pF, and 50 us is several of its time constants at every corner, so inn starts

@@ -44,7 +44,7 @@ PINS = [
     ("en_mea, en_we, en_cc, en_ref, en_tst, en_col, en_rst", "in", "0 / vdd",
      "switch enables from the sequencer (active high)"),
     ("en_hld", "in", "0 / vdd",
-     "hold switches S_HN, S_HP: inn and inp to ref in IDLE and every dead time"),
+     "hold switches S_HN, S_HW, S_HP: inn to ref and we, inp to ref, in IDLE and every dead time"),
     ("t1 ... t15", "in", "0 / vdd", "thermometer code: unit k to iout when tk = 1, to dump when 0"),
 ]
 

@@ -151,6 +151,7 @@ analog begin
     `SW(x, out, en_rst, grxon, grxoff, erx)
     `SW(y, vref, en_rst, gryon, gryoff, ery)
     `SW(inn, ref, en_hld, ghnon, ghnoff, ehn)
+    `SW(inn, we, en_hld, ghnon, ghnoff, ehn)   // S_HW: hamic_tg_lk at the bath level, as S_HN
     `SW(inp, ref, en_hld, ghpon, ghpoff, ehp)
 
     // test resistor (rhigh, thermal noise)

@@ -15,7 +15,7 @@
 //   reset window: en_rst on, code 0, for win cycles from the make  WIN
 //   en_rst opens; the code stays 0 one more cycle                  GUARD, 1 cycle
 //   the programmed code (CC), or the TEST toggle from its low half    RUN
-// The hold switches (inn and inp to ref) thus never share a cycle, nor a neighbouring one, with a
+// The hold switches (inn to ref and we, inp to ref) thus never share a cycle, nor a neighbouring one, with a
 // switch on inn or inp (S_MEA, S_WE, S_REF, S_TR, S_TREF): the hold is itself break-before-make, and
 // the input nodes sit at the bath level at every make (design review R11). The dead time is the number
 // of cycles with every mode switch open, at least 3 (one of hold between its two guard cycles, over the
@@ -45,7 +45,7 @@ module hamic_seq (
     output logic        en_tst,   // S_TR and S_TREF: inn to the test resistor, inp to vss
     output logic        en_col,   // S_COL: out to the column line
     output logic        en_rst,   // S_RX and S_RY: reset across the pseudo-resistors
-    output logic        en_hld,   // S_HN and S_HP: inn and inp to ref
+    output logic        en_hld,   // S_HN, S_HW, S_HP: inn to ref and we, inp to ref
     output logic [15:1] t         // thermometer lines to hamic_dac: t[k] = 1 when the code >= k
 );
     localparam logic [1:0] IDLE = 2'd0, MEA = 2'd1, CC = 2'd2, TEST = 2'd3;

@@ -34,9 +34,14 @@ Xpry  y vref vbpr vdd vss hamic_pr
 * gate, since they sit on the TOhm-class nodes x and y
 Xsrx  x out en_rst vdd vss hamic_tg_lk
 Xsry  y vref en_rst vdd vss hamic_tg_lk
-* hold switches (en_hld): in IDLE and in every dead time they tie inn and inp to ref, the bath level, so
-* that Cs brings no charge to an electrode or cell at a make (second design review, R11)
+* hold switches (en_hld): in IDLE and in every dead time they tie inn and inp to the bath level, so that
+* Cs brings no charge to an electrode or cell at a make (second design review, R11): S_HN and S_HP tie
+* inn and inp to ref, and S_HW ties inn to we as well. On ref alone, the reference electrode's 1 GOhm
+* turned the holds' and the off switches' gate currents into 10 mV above the bath at ff_hot, which the
+* CC make put on we (docs/design-log.md, items 43 and 76). A cell's seal takes we, and with S_HW ref and
+* inn, to the bath through 1 MOhm; with no cell on we, the holds keep inn at ref, as they did before.
 Xshn  inn ref en_hld vdd vss hamic_tg_lk
+Xshw  inn we en_hld vdd vss hamic_tg_lk
 Xshp  inp ref en_hld vdd vss hamic_tg_lk
 * input routing (second design review, R10 to R12): hamic_tgt, an NMOS T-switch whose middle node is
 * tied to a quiet level while off, for S_MEA (tie ref, the bath: 0.3 um NMOS, the least gate current

@@ -20,7 +20,7 @@ and stimulus without electrodes.
  iout      hamic_rtest  inp --[S_REF]--o ref
   |        100k to vss  inp --[S_TREF]-- vss
  hamic_dac <-- t1..t15 (thermometer)       hamic_bias <-- iref: biases the OTA and the DAC units
- S_HN, S_HP (en_hld): inn and inp to ref in IDLE and every dead time
+ S_HN, S_HW, S_HP (en_hld): inn to ref and we, inp to ref, in IDLE and every dead time
 ```
 
 ## Results

@@ -721,3 +721,25 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     (`signoff sim signoff/hamic.toml noise --corner C`): the noise deck that fell back in item 73
     converges at the three corners, as does the loop deck. A 0.45 um width left r at tt at 1.70 GOhm,
     under pr_r (`signoff sim signoff/hamic_pr.toml pr --corner tt --schematic`). The wells (layout/pr.py) did not change.
+
+## The kick at the CC make
+
+76. **The kick at the CC make at ff_hot, closed by a hold of inn on we as well as on ref.** Item 43
+    traced modes_kick_cc's 9.73 mV at ff_hot (at most 5) to ref's DC in IDLE: the hold switches held inn
+    at ref, and the reference electrode's 1 GOhm turned the gate currents of the switches on ref (the two
+    hold switches, S_MEA's tie device, the off S_REF) into some 10 mV above the bath, while we sat at the
+    bath through the cell's 1 MOhm seal; the CC make joined the two. Attempts before this one: items 26,
+    39, 43 and 53. Attempt 5: the hold of inn moved from ref to we (`Xshn inn we`, not kept): kick 0.22 /
+    0.06 / 0.25 mV at tt / ss_cold / ff_hot (`signoff sim signoff/hamic.toml modes --corner C`, on the
+    drawn leaves), and in the cosim bench at tt 0.053 mV at the CC make and 0.033 mV at the MEA make
+    (`signoff sim signoff/hamic.toml cosim --corner tt`); but with no cell on we, we reaches the bath only
+    through its electrode's leakage, and the hold's gate current would lift we and inn as it lifted ref,
+    which no bench covers (every bench puts the cell on we). Fix kept: a third hold switch S_HW
+    (hamic_tg_lk, inn to we, on en_hld) beside S_HN (inn to ref) and S_HP (inp to ref). With a cell, the
+    seal takes we, inn and ref to the bath through 1 MOhm; with none, the holds keep inn at ref as before.
+    Kick 0.13 / 0.04 / 0.14 mV at tt / ss_cold / ff_hot, membrane 0.26 / 0.25 / 0.26 mV; the other
+    modes rows at ff_hot: gain MEA / CC / TEST 25.99 / 26.14 / 25.88 dB, icc1 2.071 nA, cc_step2
+    32.24 mV, rec_cc15 23.7 ms, recovery 0 ms (same runs); cosim at tt: kick 0.042 mV at the CC make,
+    0.016 mV at the MEA make, ratio 14.91. The kicks are tenths of a millivolt against rows of 5 mV, so
+    the modes and cosim benches carry them as printed (as_printed in signoff/hamic.toml). No cell is new
+    and none is redrawn: S_HW is one more instance of the drawn hamic_tg_lk in hamic_afe.
