@@ -256,7 +256,8 @@ def power_section(run, values, config):
              "|---|---|---|" + "---|" * len(SPLIT)]
     got = values.get("power", {})
     for corner in runs.CORNERS:
-        row = fmt(got[corner]) if corner in got else "no value"
+        # the power row is the specification's at tt only (its limits file)
+        row = fmt(got[corner]) if corner in got else ("no value" if corner == "tt" else "row at tt only")
         if not run.has("power_split", corner):
             lines.append(f"| {corner} | {row} | not in this run |" + " |" * len(SPLIT))
             continue

@@ -190,6 +190,6 @@ def test_power_section_reads_the_split(tmp_path):
     tt = next(line for line in lines if line.startswith("| tt |"))
     assert "| 14.61 | 14.6 | 12.99 | 0.9 | 0.053 | 0.06 | 0.00012 | 0.6 |" in tt
     cold = next(line for line in lines if line.startswith("| ss_cold |"))
-    assert "no value | not in this run" in cold
+    assert "row at tt only | not in this run" in cold
     hot = next(line for line in lines if line.startswith("| ff_hot |"))
     assert "no value (the bench printed p_total_uw)" in hot

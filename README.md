@@ -25,55 +25,55 @@ and stimulus without electrodes.
 
 ## Results
 
-Figures of `signoff run signoff/hamic.toml` at commit 5af8290, tabled by `python3 -m measure.results`.
+Figures of `signoff run signoff/hamic.toml` at commit c5ff4cd, tabled by `python3 -m measure.results`.
 hamic_caps, hamic_ota, hamic_pr and the switches are simulated from their drawn and extracted layouts;
 hamic_bias, hamic_dac and hamic_rtest, not drawn, from their schematics, so signoff calls every row "on
-the schematic" (netlist column). Rows with "(20)" give the range over 20 mismatch samples. The one row
-that misses (modes_kick_cc at ff_hot) stands in `signoff/pending` with its reason: the verdict is
-SIGNOFF OPEN, not PASS. The same run's faults: each of its six [[fault]] entries (five deliberate test bugs in `tests/faults/`)
+the schematic" (netlist column). Rows with "(20)" give the range over 20 mismatch samples. Every row
+is met at every corner it runs at, and the run's verdict is SIGNOFF PASS. The same run's faults: each of its six [[fault]] entries (five deliberate test bugs in `tests/faults/`)
 is caught by the row it aims at.
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
 | noise | <= 8 uVrms | 5.069 | 4.791 | 6.286 | schematic |
 | gain | 25 to 27 dB | 25.99 | 25.99 | 25.97 | schematic |
-| f_hp | <= 10 Hz | 6.834 | 5.996 | 5.613 | schematic |
+| f_hp | <= 10 Hz | 6.842 | 6.03 | 5.603 | schematic |
 | f_lp | >= 10 kHz | 38.54 | 28.21 | 42.18 | schematic |
 | phase_margin | >= 60 deg | 114.2 | 142.1 | 103.7 | schematic |
 | step_ratio | 14.25 to 15.75 | 15.04 | 15.1 | 14.99 | schematic |
 | power | <= 20 uW | 14.61 |  |  | schematic |
-| model_noise | <= 15 % | 0.9057 | 0.8367 | 0.744 | schematic |
-| dac_inl (stretch) | <= 0.5 LSB | 0.01001 to 0.03493 (20) |  |  | schematic |
-| dac_leak (stretch) | <= 200 pA |  |  | 42.37 | schematic |
-| op_x | <= 100 mV | 48.66 to 61.05 (20) | 22.06 to 29.57 (20) | 61.67 to 93.84 (20) | schematic |
-| op_y | <= 100 mV | 48.71 to 61.35 (20) | 22.04 to 29.66 (20) | 61.7 to 93.9 (20) | schematic |
-| op_out | <= 100 mV | 0.679 to 9.621 (20) | 0.347 to 10.71 (20) | 0.423 to 25.39 (20) | schematic |
-| op_tail_margin | >= 0 mV | 236.1 to 251.7 (20) | 89.99 to 99.07 (20) | 393.4 to 430.8 (20) | schematic |
-| op_sink_margin | >= 0 mV | 40.91 to 70.53 (20) | 54.72 to 83.14 (20) | 21.92 to 61.35 (20) | schematic |
+| model_noise | <= 15 % | 0.9055 | 0.8386 | 0.7405 | schematic |
+| dac_inl (stretch) | <= 0.5 LSB | 0.007337 to 0.03108 (20) |  |  | schematic |
+| dac_leak (stretch) | <= 200 pA |  |  | 43.41 | schematic |
+| op_x | <= 100 mV | 48.13 to 60.98 (20) | 22.36 to 29.33 (20) | 61.95 to 93.97 (20) | schematic |
+| op_y | <= 100 mV | 48.18 to 61.28 (20) | 22.35 to 29.42 (20) | 61.97 to 94.03 (20) | schematic |
+| op_out | <= 100 mV | 0.202 to 9.993 (20) | 0.418 to 10.59 (20) | 1.218 to 24.99 (20) | schematic |
+| op_tail_margin | >= 0 mV | 236.2 to 252.2 (20) | 89.63 to 98.66 (20) | 393.2 to 430.6 (20) | schematic |
+| op_sink_margin | >= 0 mV | 40.91 to 70.92 (20) | 54.72 to 83.14 (20) | 22.72 to 60.97 (20) | schematic |
+| power_ota_current | <= 11 uA | 10.83 | 10.81 | 10.77 | schematic |
 | modes_gain_mea | 25 to 27 dB | 25.94 | 25.92 | 25.99 | schematic |
 | modes_gain_cc | 25 to 27 dB | 26.08 | 26.07 | 26.14 | schematic |
 | modes_gain_test | 25 to 27 dB | 25.91 | 25.94 | 25.88 | schematic |
-| modes_icc1 | 1.8 to 2.2 nA | 2.032 | 2.01 | 2.07 | schematic |
-| modes_icc2 | 3 to 5 nA | 4.03 | 4.004 | 4.04 | schematic |
+| modes_icc1 | 1.8 to 2.2 nA | 2.032 | 2.01 | 2.071 | schematic |
+| modes_icc2 | 3 to 5 nA | 4.03 | 4.004 | 4.041 | schematic |
 | modes_icc15 | 29 to 31 nA | 29.98 | 29.96 | 29.58 | schematic |
-| modes_cc_step1 | >= 30 mV | 35.45 | 36.17 | 34.61 | schematic |
-| modes_cc_step2 | >= 30 mV | 32.92 | 34.74 | 32.25 | schematic |
-| modes_kick_cc | <= 5 mV | 0.726 | 0.1077 | 9.725 | schematic |
-| modes_rec_cc15 | <= 50 ms | 16.3 | 7.694 | 23.69 | schematic |
+| modes_cc_step1 | >= 30 mV | 35.44 | 36.17 | 34.6 | schematic |
+| modes_cc_step2 | >= 30 mV | 32.92 | 34.72 | 32.24 | schematic |
+| modes_kick_cc | <= 5 mV | 0.132 | 0.04183 | 0.1432 | schematic |
+| modes_rec_cc15 | <= 50 ms | 16.3 | 7.697 | 23.67 | schematic |
 | modes_recovery | <= 1 ms | 0 | 0 | 0 | schematic |
-| el_i_mea | <= 100 pA | 2.973 | 0.2733 | 31.01 | schematic |
-| el_i_mea_tt | <= 20 pA | 2.973 |  |  | schematic |
+| el_i_mea | <= 100 pA | 3.022 | 0.2813 | 31.53 | schematic |
+| el_i_mea_tt | <= 20 pA | 3.022 |  |  | schematic |
 | el_i_ref | <= 100 pA | 1.578 | 0.1504 | 17.16 | schematic |
 | el_i_ref_tt | <= 20 pA | 1.578 |  |  | schematic |
-| el_i_we | <= 100 pA | 4.285 | 0.5804 | 42.36 | schematic |
-| el_i_we_tt | <= 20 pA | 4.285 |  |  | schematic |
+| el_i_we | <= 100 pA | 4.384 | 0.5965 | 43.4 | schematic |
+| el_i_we_tt | <= 20 pA | 4.384 |  |  | schematic |
 | el_i_ref_cc | <= 100 pA | 1.835 | 0.1739 | 19.75 | schematic |
 | el_i_ref_cc_tt | <= 20 pA | 1.835 |  |  | schematic |
-| f_hp_mismatch | <= 10 Hz | 4.912 to 6.697 (20) | 3.809 to 7.77 (20) | 2.757 to 6.248 (20) | schematic |
-| step_ratio_mismatch | 14.25 to 15.75 | 14.84 to 15.17 (20) | 14.91 to 15.26 (20) | 14.88 to 15.14 (20) | schematic |
-| model_gain | <= 0.3 dB | 0.00119 | 0.001414 | 0.01856 | schematic |
-| model_fhp | <= 20 % | 0.4519 | 0.1082 | 2.712 | schematic |
-| model_flp | <= 20 % | 0.9055 | 0.2059 | 1.985 | schematic |
+| f_hp_mismatch | <= 10 Hz | 4.968 to 6.627 (20) | 3.823 to 7.812 (20) | 2.798 to 6.219 (20) | schematic |
+| step_ratio_mismatch | 14.25 to 15.75 | 14.81 to 15.21 (20) | 14.86 to 15.31 (20) | 14.83 to 15.17 (20) | schematic |
+| model_gain | <= 0.3 dB | 0.001197 | 0.001375 | 0.0186 | schematic |
+| model_fhp | <= 20 % | 0.56 | 0.6743 | 2.539 | schematic |
+| model_flp | <= 20 % | 0.9053 | 0.2076 | 1.985 | schematic |
 | model_dac1 | <= 2 % | 0.4028 | 0.1473 | 1.273 | schematic |
 | model_dac15 | <= 2 % | 0.4079 | 0.1316 | 1.292 | schematic |
 | seq_failures | <= 0 | 0 |  |  | configured |
@@ -84,8 +84,8 @@ is caught by the row it aims at.
 | seq_lvs | <= 0 | 0 |  |  | configured |
 | seq_area | <= 42000 um2 | 3.087e+04 |  |  | configured |
 | cosim_step_ratio | 14.25 to 15.75 | 14.91 |  |  | schematic |
-| cosim_kick_cc | <= 5 mV | 0.88 |  |  | schematic |
-| cosim_kick_mea | <= 5 mV | 0.3116 |  |  | schematic |
+| cosim_kick_cc | <= 5 mV | 0.04203 |  |  | schematic |
+| cosim_kick_mea | <= 5 mV | 0.016 |  |  | schematic |
 | cosim_dead | >= 2 us | 52 |  |  | schematic |
 | cosim_mixed_sets | <= 0 ns | 0 |  |  | schematic |
 | cosim_hold_overlap | <= 0 ns | 0 |  |  | schematic |
@@ -105,6 +105,8 @@ Electrode figures (stated, no row; the electrode bench of the same run, tt / ss_
 from behind the 1 nF electrode 24.39 / 24.24 / 24.51 dB and noise referred to it 5.25 / 4.92 / 6.63
 uVrms; behind a 200 pF electrode 19.92 / 19.50 / 20.34 dB and 6.14 / 5.56 / 8.65 uVrms (the 200 pF input
 divides the electrode's signal: R13).
+Power by block (the power_split bench of the same run, at tt): OTA 12.99, bias 0.90, pseudo-resistors
+0.053, DAC 0.060, switches 0.0001 uW, and the bench's 500 nA reference 0.60 uW, of 14.61 uW in all.
 Drawn leaves (`make drawn`): every leaf's own configuration ends SIGNOFF PASS but hamic_caps (OPEN: the
 kit's recommended MIM area per chip); `make klvs` reports 0 mismatches.
 
@@ -119,7 +121,7 @@ break-before-make: code to 0; a cycle later the break (every mode switch open, S
 hold switches on from the next cycle to a cycle before the make, after a programmable dead time (at least
 3 cycles); the make under a programmable reset window; then the code, or in TEST the 0 / code toggle at a
 programmable half period. Figures from the whole run above (`signoff run signoff/hamic.toml` at
-5af8290); `make seq` and `make flow` give the same figures alone:
+c5ff4cd); `make seq` and `make flow` give the same figures alone:
 
 | figure | limit | value |
 |---|---|---|
@@ -128,7 +130,7 @@ programmable half period. Figures from the whole run above (`signoff run signoff
 | kit DRC markers (density at chip level), router violations, kit LVS mismatches | 0 | 0, 0, 0 |
 | die area | <= 42,000 um2 | 30,869 um2 |
 | TEST step ratio, code 15 to 1, RTL driving the channel (cosim bench) | 14.25 to 15.75 | 14.91 |
-| kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.88 / 0.31 mV |
+| kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.042 / 0.016 mV |
 | dead time on the channel's enables; two sets on together; hold with an input switch; code in reset | >= 2 us; 0; 0; 0 | 52 us; 0 ns; 0 ns; 0 |
 
 ![the sequencer driving the channel](docs/seq_cosim.png)
@@ -184,7 +186,9 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 - The input and test switches are NMOS T-switches and NMOS-weighted gates, not full transmission gates:
   at the 0.2 V bath a PMOS does not conduct, and off it tunnels into the 10 GOhm electrode (design log,
   items 35 to 39). S_COL, S_RX, S_RY and the hold switches stay transmission gates.
-- hamic_afe has an eighth enable, en_hld, for the hold switches of the second design review (R11).
+- hamic_afe has an eighth enable, en_hld, for the hold switches of the second design review (R11):
+  S_HN and S_HP hold inn and inp at ref, and S_HW holds inn at we as well, so that a cell's seal, not
+  the reference electrode's 1 GOhm, sets the level that inn meets at the CC make (design log, item 76).
 
 ## Contents
 

@@ -1,7 +1,7 @@
 # HAMIC review table
 
 The findings of the plan's design reviews, the run or test that shows each one handled, and its figure
-now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` at commit 5af8290, at tt
+now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` at commit c5ff4cd, at tt
 unless a corner is named, with hamic_caps, the switches, hamic_ota and hamic_pr drawn and extracted; "20 samples"
 is the row's mismatch run at that corner. The second review's earlier cases (1 and 2) are in
 `docs/design_review.rst`.
@@ -10,25 +10,25 @@ is the row's mismatch run at that corner. The second review's earlier cases (1 a
 
 | # | finding | run or test | figure now | state |
 |---|---|---|---|---|
-| R1 | flicker cannot fit with Cs = 5 pF | gmid/ tables (flicker S_vg x WL column); noise bench split by block | pair 768 um2 a side; noise 5.04 / 4.77 / 6.28 uVrms at tt / ss_cold / ff_hot | met at all three corners; Cs is 200 pF (design log, item 2) |
+| R1 | flicker cannot fit with Cs = 5 pF | gmid/ tables (flicker S_vg x WL column); noise bench split by block | pair 768 um2 a side; noise 5.07 / 4.79 / 6.29 uVrms at tt / ss_cold / ff_hot | met at all three corners; Cs is 200 pF (design log, item 2) |
 | R2 | thermal and pseudo-resistor noise lines too low | noise bench split by block (`signoff sim signoff/hamic.toml noise --corner ff_hot`) | the split printed by the noise post at each corner | met at all three corners; the largest line at ff_hot is the pair's gate-current shot noise, which the plan did not have |
-| R3 | mode changes saturate the channel | modes bench: gain in each mode after the window, recovery | MEA 25.92 to 26.00, CC 26.06 to 26.14, TEST 25.91 to 25.94 dB (worst corner); recovery 0 ms at every corner | met at all three corners |
-| R4 | DC current into x and y | op bench: x, y, out against vref, the pair's gate current, over 20 samples at each corner | 59 of 60 samples within 100 mV (ss_cold sample 8 has no operating point: signoff/pending); at tt x 54 to 70 mV, out within 13 mV (the earlier run at tt) | met; the plan's 0.3 pA budget is replaced by a pseudo-resistor that carries tens of pA (items 2, 40) |
+| R3 | mode changes saturate the channel | modes bench: gain in each mode after the window, recovery | MEA 25.92 to 25.99, CC 26.07 to 26.14, TEST 25.88 to 25.94 dB over the three corners; recovery 0 ms at every corner | met at all three corners |
+| R4 | DC current into x and y | op bench: x, y, out against vref, the pair's gate current, over 20 samples at each corner | 60 of 60 samples within 100 mV: x 48 to 61 / 22 to 29 / 62 to 94 mV and out within 10 / 11 / 25 mV at tt / ss_cold / ff_hot | met; the plan's 0.3 pA budget is replaced by a pseudo-resistor that carries tens of pA (items 2, 40) |
 | R5 | the working-electrode fixture broke CC | bench/fixtures.sp (seal 1 MOhm); modes bench CC currents | codes 1, 2, 15: 2.01 to 2.07, 4.00 to 4.04, 29.58 to 29.99 nA over the corners | met at all three corners |
-| R6 | iout floats in the dead time | the sequencer's cycle bench (make seq: code 0 a cycle before the break and whenever en_rst is on, over the twelve mode changes); the cosim bench, the RTL driving the channel (`signoff sim signoff/hamic.toml cosim --corner tt`); modes bench kick at the CC make; S_CC's keeper holds iout at we while off | seq_failures 0; cosim: code in reset 0, kick at the CC make 0.88 mV, at the MEA make 0.31 mV; modes kick see R11 | met (the cosim at tt) |
-| R7 | step-ratio budget left out mismatch | step bench over 20 samples at each corner (row step_ratio_mismatch) | 14.88 to 15.19 / 14.96 to 15.29 / 14.90 to 15.18 at tt / ss_cold / ff_hot | met |
-| R8 | a cascoded tail leaves no headroom | op bench: tail VSD over VDSsat, 20 samples at each corner | 59 of 60 samples positive (as R4); 226 to 246 mV at tt | met |
+| R6 | iout floats in the dead time | the sequencer's cycle bench (make seq: code 0 a cycle before the break and whenever en_rst is on, over the twelve mode changes); the cosim bench, the RTL driving the channel (`signoff sim signoff/hamic.toml cosim --corner tt`); modes bench kick at the CC make; S_CC's keeper holds iout at we while off | seq_failures 0; cosim: code in reset 0, kick at the CC make 0.042 mV, at the MEA make 0.016 mV; modes kick see R11 | met (the cosim at tt) |
+| R7 | step-ratio budget left out mismatch | step bench over 20 samples at each corner (row step_ratio_mismatch) | 14.81 to 15.21 / 14.86 to 15.31 / 14.83 to 15.17 at tt / ss_cold / ff_hot | met |
+| R8 | a cascoded tail leaves no headroom | op bench: tail VSD over VDSsat, 20 samples at each corner | 60 of 60 samples positive: 236 to 252 / 90 to 99 / 393 to 431 mV at tt / ss_cold / ff_hot | met |
 
 ## Second review, after the channel stood at typical (R9 to R17)
 
 | # | finding | run or row that shows it | figure now | state |
 |---|---|---|---|---|
 | R9 | operating points the simulator does not find | op rows over 20 samples at each corner: measure/dc.py and measure/op_bench.py print nothing for a run that fell back, so a fallback is a missing value and a failed row (tests test_dc_guard_*); the chain pseudo-resistor (item 40); itl1 = 1000 (item 44); the pseudo-resistors' inner sources as a .nodeset in hamic_afe, itl2 = 1000 and nodedamping (item 72) | 60 of 60 op samples and 60 of 60 ac samples converge on the project's draw, on the drawn cells with hamic_pr's extraction; 180 of 180 op samples over seeds 0, 1 and 2 (`signoff sim signoff/hamic.toml op --corner C --samples 20 --seed N`) | met |
-| R10 | the input switches drive DC into the electrodes | electrode bench rows el_i_* (at most 100 pA at every corner, 20 pA at tt) | mea 2.97 / 0.27 / 31.0 pA, ref 1.58 / 0.15 / 17.2 pA (MEA mode), we 4.29 / 0.58 / 42.4 pA, ref 1.83 / 0.17 / 19.7 pA (CC mode), tt / ss_cold / ff_hot | met at all three corners (items 35, 36) |
-| R11 | Cs dumps charge into the cell at the CC make | hold switches S_HN, S_HP on en_hld; row modes_kick_cc (at most 5 mV) | 0.73 / 0.11 / 9.73 mV at tt / ss_cold / ff_hot; membrane up to 3.1 mV | met at tt and ss_cold; open at ff_hot (signoff/pending: ref's DC in IDLE; items 39, 43, 53) |
-| R12 | the leakage bench hides the off MEA switch | leak and inl benches with the MEA electrode 0.1 V from we; T-switch S_MEA; modes_icc1 within 0.1 LSB | dac_leak 42.4 pA at ff_hot; dac_inl at most 0.034 LSB over 20 samples; modes_icc1 2.01 to 2.07 nA | met (item 37) |
+| R10 | the input switches drive DC into the electrodes | electrode bench rows el_i_* (at most 100 pA at every corner, 20 pA at tt) | mea 3.02 / 0.28 / 31.5 pA, ref 1.58 / 0.15 / 17.2 pA (MEA mode), we 4.38 / 0.60 / 43.4 pA, ref 1.83 / 0.17 / 19.7 pA (CC mode), tt / ss_cold / ff_hot | met at all three corners (items 35, 36) |
+| R11 | Cs dumps charge into the cell at the CC make | hold switches on en_hld: S_HN and S_HP (inn and inp to ref), S_HW (inn to we); row modes_kick_cc (at most 5 mV) | 0.13 / 0.04 / 0.14 mV at tt / ss_cold / ff_hot; membrane 0.26 / 0.25 / 0.26 mV | met at all three corners (items 39, 43, 53, 76) |
+| R12 | the leakage bench hides the off MEA switch | leak and inl benches with the MEA electrode 0.1 V from we; T-switch S_MEA; modes_icc1 within 0.1 LSB | dac_leak 43.4 pA at ff_hot; dac_inl at most 0.031 LSB over 20 samples; modes_icc1 2.01 to 2.07 nA | met (item 37) |
 | R13 | the 200 pF input divides the electrode's signal | electrode bench: gain and noise referred to a source behind the 1 nF and a 200 pF electrode | behind 1 nF: 24.39 / 24.24 / 24.51 dB, 5.25 / 4.92 / 6.63 uVrms; behind 200 pF: 19.92 / 19.50 / 20.34 dB, 6.14 / 5.56 / 8.65 uVrms at tt / ss_cold / ff_hot | stated (no row), in the datasheet; behind 200 pF at ff_hot the noise passes 8 uVrms (the limit is the channel's, AC-grounded at its pin) |
 | R14 | CC recording clips above a few codes | modes row modes_rec_cc15: return after the code-15 step | 16.3 / 7.7 / 23.7 ms at tt / ss_cold / ff_hot | met; the CC recording range is the specification's 1 to 4 mV (codes 1 and 2) (items 28, 42) |
 | R15 | pseudo-resistor devices longer than the models' range | spice/hamic_pr.spice: every device at most 10 um | 10 um at most | met (item 40) |
-| R16 | f_hp and the pseudo-resistor's limit have no mismatch margin | f_hp_mismatch over 20 samples at each corner; pr bench prints each half's load I/If | f_hp 6.83 / 6.00 / 5.61 Hz nominal at tt / ss_cold / ff_hot; 2.8 to 7.8 Hz over the 60 samples; loads at most 0.63 (pr bench, `signoff run signoff/hamic_pr.toml`) | met (items 40, 75) |
-| R17 | the OTA's output floor at ss_cold | op_sink_margin over 20 samples at each corner | 21.9 mV at least over the 60 samples (ff_hot sample 16) | met (item 25) |
+| R16 | f_hp and the pseudo-resistor's limit have no mismatch margin | f_hp_mismatch over 20 samples at each corner; pr bench prints each half's load I/If | f_hp 6.84 / 6.03 / 5.60 Hz nominal at tt / ss_cold / ff_hot; 2.8 to 7.8 Hz over the 60 samples; loads at most 0.63 (pr bench, `signoff run signoff/hamic_pr.toml`) | met (items 40, 75) |
+| R17 | the OTA's output floor at ss_cold | op_sink_margin over 20 samples at each corner | 22.7 mV at least over the 60 samples (at ff_hot) | met (item 25) |
