@@ -743,3 +743,22 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     0.016 mV at the MEA make, ratio 14.91. The kicks are tenths of a millivolt against rows of 5 mV, so
     the modes and cosim benches carry them as printed (as_printed in signoff/hamic.toml). No cell is new
     and none is redrawn: S_HW is one more instance of the drawn hamic_tg_lk in hamic_afe.
+77. **What item 53 compared, and where ref's current in IDLE comes from.** Item 53 read the kick's 9.73
+    mV on the extractions against 4.62 mV "on the schematics"; the two came from different benches. At
+    b2b5054 the row reads 11.11 mV at ff_hot on the schematics and 9.73 on the extractions (`signoff sim
+    signoff/hamic.toml modes --corner ff_hot`, with and without `--schematic`). The 4.62 mV of item 39
+    came from commit 1340fd5, whose modes bench held inn for one cycle of a 3-cycle dead time, short
+    against the hold's Ron x Cs (item 26); the same command at 1340fd5 with the 52-cycle dead time reads
+    11.21 mV. hamic_caps' parasitics on inn are capacitances (1.36 pF to the substrate, 0.23 pF to inp)
+    and carry no DC. The 11.5 pA into ref in IDLE at ff_hot (the modes deck's operating point at t = 0 at
+    b2b5054, on the schematics, the devices' PSP outputs): the two hold NMOS (hamic_tg_lk) 2.82 pA each;
+    S_MEA's tie NMOS 2.82 pA; the n-well junctions of the PMOS on inn, inp and ref 1.54 pA; the overlaps
+    of S_REF's and S_WE's off PMOS 1.31 pA; S_TR's and S_TREF's inner NMOS 0.35 pA each; less 0.11 pA
+    drawn by the hold PMOS gates. A variant with the hold switches and S_MEA's tie in thick oxide
+    (sg13_hv_nmos, whose model has no gate tunnelling; a new cell hamic_th, drawn) read the kick at 2.11 /
+    0.052 / 0.165 mV at ff_hot / tt / ss_cold on its extractions (`signoff sim signoff/hamic.toml modes
+    --corner C` on that variant); it was not taken, as the specification names sg13_lv MOS for the
+    channel. What S_HW (item 76) leaves open, signoff/pending's risk ref_dc_after_recording: in MEA and
+    CC the on S_REF tunnels some 17 pA into ref at ff_hot (rows el_i_ref, el_i_ref_cc: 17.2 and 19.7 pA),
+    and over a recording of minutes (the reference electrode's 100 nF x 1 GOhm is 100 s) ref settles
+    that many millivolts above the bath, which the modes bench (10 ms of MEA) does not reach.
