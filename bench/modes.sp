@@ -1,11 +1,12 @@
 HAMIC modes: IDLE, MEA, CC and TEST in sequence through the mode-change sequence, driven by the enables
 * Sequence (architecture, "Modes"), clock 1 us: code to 0 a cycle before the break; at the break all mode
-* switches open and S_RX, S_RY close; a cycle later the hold switches (en_hld) tie inn to ref and we, inp to ref,
-* and a cycle before the make they open again; then the new set closes (the make); S_RX, S_RY open after
-* the 5 ms settle window. In IDLE the hold switches are on. The dead time is 52 cycles: the hold switch
-* works against Cs = 200 pF, and 50 us is several of its time constants at every corner, so inn starts
-* each mode at the bath level (design review R11). In CC the code applies only after S_RX and S_RY have
-* opened (a code applied inside the window is never recorded), and later code changes never close them.
+* switches open and S_RX, S_RY close; a cycle later the hold switches (en_hld) tie inn to ref and we,
+* and inp to ref, and a cycle before the make they open again; then the new set closes (the make); S_RX,
+* S_RY open after the 5 ms settle window. In IDLE the hold switches are on. The dead time is 52 cycles:
+* the hold switch works against Cs = 200 pF, and 50 us is several of its time constants at every corner,
+* so inn starts each mode at the bath level (design review R11). In CC the code applies only after S_RX
+* and S_RY have opened (a code applied inside the window is never recorded), and later code changes never
+* close them.
 * CC then steps the code 1, 2, 15 and back to 0, and stays in CC for 50 ms after the code-15 step ends:
 * code 15 is out of the recording range (out clips, and the feedback pseudo-resistor carries its current
 * limit onto x while it does), and out returns with the high-pass time constant (design review R14).

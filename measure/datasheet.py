@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import runs, segments, wrdata
+from measure import power_split, runs, segments, wrdata
 from measure.table import rows as config_rows
 
 CONFIG = "signoff/hamic.toml"
@@ -254,10 +254,18 @@ def power_section(run, values, config):
     lines = ["| corner | supply power (row power), uW | by the split bench, uW | "
              + " | ".join(f"{label}, uW" for _, label in SPLIT) + " |",
              "|---|---|---|" + "---|" * len(SPLIT)]
+    spec = next((r for r in config_rows(config) if r["name"] == "power"), None)
+    if spec is None:
+        raise ValueError(f"{config}: no row power")
+    at = row_corners(spec)
+    iref = re.search(r"^\s*Iiref\s+vdd\s+iref\s+(\S+)", Path("bench/fixtures.sp").read_text(), re.M)
+    if not iref:
+        raise ValueError("bench/fixtures.sp: no Iiref from vdd")
+    tran, t1, t2 = power_split.power_window(Path("bench/power.sp").read_text())
     got = values.get("power", {})
     for corner in runs.CORNERS:
-        # the power row is the specification's at tt only (its limits file)
-        row = fmt(got[corner]) if corner in got else ("no value" if corner == "tt" else "row at tt only")
+        row = (fmt(got[corner]) if corner in got else "no value" if corner in at
+               else "row at " + ", ".join(at) + " only")
         if not run.has("power_split", corner):
             lines.append(f"| {corner} | {row} | not in this run |" + " |" * len(SPLIT))
             continue
@@ -270,8 +278,9 @@ def power_section(run, values, config):
             continue
         lines.append(f"| {corner} | {row} | {figs['p_total_uw']:.4g} | "
                      + " | ".join(f"{figs[k]:.4g}" for k, _ in SPLIT) + " |")
-    lines += ["", "Power row (limit at tt only): MEA mode, code 0, the mean vdd current of a transient "
-              "(100 to 300 us) times vdd, with the 500 nA reference that the bench pushes from vdd. The "
+    lines += ["", f"Power row (limit at {', '.join(at)} only): MEA mode, code 0, the mean vdd current "
+              f"of a transient ({tran}) over {t1} to {t2} times vdd, with the "
+              f"{param_value(iref.group(1)) * 1e9:g} nA reference that the bench pushes from vdd. The "
               "split comes from the power_split bench (measure/power_split.py): the same set-up and "
               "window, with each block's vdd pin behind its own 0 V source in a copy of hamic_afe; the "
               "bias block carries the mirrors that bias the OTA, the pseudo-resistors and the DAC; the "

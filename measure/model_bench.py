@@ -27,21 +27,12 @@ import sys
 from pathlib import Path
 
 from measure import corners, dc, wrdata
+from measure.setup import inline
 
 PORTS = ("vdd vss iref vref mea we ref col en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld "
          "t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15")
 NOISE = "noise v(col) Vin dec 30 10 10k 1"        # bench/noise.sp
 AC = "ac dec 40 0.01 10Meg"                        # bench/ac.sp
-
-
-def inline(root, name, skip=()):
-    """A bench set-up file with its includes inlined; the includes named in skip are dropped."""
-    text = (root / name).read_text()
-    for inc in ("bench/fixtures.sp", "spice/hamic_afe.spice"):
-        text = text.replace(f".include {inc}", "" if inc in skip else (root / inc).read_text())
-    if ".include" in text:
-        raise ValueError(f"{name} includes a file this bench does not inline")
-    return text
 
 
 def read_params(path):

@@ -15,8 +15,8 @@
 //   reset window: en_rst on, code 0, for win cycles from the make  WIN
 //   en_rst opens; the code stays 0 one more cycle                  GUARD, 1 cycle
 //   the programmed code (CC), or the TEST toggle from its low half    RUN
-// The hold switches (inn to ref and we, inp to ref) thus never share a cycle, nor a neighbouring one, with a
-// switch on inn or inp (S_MEA, S_WE, S_REF, S_TR, S_TREF): the hold is itself break-before-make, and
+// The hold switches (inn to ref and we, inp to ref) thus never share a cycle, nor a neighbouring one,
+// with a switch on inn or inp (S_MEA, S_WE, S_REF, S_TR, S_TREF): the hold is itself break-before-make, and
 // the input nodes sit at the bath level at every make (design review R11). The dead time is the number
 // of cycles with every mode switch open, at least 3 (one of hold between its two guard cycles, over the
 // plan's least of 2); the modes bench holds for 52 (hold Ron x Cs). A change to IDLE ends after the

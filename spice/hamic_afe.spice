@@ -40,6 +40,10 @@ Xsry  y vref en_rst vdd vss hamic_tg_lk
 * turned the holds' and the off switches' gate currents into 10 mV above the bath at ff_hot, which the
 * CC make put on we (docs/design-log.md, items 43 and 76). A cell's seal takes we, and with S_HW ref and
 * inn, to the bath through 1 MOhm; with no cell on we, the holds keep inn at ref, as they did before.
+* The price: S_HW joins ref to we in every dead time, so whatever ref has drifted to over a long
+* recording (S_REF's gate current into its 1 GOhm) discharges through the cell's seal (signoff/pending,
+* ref_dc_after_recording). All three are hamic_tg_lk: they carry only Cs's charge, over a 50 us hold
+* that is several of their Ron x Cs at every corner (bench/modes.sp), so their leakage is what matters.
 Xshn  inn ref en_hld vdd vss hamic_tg_lk
 Xshw  inn we en_hld vdd vss hamic_tg_lk
 Xshp  inp ref en_hld vdd vss hamic_tg_lk

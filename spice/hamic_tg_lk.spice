@@ -2,8 +2,8 @@
 * Ports: a b (the two ends, interchangeable), en (0/vdd, active high: a to b when en = 1), vdd, vss.
 * Serves the switches whose Ron is not in a signal's gain or noise and whose leakage is: S_RX and S_RY
 * (across the TOhm pseudo-resistors: reset only) and the hold switches S_HN, S_HW, S_HP (inn to ref
-* and we, inp to ref, in IDLE and each dead time). The input and test switches are hamic_tgt, hamic_tgt_lk,
-* hamic_tgs and hamic_tgk (second design review, R10 to R12).
+* and we, inp to ref, in IDLE and each dead time). The input and test switches are hamic_tgt,
+* hamic_tgt_lk, hamic_tgs and hamic_tgk (second design review, R10 to R12).
 * Design: off leakage at ff_hot is gate-overlap tunnelling of the 1.97 nm oxide (about 0.4 pA/um of
 * NMOS width at 0.5 V gate-to-drain, 1.6 pA/um of PMOS width at 0.8 V), the PMOS drain junction to
 * its n-well, and, with a terminal at vss, NMOS subthreshold conduction at VGS = 0 (about 0.2 nA per

@@ -433,3 +433,33 @@ def test_power_split_figures_add_up_and_refuse_a_missing_line():
         power_split.figures(raw.replace("xdac = 5e-08\n", ""), metered)
     with pytest.raises(ValueError, match="not a figure line"):
         power_split.figures(raw + "garbage\n", metered)
+
+
+def test_power_split_takes_the_power_decks_window():
+    import pytest
+    from pathlib import Path
+    from measure import power_split
+    tran, t1, t2 = power_split.power_window(Path("bench/power.sp").read_text())
+    text, metered = power_split.deck(Path.cwd(), "header.spice", "cells.spice")
+    assert f"\n{tran}\n" in text
+    assert text.count(f"from={t1} to={t2}") == 2 + len(metered)
+    # the copy of hamic_afe is in the deck and no include of the set-up is left
+    assert "Vp_xota vdd vdd_xota 0" in text and ".include bench/" not in text
+    with pytest.raises(ValueError, match="bench/power.sp"):
+        power_split.power_window("tran 1u 300u\nmeas tran idd avg i(Vdd)\n")
+
+
+def test_setup_inline_replaces_skips_and_refuses(tmp_path):
+    import pytest
+    from measure.setup import inline
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "bench" / "fixtures.sp").write_text("* fixtures\n")
+    (tmp_path / "spice" / "hamic_afe.spice").write_text("* channel\n")
+    (tmp_path / "bench" / "s.sp").write_text(".include bench/fixtures.sp\n.include spice/hamic_afe.spice\n")
+    assert inline(tmp_path, "bench/s.sp") == "* fixtures\n\n* channel\n\n"
+    assert inline(tmp_path, "bench/s.sp", skip=("spice/hamic_afe.spice",)) == "* fixtures\n\n\n"
+    assert "* other\n" in inline(tmp_path, "bench/s.sp", texts={"spice/hamic_afe.spice": "* other\n"})
+    (tmp_path / "bench" / "t.sp").write_text(".include bench/other.sp\n")
+    with pytest.raises(ValueError, match="does not inline"):
+        inline(tmp_path, "bench/t.sp")

@@ -25,7 +25,7 @@ and stimulus without electrodes.
 
 ## Results
 
-Figures of `signoff run signoff/hamic.toml` at commit c5ff4cd, tabled by `python3 -m measure.results`.
+Figures of `signoff run signoff/hamic.toml` at commit e636143 (the clean-clone CI run; the run at c5ff4cd gave the same values), tabled by `python3 -m measure.results`.
 hamic_caps, hamic_ota, hamic_pr and the switches are simulated from their drawn and extracted layouts;
 hamic_bias, hamic_dac and hamic_rtest, not drawn, from their schematics, so signoff calls every row "on
 the schematic" (netlist column). Rows with "(20)" give the range over 20 mismatch samples. Every row
@@ -121,7 +121,7 @@ break-before-make: code to 0; a cycle later the break (every mode switch open, S
 hold switches on from the next cycle to a cycle before the make, after a programmable dead time (at least
 3 cycles); the make under a programmable reset window; then the code, or in TEST the 0 / code toggle at a
 programmable half period. Figures from the whole run above (`signoff run signoff/hamic.toml` at
-c5ff4cd); `make seq` and `make flow` give the same figures alone:
+e636143); `make seq` and `make flow` give the same figures alone:
 
 | figure | limit | value |
 |---|---|---|

@@ -705,10 +705,11 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     the share of the bench's 500 nA reference. Fix: the power_split bench (measure/power_split.py) runs
     the power deck's set-up and window on a copy of hamic_afe.spice in which each block's vdd pin is
     reached through its own 0 V source; at tt on the schematics (`signoff sim signoff/hamic.toml
-    power_split --corner tt --schematic`) it reads 14.61 uW in all, of which OTA 12.99, bias 0.90,
+    power_split --corner tt --schematic` at 54a6614) it reads 14.61 uW in all, of which OTA 12.99, bias 0.90,
     pseudo-resistors 0.053, DAC 0.060, switches 0.0001 and the bench's reference 0.60 uW. The OTA's
     current (10.83 / 10.81 / 10.77 uA at tt / ss_cold / ff_hot on the drawn leaves, `signoff sim
-    signoff/hamic.toml power_split --corner tt,ss_cold,ff_hot`) is the project's row power_ota_current,
+    signoff/hamic.toml power_split --corner tt,ss_cold,ff_hot` at 972429e, and the same in the whole
+    run at c5ff4cd) is the project's row power_ota_current,
     at most the plan's 11 uA: signoff runs no bench that no row uses.
 75. **x at ff_hot over mismatch passed the op rows' 100 mV on the drawn pseudo-resistor.** With hamic_pr's
     extraction in the channel (item 72), |x - vref| at ff_hot reached 103.9 mV on seed 0 and 102.1 on
@@ -729,18 +730,19 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     at ref, and the reference electrode's 1 GOhm turned the gate currents of the switches on ref (the two
     hold switches, S_MEA's tie device, the off S_REF) into some 10 mV above the bath, while we sat at the
     bath through the cell's 1 MOhm seal; the CC make joined the two. Attempts before this one: items 26,
-    39, 43 and 53. Attempt 5: the hold of inn moved from ref to we (`Xshn inn we`, not kept): kick 0.22 /
-    0.06 / 0.25 mV at tt / ss_cold / ff_hot (`signoff sim signoff/hamic.toml modes --corner C`, on the
-    drawn leaves), and in the cosim bench at tt 0.053 mV at the CC make and 0.033 mV at the MEA make
-    (`signoff sim signoff/hamic.toml cosim --corner tt`); but with no cell on we, we reaches the bath only
+    39, 43 and 53. Attempt 5: the hold of inn moved from ref to we (972429e with `Xshn inn we`, not
+    committed): kick 0.22 / 0.06 / 0.25 mV at tt / ss_cold / ff_hot (`signoff sim signoff/hamic.toml
+    modes --corner C`, on the drawn leaves), and in the cosim bench at tt 0.053 mV at the CC make and
+    0.033 mV at the MEA make (`signoff sim signoff/hamic.toml cosim --corner tt`); but with no cell on we, we reaches the bath only
     through its electrode's leakage, and the hold's gate current would lift we and inn as it lifted ref,
     which no bench covers (every bench puts the cell on we). Fix kept: a third hold switch S_HW
     (hamic_tg_lk, inn to we, on en_hld) beside S_HN (inn to ref) and S_HP (inp to ref). With a cell, the
     seal takes we, inn and ref to the bath through 1 MOhm; with none, the holds keep inn at ref as before.
     Kick 0.13 / 0.04 / 0.14 mV at tt / ss_cold / ff_hot, membrane 0.26 / 0.25 / 0.26 mV; the other
     modes rows at ff_hot: gain MEA / CC / TEST 25.99 / 26.14 / 25.88 dB, icc1 2.071 nA, cc_step2
-    32.24 mV, rec_cc15 23.7 ms, recovery 0 ms (same runs); cosim at tt: kick 0.042 mV at the CC make,
-    0.016 mV at the MEA make, ratio 14.91. The kicks are tenths of a millivolt against rows of 5 mV, so
+    32.24 mV, rec_cc15 23.7 ms, recovery 0 ms; cosim at tt: kick 0.042 mV at the CC make, 0.016 mV at
+    the MEA make, ratio 14.91 (the whole run `signoff run signoff/hamic.toml` at c5ff4cd, SIGNOFF PASS;
+    the same commands as attempt 5 gave the same figures before the commit). The kicks are tenths of a millivolt against rows of 5 mV, so
     the modes and cosim benches carry them as printed (as_printed in signoff/hamic.toml). No cell is new
     and none is redrawn: S_HW is one more instance of the drawn hamic_tg_lk in hamic_afe.
 77. **What item 53 compared, and where ref's current in IDLE comes from.** Item 53 read the kick's 9.73

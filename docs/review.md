@@ -1,9 +1,9 @@
 # HAMIC review table
 
 The findings of the plan's design reviews, the run or test that shows each one handled, and its figure
-now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` at commit c5ff4cd, at tt
-unless a corner is named, with hamic_caps, the switches, hamic_ota and hamic_pr drawn and extracted; "20 samples"
-is the row's mismatch run at that corner. The second review's earlier cases (1 and 2) are in
+now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` at commit e636143 (the
+same values as at c5ff4cd), at tt unless a corner is named, with hamic_caps, the switches, hamic_ota and
+hamic_pr drawn and extracted; "20 samples" is the row's mismatch run at that corner. The second review's earlier cases (1 and 2) are in
 `docs/design_review.rst`.
 
 ## First review (R1 to R8)
