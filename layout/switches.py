@@ -22,7 +22,8 @@ import os
 
 import gdstk
 
-import hamic_layout as hl
+import kit
+import tg
 import netlist
 from geom import ACTIV, CONT, GATPOLY, METAL1, METAL2, NWELL, PSD, cut_array, pin, rect, snap
 
@@ -86,7 +87,7 @@ def column_plan(ports, devices):
 
 
 def draw_column(name, out_dir):
-    ports, devices = netlist.read_subckt(os.path.join(hl.ROOT, "spice", f"{name}.spice"), name)
+    ports, devices = netlist.read_subckt(os.path.join(kit.ROOT, "spice", f"{name}.spice"), name)
     if ports[:3] != ["a", "b", "en"] or ports[-2:] != ["vdd", "vss"]:
         raise ValueError(f"{name}: ports {ports}, drawn for a b en [tie] vdd vss")
     col, inv = column_plan(ports, devices)
@@ -95,19 +96,19 @@ def draw_column(name, out_dir):
     devs.update(inv)
     kinds = {k: ("n" if "nmos" in d["model"] else "p") for k, d in devs.items()}
     items = [(f"{name}_{k}", "nmos" if kinds[k] == "n" else "pmos",
-              {"w": hl.um(devs[k]["w"]), "l": hl.um(devs[k]["l"]), "ng": 1}) for k in keys]
+              {"w": kit.um(devs[k]["w"]), "l": kit.um(devs[k]["l"]), "ng": 1}) for k in keys]
     items += [(f"{name}_ntap", "ntap1", {"w": "1u", "l": "0.78u"}),
               (f"{name}_ptap", "ptap1", {"w": "0.78u", "l": "0.78u"})]
-    pc = hl.make_pcells(items)
+    pc = kit.make_pcells(items)
     dev = {k: pc[f"{name}_{k}"] for k in keys}
     geo = {}
     for k, c in dev.items():
-        pads = hl.rects_of(c, METAL1)
+        pads = kit.rects_of(c, METAL1)
         if len(pads) < 2:
             raise ValueError(f"{name} {k}: expected two S/D pads on Metal1")
-        geo[k] = {"act": hl.bbox_of(c, ACTIV), "poly": hl.bbox_of(c, GATPOLY), "L": pads[0],
-                  "R": pads[-1], "well": hl.bbox_of(c, NWELL) if kinds[k] == "p" else None,
-                  "psd": hl.bbox_of(c, PSD) if kinds[k] == "p" else None}
+        geo[k] = {"act": kit.bbox_of(c, ACTIV), "poly": kit.bbox_of(c, GATPOLY), "L": pads[0],
+                  "R": pads[-1], "well": kit.bbox_of(c, NWELL) if kinds[k] == "p" else None,
+                  "psd": kit.bbox_of(c, PSD) if kinds[k] == "p" else None}
     top = gdstk.Cell(name)
     pos = {}
 
@@ -126,18 +127,18 @@ def draw_column(name, out_dir):
         return (x0 + ox, y0 + oy, x1 + ox, y1 + oy)
 
     def gate_contact(x, y):
-        for layer, size in ((GATPOLY, hl.TG_POLY_PAD), (CONT, hl.TG_CUT), (METAL1, hl.TG_M1_PAD)):
+        for layer, size in ((GATPOLY, tg.TG_POLY_PAD), (CONT, tg.TG_CUT), (METAL1, tg.TG_M1_PAD)):
             rect(top, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         via1(x, y)
 
     def via1(x, y):
-        h = hl.TG_M1_PAD / 2
+        h = tg.TG_M1_PAD / 2
         rect(top, METAL1, x - h, y - h, x + h, y + h)
         rect(top, METAL2, x - h, y - h, x + h, y + h)
         cut_array(top, "via1", x - h, y - h, x + h, y + h)
 
     def m2(x0, y0, x1, y1):         # a Metal2 wire between two via centres (horizontal or vertical)
-        h = hl.TG_M1_PAD / 2
+        h = tg.TG_M1_PAD / 2
         rect(top, METAL2, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
 
     def height(k):
@@ -166,16 +167,16 @@ def draw_column(name, out_dir):
     col_right = max(geo[k]["R"][2] - gx_of(k) for k in ck)
     col_act = max(geo[k]["act"][2] - gx_of(k) for k in ck)
     inv_left = max(geo[k]["poly"][2] - geo[k]["act"][0] for k in ("inv_n", "inv_p"))
-    gx_inv = snap(max(col_right + hl.TG_M1_SPACE + hl.TG_M1_PAD / 2 + hl.TG_JOG,
+    gx_inv = snap(max(col_right + tg.TG_M1_SPACE + tg.TG_M1_PAD / 2 + tg.TG_JOG,
                       col_act + 0.3 + inv_left))
     place("inv_n", gx_inv, 0.0)
-    y_ci = snap(max(at("inv_n", "act")[3] + 0.14 + hl.TG_CUT / 2,
-                    at("inv_n", "L")[3] + hl.TG_M1_SPACE + hl.TG_M1_PAD / 2) + 0.005)
+    y_ci = snap(max(at("inv_n", "act")[3] + 0.14 + tg.TG_CUT / 2,
+                    at("inv_n", "L")[3] + tg.TG_M1_SPACE + tg.TG_M1_PAD / 2) + 0.005)
     pad_lo = min(geo["inv_p"]["L"][1] - geo["inv_p"]["act"][1], 0.0)
     n_top = max(nmos_top, at("inv_n", "act")[3])
     y_p = snap(max(n_top + WELL_GAP + 0.05,
-                   y_ci + hl.TG_M1_PAD / 2 + hl.TG_M1_SPACE - pad_lo,
-                   y_ci + hl.TG_POLY_PAD / 2 + 0.14))
+                   y_ci + tg.TG_M1_PAD / 2 + tg.TG_M1_SPACE - pad_lo,
+                   y_ci + tg.TG_POLY_PAD / 2 + 0.14))
     place("inv_p", gx_inv, y_p)
     pk = [k for k in ck if kinds[k] == "p"]
     for k in pk:
@@ -187,15 +188,15 @@ def draw_column(name, out_dir):
         for lo, hi in zip(group, group[1:]):
             a, b = at(lo, "poly"), at(hi, "poly")
             rect(top, GATPOLY, max(a[0], b[0]), a[3] - 0.01, min(a[2], b[2]), b[1] + 0.01)
-    y_cn = snap(at(en_rows[0], "act")[1] - hl.TG_GATE_GAP)
+    y_cn = snap(at(en_rows[0], "act")[1] - tg.TG_GATE_GAP)
     y_ct = snap(max([at(enb_rows[-1], "act")[3]] + [at("inv_p", "act")[3] for _ in pk])
-                + hl.TG_GATE_GAP)
+                + tg.TG_GATE_GAP)
     pn, pt = at(en_rows[0], "poly"), at(enb_rows[-1], "poly")
     rect(top, GATPOLY, pn[0], y_cn, pn[2], pn[1] + 0.01)
     rect(top, GATPOLY, pt[0], pt[3] - 0.01, pt[2], y_ct)
     gate_contact(0.0, y_cn)
     gate_contact(0.0, y_ct)
-    if y_ct - y_ci < hl.TG_M1_PAD + hl.TG_M1_SPACE:
+    if y_ct - y_ci < tg.TG_M1_PAD + tg.TG_M1_SPACE:
         raise ValueError(f"{name}: the enb contact ({y_ct}) is not above the en jog ({y_ci})")
     # S/D straps: all right pads (one net), left pads of one net in neighbouring rows
     for side in ("L", "R"):
@@ -219,8 +220,8 @@ def draw_column(name, out_dir):
     qn, qp = at("inv_n", "poly"), at("inv_p", "poly")
     half_l = min(qn[2] - qn[0], qp[2] - qp[0]) / 2
     rect(top, GATPOLY, gx_inv - half_l, qn[3] - 0.01, gx_inv + half_l, qp[1] + 0.01)
-    x_ci = snap(gx_inv - hl.TG_JOG)
-    rect(top, GATPOLY, x_ci, y_ci - hl.TG_POLY_PAD / 2, gx_inv, y_ci + hl.TG_POLY_PAD / 2)
+    x_ci = snap(gx_inv - tg.TG_JOG)
+    rect(top, GATPOLY, x_ci, y_ci - tg.TG_POLY_PAD / 2, gx_inv, y_ci + tg.TG_POLY_PAD / 2)
     gate_contact(x_ci, y_ci)
     n, p = at("inv_n", "R"), at("inv_p", "R")
     rect(top, METAL1, min(n[0], p[0]), n[1], max(n[2], p[2]), p[3])
@@ -228,10 +229,10 @@ def draw_column(name, out_dir):
     via1(x_enb, y_ci)
     # rails: vss over ptap1 ties below, vdd over ntap1 ties above
     tap_n, tap_p = pc[f"{name}_ntap"], pc[f"{name}_ptap"]
-    m1_tn, m1_tp = hl.bbox_of(tap_n, METAL1), hl.bbox_of(tap_p, METAL1)
-    y_top = max(y_ct, at("inv_p", "act")[3] + hl.TG_GATE_GAP)
-    y_rail_s = snap(y_cn - hl.TG_M1_PAD / 2 - hl.TG_M1_SPACE - m1_tp[3])     # ptap origin
-    y_rail_d = snap(y_top + hl.TG_M1_PAD / 2 + hl.TG_M1_SPACE - m1_tn[1])    # ntap origin
+    m1_tn, m1_tp = kit.bbox_of(tap_n, METAL1), kit.bbox_of(tap_p, METAL1)
+    y_top = max(y_ct, at("inv_p", "act")[3] + tg.TG_GATE_GAP)
+    y_rail_s = snap(y_cn - tg.TG_M1_PAD / 2 - tg.TG_M1_SPACE - m1_tp[3])     # ptap origin
+    y_rail_d = snap(y_top + tg.TG_M1_PAD / 2 + tg.TG_M1_SPACE - m1_tn[1])    # ntap origin
     x_lo = snap(min(at(k, "act")[0] for k in keys) - 0.45)
     x_hi = snap(max(at(k, "act")[2] for k in keys) + 0.45)
     for gx in (0.0, gx_inv):
@@ -255,7 +256,7 @@ def draw_column(name, out_dir):
     # one n-well over the PMOS row and the ntap ties
     wells = [at(k, "well") for k in pmos]
     rect(top, NWELL, min(x_lo - 0.3, min(w[0] for w in wells)), y_p - 0.31 - 0.05,
-         max(x_hi + 0.3, max(w[2] for w in wells)), y_rail_d + hl.bbox_of(tap_n, ACTIV)[3] + 0.3)
+         max(x_hi + 0.3, max(w[2] for w in wells)), y_rail_d + kit.bbox_of(tap_n, ACTIV)[3] + 0.3)
     # ports: a, b and tie on the pad of the lowest row that has them
     done = set()
     for k, c in zip(ck, col):
@@ -267,15 +268,15 @@ def draw_column(name, out_dir):
     missing = [p for p in ports if p not in done | {"en", "vdd", "vss"}]
     if missing:
         raise ValueError(f"{name}: ports {missing} are on no switch device's pad")
-    h = hl.TG_M1_PAD / 2
+    h = tg.TG_M1_PAD / 2
     xm = snap(x_ci / 2)
     pin(top, METAL2, "en", xm - h, y_cn - h, xm + h, y_cn + h)
     pin(top, METAL1, "vss", x_lo, vss[1], x_lo + 0.6, vss[3])
     pin(top, METAL1, "vdd", x_lo, vdd[1], x_lo + 0.6, vdd[3])
-    return hl.write(top, list(pc.values()), out_dir)
+    return kit.write(top, list(pc.values()), out_dir)
 
 
-CELLS = {"hamic_tgs": lambda out: hl.draw_tg("hamic_tgs", out),
+CELLS = {"hamic_tgs": lambda out: tg.draw_tg("hamic_tgs", out),
          "hamic_tgt": lambda out: draw_column("hamic_tgt", out),
          "hamic_tgt_lk": lambda out: draw_column("hamic_tgt_lk", out),
          "hamic_tgk": lambda out: draw_column("hamic_tgk", out)}

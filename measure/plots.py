@@ -154,7 +154,7 @@ def plot_step(run_list, out):
     low.set_ylabel("code")
     low.set_xlabel("time, ms")
     low.grid(True, lw=0.3)
-    title(top, "TEST mode at tt: the DAC into the on-chip 100 kOhm, 0 / 15 then 0 / 1 at 500 Hz "
+    title(top, "TEST mode at tt: the DAC into the on-chip 100 kOhm, 0 / 15 then 0 / 1 at 1 kHz "
                "(step bench)", [run.name])
     save(fig, out / "step.png", [run.name])
 

@@ -48,11 +48,12 @@ Xshn  inn ref en_hld vdd vss hamic_tg_lk
 Xshw  inn we en_hld vdd vss hamic_tg_lk
 Xshp  inp ref en_hld vdd vss hamic_tg_lk
 * input routing (second design review, R10 to R12): hamic_tgt, an NMOS T-switch whose middle node is
-* tied to a quiet level while off, for S_MEA (tie ref, the bath: 0.3 um NMOS, the least gate current
-* into the electrode that keeps Ron x Cs above 59 kHz); hamic_tgt_lk, the same at minimum width, for
+* tied to a quiet level while off, for S_MEA (tie ref, the bath: 0.15 um NMOS, the kit's minimum, the
+* least gate current into the electrode, Ron x Cs above 51 kHz); hamic_tgt_lk, the same devices, for
 * S_TR and S_TREF (tie vref: off, the inner NMOS has its gate 0.2 V below its source instead of leaking
 * 141 pA to vss at ff_hot);
-* hamic_tgs for S_REF and S_WE (0.3 um NMOS); hamic_tgk for S_CC (minimum gate with a keeper that holds
+* hamic_tgs for S_REF and S_WE (0.15 um NMOS: the least gate current into ref, design review R23);
+* hamic_tgk for S_CC (minimum gate with a keeper that holds
 * iout at we while off, so that the CC make brings no charge from iout onto we)
 Xsmea mea inn en_mea ref vdd vss hamic_tgt
 Xswe  we inn en_we vdd vss hamic_tgs

@@ -15,7 +15,11 @@
 *   about 0.11 V, enough for a weak-inversion source, and needs no second bias current. iout then
 *   works up to about vdd - 0.2 V (the brief asks vdd - 0.35 V).
 * - Reference: 10 copies of the unit's source stack and cascode (separate instances, 10 units),
-*   drains on idac: every VDS in the reference equals the unit's, so the ratio is 1:10 at each corner.
+*   drains on idac. The source stacks of reference and unit see the same VSD (each under a cascode on
+*   the same gate line); the cascodes' drains differ (the reference's at idac, a VSG below vdd; a
+*   unit's at iout, near the bath), so the ratio is 1:10 only to within the cascodes' output
+*   conductance, which grows at fast and hot: code 15 gave 29.98 / 29.96 / 29.58 nA at tt / ss_cold /
+*   ff_hot (row modes_icc15 in the whole run at e636143, with the bias's idac spread included).
 * - Steering: two PMOS switches per unit, 0.3 um x 0.5 um (junction and gate-overlap leakage grow with W;
 *   2 nA needs no width). The dump switch takes tk on its gate, the output switch takes tk inverted by
 *   the unit's own inverter. An off switch has its gate at vdd and both terminals below vdd - 0.35 V,

@@ -11,6 +11,7 @@ import hamic_layout  # noqa: E402
 import klvs  # noqa: E402
 import netlist  # noqa: E402
 import ota  # noqa: E402
+import tg  # noqa: E402
 
 
 def test_spice_numbers():
@@ -57,7 +58,7 @@ def test_caps_plan_refuses_unequal_sides():
 
 def test_tg_roles():
     _, devices = netlist.read_subckt(os.path.join(ROOT, "spice", "hamic_tg_lk.spice"), "hamic_tg_lk")
-    roles = hamic_layout.tg_roles(devices)
+    roles = tg.tg_roles(devices)
     assert roles["pass_n"]["nets"][1] == "en"
     assert roles["inv_p"]["nets"][0] == "enb"
 
