@@ -18,9 +18,9 @@
 #               PLOTS_OUT (default docs)
 #   make datasheet  docs/datasheet.md (measure/datasheet.py) from RUN's values.csv and folders, the
 #               schematic run SCHEM_RUN, build/gds and the PNGs in docs/. Neither target simulates.
-#   make datasheet-schematic  the binding rows' benches on the schematics at the three corners (signoff
+#   make datasheet-schematic  the binding rows' benches on the schematics at the five corners (signoff
 #               sim --schematic) into build/signoff/hamic.schematic, the datasheet's schematic column
-#   make datasheet-runs  the benches that the plots and the datasheet read, at the three corners without
+#   make datasheet-runs  the benches that the plots and the datasheet read, at the five corners without
 #               mismatch samples, into build/signoff/hamic.datasheet: RUN while no whole run exists
 #               (make plots datasheet RUN=build/signoff/hamic.datasheet/spec); DS_FLAGS=--schematic
 #               runs it on the schematics
@@ -171,10 +171,10 @@ clean:
 RUN       ?= $(BUILD)/signoff/hamic/spec
 SCHEM_RUN ?= $(BUILD)/signoff/hamic.schematic/spec
 DS_BENCHES := noise ac loop step power power_split inl leak modes electrode
-SCHEM_CMD := $(SIGNOFF) sim $(CONFIG) noise ac loop step power --corner tt,ss_cold,ff_hot --schematic \
+SCHEM_CMD := $(SIGNOFF) sim $(CONFIG) noise ac loop step power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic \
 	--samples 0 -j 2 --out $(BUILD)/signoff/hamic.schematic
 DS_FLAGS  ?=
-DS_CMD    := $(SIGNOFF) sim $(CONFIG) $(DS_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 $(DS_FLAGS) \
+DS_CMD    := $(SIGNOFF) sim $(CONFIG) $(DS_BENCHES) --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 $(DS_FLAGS) \
 	-j 2 --out $(BUILD)/signoff/hamic.datasheet
 # $(call run-named,COMMAND,FOLDER): run COMMAND, then write FOLDER/provenance.txt. A missed row does not
 # fail the target (the datasheet states each row's status, and --corner runs the rows held at tt alone,

@@ -36,6 +36,8 @@ TABLES = os.path.join(HERE, "tables")
 CORNERS = {
     "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27.0, 1.20),
     "ss_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 0.0, 1.08),
+    "ss_hot": ("mos_ss", "res_wcs", "cap_bcs", "hbt_wcs", 70.0, 1.08),
+    "ff_cold": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 0.0, 1.32),
     "ff_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 70.0, 1.32),
 }
 LENGTHS = [0.13, 0.5, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0]  # um, the model's range

@@ -116,6 +116,9 @@ def cell(row, corner, run, values, pending):
     samples = row.get("samples")
     if samples:
         vals = [v for w, v in got.items() if w.startswith(f"{corner} sample ")]
+    elif row.get("at"):
+        # a row over supply and temperature points: one value a point, "CORNER vdd=... temp=..."
+        vals = [v for w, v in got.items() if w.split()[0] == corner]
     else:
         vals = [got[corner]] if corner in got else []
     if not vals:
@@ -125,15 +128,17 @@ def cell(row, corner, run, values, pending):
     status = "met" if all(meets(row, v) for v in vals) else "missed"
     if status == "missed" and is_pending(row["name"], pending):
         status = "missed, pending"
-    if samples:
+    if samples or row.get("at"):
+        what = "samples" if samples else "points"
         return (f"{fmt(worst(row, vals))} worst; {fmt(min(vals))} to {fmt(max(vals))} "
-                f"({len(vals)} samples): {status}")
+                f"({len(vals)} {what}): {status}")
     return f"{fmt(vals[0])}: {status}"
 
 
 def rows_table(config, run, pending):
     values = run.values()
-    lines = ["| row | limit | tt | ss_cold | ff_hot | about |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(runs.CORNERS) + " | about |",
+             "|---|---|" + "---|" * len(runs.CORNERS) + "---|"]
     for row in config_rows(config):
         tag = " (stretch)" if row.get("stretch") else ""
         about = row.get("about", "").replace("|", "\\|")
@@ -235,7 +240,8 @@ def electrode_section(run, values):
                      "least electrode capacitance that loses at most 1 dB, Cin x 0.891 / 0.109.")
     lines += ["", "DC current out of each electrode pin (rows el_i_*, operating points with the "
               "fixtures; MEA mode for mea and ref, CC mode at code 0 for we and ref):", "",
-              "| pin | tt, pA | ss_cold, pA | ff_hot, pA |", "|---|---|---|---|"]
+              "| pin | " + " | ".join(f"{c}, pA" for c in runs.CORNERS) + " |",
+              "|---|" + "---|" * len(runs.CORNERS)]
     for label, row in (("mea (MEA)", "el_i_mea"), ("ref (MEA)", "el_i_ref"), ("we (CC)", "el_i_we"),
                        ("ref (CC)", "el_i_ref_cc")):
         got = values.get(row, {})
@@ -452,7 +458,7 @@ def png_source(path):
 
 
 CURVES = [
-    ("ac_gain.png", "Gain against frequency at tt, ss_cold and ff_hot, 5 pF on col"),
+    ("ac_gain.png", "Gain against frequency at the five corners, 5 pF on col"),
     ("noise_density.png", "Input-referred noise density at tt with its split by block"),
     ("step.png", "The TEST step at tt: the DAC into the on-chip 100 kOhm, codes 15 and 1"),
     ("dac.png", "The DAC's transfer, INL and DNL at tt"),

@@ -6,7 +6,7 @@ DIR is a spec folder: build/signoff/hamic/spec (the default, `signoff run signof
 of `signoff sim` (build/signoff/hamic.sim.BENCH/spec, or its --out). With several --run options each
 plot takes its bench's folders from the first run that has them, and names that run (measure/runs.py
 says how a run is named). Plots, each about 100 dpi and under 150 kB:
-- ac_gain.png: |col / mea pin| against frequency at tt, ss_cold and ff_hot (ac bench, ac.dat), with the
+- ac_gain.png: |col / mea pin| against frequency at the five corners (ac bench, ac.dat), with the
   gain at 1 kHz and both -3 dB corners (measure/corners.py);
 - noise_density.png: input-referred density at tt (noise bench, noise1.raw) with its split by block:
   each block's part of the output density, referred to the input by the total's gain (as
@@ -33,7 +33,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 DPI = 100
 MAX_BYTES = 150_000
-COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
+COLOURS = {"tt": "k", "ss_cold": "tab:blue", "ss_hot": "tab:cyan", "ff_cold": "tab:orange",
+           "ff_hot": "tab:red"}
 DEFAULT_RUN = "build/signoff/hamic/spec"
 
 

@@ -4,8 +4,9 @@ build/signoff/hamic/spec/values.csv on every `signoff run signoff/hamic.toml`).
     python3 -m measure.results [build/signoff/hamic/spec/values.csv]
 
 Prints one markdown row a [[spec]] row of the configuration (signoff/hamic.toml and the limits file it
-includes), in its order: the limit, then the figure at tt, ss_cold and ff_hot. A row run on mismatch
-samples shows the range of its samples at that corner (lo to hi, N samples); a row that has no value at a
+includes), in its order: the limit, then the figure at each of the five corners. A row run on mismatch
+samples, or at several supply and temperature points (`at`), shows the range of its values at that
+corner (lo to hi, N values); a row that has no value at a
 corner shows 'no value'; a corner the row does not run at stays empty. The netlist column says whether
 any value came from extracted leaves.
 """
@@ -15,9 +16,8 @@ import re
 import sys
 from pathlib import Path
 
+from measure.runs import CORNERS
 from measure.table import rows
-
-CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def limit(row):
@@ -47,14 +47,15 @@ def cell(row, corner, got):
     vals = got.get(corner)
     if not vals:
         return "no value"
-    if row.get("samples"):
+    if row.get("samples") or row.get("at"):
         return f"{min(vals):.4g} to {max(vals):.4g} ({len(vals)})"
     return f"{vals[0]:.4g}"
 
 
 def table(config, path):
     values, netlists = read(path)
-    lines = ["| row | limit | tt | ss_cold | ff_hot | netlist |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | netlist |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows(config):
         got = values.get(row["name"], {})
         tag = " (stretch)" if row.get("stretch") else ""

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 

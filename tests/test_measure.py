@@ -374,14 +374,18 @@ def test_results_table_shows_corners_samples_and_missing_values(tmp_path):
                       '[[spec]]\nname = "inl"\nfigure = "inl.inl_lsb"\nmax = 0.5\nsamples = 20\n')
     config = tmp_path / "c.toml"
     config.write_text(f'include = "{limits}"\n[[spec]]\nname = "p"\nfigure = "power.p_uw"\nmax = 20\n'
-                      'corners = ["tt"]\n')
+                      'corners = ["tt"]\n[[spec]]\nname = "r"\nfigure = "ac.fhp_hz"\nmax = 10\n'
+                      'at = {vdd = [1.08, 1.32]}\n')
     values = tmp_path / "v.csv"
     values.write_text("row,where,value,unit,netlist\ngain,tt,25.99,dB,extracted\ngain,ff_hot,25.5,dB,extracted\n"
-                      "inl,tt sample 1,0.01,LSB,schematic\ninl,tt sample 2,0.03,LSB,schematic\n")
+                      "inl,tt sample 1,0.01,LSB,schematic\ninl,tt sample 2,0.03,LSB,schematic\n"
+                      "r,ss_hot vdd=1.08,8.5,Hz,extracted\nr,ss_hot vdd=1.32,9.1,Hz,extracted\n")
     text = results.table(str(config), str(values)).splitlines()
-    assert text[2] == "| gain | 25 to 27 dB | 25.99 | no value | 25.5 | extracted |"
-    assert text[3] == "| inl | <= 0.5 | 0.01 to 0.03 (2) |  |  | schematic |"
-    assert text[4] == "| p | <= 20 | no value |  |  | none |"
+    assert text[0] == "| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist |"
+    assert text[2] == "| gain | 25 to 27 dB | 25.99 | no value | no value | no value | 25.5 | extracted |"
+    assert text[3] == "| inl | <= 0.5 | 0.01 to 0.03 (2) |  |  |  |  | schematic |"
+    assert text[4] == "| p | <= 20 | no value |  |  |  |  | none |"
+    assert text[5] == "| r | <= 10 | no value | no value | 8.5 to 9.1 (2) | no value | no value | extracted |"
 
 
 # ---- power_split: the copy of hamic_afe with each block's vdd pin behind a 0 V source ----
