@@ -204,7 +204,7 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 | `flow/` | the sequencer's OpenROAD flow on sg13g2_stdcell: config.mk, constraint.sdc, tracks, global routing, the kit's LVS (lvs.py) |
 | `signoff/` | the locked limits (a copy of the lock), the channel's configuration, one configuration a drawn leaf, the pending list |
 | `tests/` | pytest tests of the measurement and layout code; deliberate test bugs in `tests/faults/` |
-| `docs/` | the datasheet (`datasheet.md`, generated) and its curves, design log, review table (`review.md`), the second review's cases (`design_review.rst`), layout pictures |
+| `docs/` | the datasheet (`datasheet.md`, generated) and its curves, design log, review table (`review.md`: every review's findings with the run that shows each), layout pictures |
 
 The reasoning of the blocks follows "A 16-Channel CMOS Reconfigurable Recording Unit for Simultaneous
 In-Vitro Microelectrode Array (MEA) and Current-Clamp (CC) Measurements" (sections 2.3.1 to 2.3.4);

@@ -1,10 +1,12 @@
 # HAMIC review table
 
 The findings of the plan's design reviews, the run or test that shows each one handled, and its figure
-now. Figures are from the whole sign-off run `signoff run signoff/hamic.toml` at commit e636143 (the
-same values as at c5ff4cd), at tt unless a corner is named, with hamic_caps, the switches, hamic_ota and
-hamic_pr drawn and extracted; "20 samples" is the row's mismatch run at that corner. The second review's earlier cases (1 and 2) are in
-`docs/design_review.rst`.
+now. The cases came from the project's issues (design reviews of the plan, of the built channel and of
+its range); each was checked against the files and runs it names. Figures of R1 to R17 are from the
+whole sign-off run `signoff run signoff/hamic.toml` at commit e636143 (the same values as at c5ff4cd), at
+tt unless a corner is named, with hamic_caps, the switches, hamic_ota and hamic_pr drawn and extracted,
+at the three corners that the lock then had; "20 samples" is the row's mismatch run at that corner.
+Figures of R18 to R25 name their own run.
 
 ## First review (R1 to R8)
 
@@ -18,6 +20,13 @@ hamic_pr drawn and extracted; "20 samples" is the row's mismatch run at that cor
 | R6 | iout floats in the dead time | the sequencer's cycle bench (make seq: code 0 a cycle before the break and whenever en_rst is on, over the twelve mode changes); the cosim bench, the RTL driving the channel (`signoff sim signoff/hamic.toml cosim --corner tt`); modes bench kick at the CC make; S_CC's keeper holds iout at we while off | seq_failures 0; cosim: code in reset 0, kick at the CC make 0.042 mV, at the MEA make 0.016 mV; modes kick see R11 | met (the cosim at tt) |
 | R7 | step-ratio budget left out mismatch | step bench over 20 samples at each corner (row step_ratio_mismatch) | 14.81 to 15.21 / 14.86 to 15.31 / 14.83 to 15.17 at tt / ss_cold / ff_hot | met |
 | R8 | a cascoded tail leaves no headroom | op bench: tail VSD over VDSsat, 20 samples at each corner | 60 of 60 samples positive: 236 to 252 / 90 to 99 / 393 to 431 mV at tt / ss_cold / ff_hot | met |
+
+## Second review of the plan: its two cases
+
+| # | finding | run or row that shows it | figure now | state |
+|---|---|---|---|---|
+| C1 | CC applied its stimulus while the amplifier was shorted: the plan applied the code a cycle after the make, inside the 5 ms window in which S_RX and S_RY short the pseudo-resistors, so the cell's response was over before recording began | rtl/hamic_seq.sv holds the code at 0 whenever en_rst is on (its cycle bench, row seq_failures); bench/modes.sp applies codes 1, 2 and 15 after the window; rows modes_cc_step1 and modes_cc_step2 ask for the output's response at codes 1 and 2 | seq_failures 0; cc_step1 and cc_step2 in the README's table | met |
+| C2 | the input's DC shift was budgeted only at ff_hot, for 0.3 pA of gate current | op rows op_x, op_y, op_out (at most 100 mV) at every corner and over 20 samples; the pair tunnels 17 to 48 pA net at any size that meets the noise row (design log, item 2), so the pseudo-resistor is a chain of follower-held halves that carries it (spice/hamic_pr.spice; items 14, 24, 40) | see R4 and R20 | met at the three corners of e636143; the range is R20 |
 
 ## Second review, after the channel stood at typical (R9 to R17)
 
