@@ -45,7 +45,7 @@ DRAWN   += hamic_tgs hamic_tgt hamic_tgt_lk hamic_tgk
 .PHONY: sim test pytest seq seq-test well pending gmid clean gds klvs drawn plots-layout \
 	kit-python model model-params flow cosim-lib plots-seq plots datasheet datasheet-schematic \
 	datasheet-runs \
-	$(addprefix sim-,$(BENCHES))
+	$(addprefix sim-,$(BENCHES)) $(addprefix drawn-,$(DRAWN))
 
 sim: gds model cosim-lib
 	@$(MAKE) -s -j$(JOBS) $(addprefix sim-,$(BENCHES))
@@ -125,8 +125,14 @@ gds: kit-python
 klvs: gds
 	@$(PYTHON_EXE) layout/klvs.py --gds $(GDS_DIR) --out $(BUILD)/klvs $(DRAWN)
 
+# one job a leaf (JOBS at a time: each run's drc, lvs and pex are single-threaded); every leaf is run
+# and its verdict printed, and one failure fails the target
 drawn: gds
-	@rc=0; for c in $(DRAWN); do $(SIGNOFF) run signoff/$$c.toml || rc=1; done; exit $$rc
+	@$(MAKE) -s -k -j$(DRAWN_JOBS) $(addprefix drawn-,$(DRAWN))
+
+DRAWN_JOBS ?= 8
+$(addprefix drawn-,$(DRAWN)): drawn-%:
+	@$(SIGNOFF) run signoff/$*.toml > $(BUILD)/drawn_$*.txt 2>&1; rc=$$?; cat $(BUILD)/drawn_$*.txt; exit $$rc
 
 # docs/seq_cosim.png: the sequencer driving the channel (measure/plot_cosim.py on the cosim bench's run)
 plots-seq: cosim-lib
