@@ -764,3 +764,46 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     CC the on S_REF tunnels some 17 pA into ref at ff_hot (rows el_i_ref, el_i_ref_cc: 17.2 and 19.7 pA),
     and over a recording of minutes (the reference electrode's 100 nF x 1 GOhm is 100 s) ref settles
     that many millivolts above the bath, which the modes bench (10 ms of MEA) does not reach.
+
+## The whole range (five corners, design review R18 to R25)
+
+78. **The step on we at a break after a long recording (R23): the hold bench, and the input switches
+    at the kit's minimum width.** bench/hold.sp starts from the channel's operating point in MEA mode
+    with the electrodes attached (the state a recording longer than the double layers' time constants
+    leaves: ref above the bath by its leakage times the reference electrode's 1 GOhm), then runs the
+    break, the holds and the CC make as the sequencer does; row hold_we_step (at most 5 mV) judges we
+    from the break to 100 us after the make. On the 0.3 um input switches (the netlists of dfdbaf8):
+    ref 16.0 mV above the bath, we_step 24.5 mV, membrane 6.6 mV at ff_hot (`signoff sim
+    signoff/hamic.toml hold --corner ff_hot`). Two causes, read from the waveforms: (a) ref's offset,
+    mostly the on S_REF's gate current (its NMOS at VGS 1.12 V tunnels 15.5 pA at 0.3 um) and the off
+    hold switches' PMOS overlaps; (b) at the break S_RX and S_RY close, x and y move by the
+    pseudo-resistors' drop (50 mV at tt, 95 mV at ff_cold), Cs carries the jump onto the floating inn
+    and inp, and when the holds close inn's charge flows to ref through S_HN while S_HW ties we to inn:
+    we follows inn down for a few microseconds. Attempt 1, kept: S_MEA's, S_REF's and S_WE's NMOS at
+    0.15 um, the kit's minimum (a fifth of 0.3 um's gate current for 15 to 20 % more Ron: `python3
+    gmid/switch_sweep.py` lists both widths): at 1b1fd7f ref 5.30 mV and we_step 5.03 mV at ff_hot,
+    5.57 at tt, 11.18 at ff_cold, 1.47 at ss_hot (`signoff sim signoff/hamic.toml hold --corner C`);
+    the electrode currents at ff_hot fell to 7.24 / 5.01 / 31.3 / 7.61 pA (mea, ref, we, ref in CC;
+    `signoff sim signoff/hamic.toml electrode --corner ff_hot`), noise at ff_hot 6.31 uVrms, f_lp at
+    ss_cold 26.3 kHz. Attempt 2, not kept: S_RX and S_RY closing two cycles after the break, inside the
+    hold: we moved further at tt and ff_cold, as the jump's charge still reaches we through S_HW. What
+    is left (signoff/pending, hold_we_step): S_HW must close only once inn has settled on ref through
+    S_HN, which needs a hold enable of its own from the sequencer (S_HW in the second half of each dead
+    time); and ref's own offset at ff_hot wants hold switches of one NMOS each (at the bath a PMOS does
+    not conduct, and off, its overlap tunnels into ref). Both change hamic_afe's ports, the sequencer,
+    its cosim and the model.
+79. **An operating point not found inside the range (R21).** At dfdbaf8 the op bench fell back to the
+    transient start at ff, 70 C, 1.08 V and found its point at 1.2 and 1.32 V (`signoff sim
+    signoff/hamic.toml op --corner ff_hot --at vdd=1.08,1.2,1.32 --samples 0`). A copy of that run's
+    deck with every node given a starting guess from the fallback's end still fell back, with gmin at
+    1e-15 or 1e-12 as well; with the two pseudo-resistors replaced by resistors it converged: the chain's
+    nodes, not the rest of the channel, hold Newton off.
+80. **Sign-off time (R24).** The step bench's transient went from 13 ms (0 / 15 and 0 / 1 at 500 Hz,
+    three periods each) to 5.1 ms (1 kHz, two periods each: half periods of a hundred settling time
+    constants, the droop cancelling between rising and falling edges): ratio 15.035 against 15.022 at
+    tt, 89 s against 75 s a run (`signoff sim signoff/hamic.toml step --corner tt --samples 0` with each
+    deck, on 1b1fd7f's netlists). A 2.85 ms variant (0.25 ms halves) moved the ratio further and was not
+    kept. Most of a run is its operating point: about 25 s of the step bench's 75 (ngspice's `rusage`
+    on a copy of the run's deck: 6,707 Newton iterations in the dynamic gmin stepping over some 970 PSP
+    instances, the extracted OTA's fingers each one), so shorter transients save little more. `make
+    drawn` now runs the nine leaves' configurations side by side (69 s on 8 cores).
