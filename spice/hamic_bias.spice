@@ -1,4 +1,4 @@
-* hamic_bias: bias of the HAMIC channel from the bench reference current (first cut).
+* hamic_bias: bias of the HAMIC channel from the bench reference current.
 * Ports: iref (500 nA pushed in from vdd by the bench, into an NMOS diode), vbp (tail gate, plain
 *        PMOS mirror), vbn (sink gate line of the cascoded NMOS mirrors), vbnc (NMOS cascode gate),
 *        vbpc (gate of the OTA's PMOS load cascodes), idac (cascoded NMOS mirror output: sinks
@@ -9,9 +9,16 @@
 * ratios hold across corners.
 * vbn reaches its gates through a 100 kOhm rhigh (no DC current), which with the sinks' gate
 * capacitance low-passes the reference noise. Three 250 nA branches (1:2 of the diode) make vbp
-* (PMOS diode, 1:32 of the tail), vbnc and vbpc. vbnc and vbpc come from a cascode replica (same
-* current density as the OTA's cascodes) stacked on a triode device with its gate on the same node
-* (Sooch bias): the OTA sinks then sit at about VDSsat + 0.05 V, the load mirror near VDSsat.
+* (PMOS diode, 1:32 of the tail), vbnc and vbpc.
+* - Branch 3 (vbp): a sink stack of one OTA-sink finger under a cascode at the OTA cascode's density, so
+*   that its drain sits near the folding nodes and the tail's 1:32 copies the sinks' own current.
+* - Branch 2 (vbnc): a cascode replica at the OTA cascode's density over ten series segments of the sink's
+*   1.375 um finger with their gates on vbnc (a Sooch stack built of the sink's own segment). Its drop
+*   scales with the sinks' VDSsat over process and temperature, so the folding nodes sit 33 to 49 mV
+*   above the sinks' saturation edge at every point of the range, and the output cascode keeps 41 to
+*   140 mV under vref (design log: the replica of 0.23 um triode devices tracked neither the sinks'
+*   VDSsat over process nor the window's centre over temperature, design review R19).
+* - Branch 4 (vbpc): a PMOS cascode replica over a triode PMOS (Sooch) for the load mirror's room.
 * idac is one 1.375 um segment wide and 38 segments of 9.45 um long against the diode's 2 x 3 of 10 um:
 * 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
 * the mirror's and the DAC reference's VDS differences; design log, item 11).
@@ -26,7 +33,10 @@ XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
 * 100 kOhm rhigh (73 squares at about 1.36 kOhm/sq) from the diode to the vbn gate line
 XRB iref vbn vss rhigh w=0.5e-6 l=36e-6 b=0 m=1
 * branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail (3.75 um finger)
-XMC3 vbp vbnc a3 vss sg13_lv_nmos w=0.25u l=5u
+* cascode at the OTA cascode's density (1:6 of 10.4 um / 10 um at 1:6 of its 1.5 uA): a3 sits 10 to
+* 30 mV under the folding nodes, so the stack below copies the sinks' current at their own VDS (at
+* 0.25 um / 5 um a3 sat 50 mV lower and the tail ran 3 to 5 % under 32 x 250 nA at 1.08 V)
+XMC3 vbp vbnc a3 vss sg13_lv_nmos w=1.733u l=10u
 * start-up: bypasses the cascode when a3 is low. vbp, vbnc and branch 3 form a loop with a zero-current
 * state (vbp at vdd, vbnc 0.07 V; the simulator's operating point ended there at ss_cold, design log
 * item 13). There vbn is still set by iref, so this device pulls vbp down. In operation a3 sits 0.16 V
@@ -40,13 +50,24 @@ XMN3C n3b vbn vss vss sg13_lv_nmos w=1.375u l=10u
 * pmos_tt L=1 gm/ID=25 (same density as the tail)
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
 * branch 2 (vbnc): 250 nA from a PMOS on vbp (1:1 of the diode) into an NMOS cascode replica (W/L 1:6
-* of the OTA cascode at 1:6 of its current, same L) over a triode stack (gate on vbnc, 0.23 um wide, sized
-* by the op bench so that the sinks and the cascodes share the room: folding nodes at 0.28 V at ss_cold
-* and tt, 0.30 V at ff_hot; design log, item 25)
+* of the OTA cascode at 1:6 of its current, same L: the same VGS) over a Sooch stack of ten segments of
+* the sink's finger (1.375 um), gates on vbnc. The stack's drop b2 is the folding nodes' level; built
+* from the sink's own segment it follows the sinks' VDSsat over process (within 7 mV from ss to ff) and
+* temperature. Its length sets the folding nodes: 10 x 10 um put them 5 mV under the window's centre
+* at ss, 70 C, 11 x 10 um 13 mV over it; 10 x 9.45 um (idac's segment) leaves the sinks 33 to 49 mV and
+* the output cascode 41 to 140 mV over VDSsat at every corner, 1.08 and 1.32 V, 0 to 70 C
 XMP2 vbnc vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
 XMCB vbnc vbnc b2 vss sg13_lv_nmos w=1.733u l=10u
-XMB2A b2 vbnc b2s vss sg13_lv_nmos w=0.23u l=10u
-XMB2B b2s vbnc vss vss sg13_lv_nmos w=0.23u l=10u
+XMB2A b2 vbnc b2s1 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2B b2s1 vbnc b2s2 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2C b2s2 vbnc b2s3 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2D b2s3 vbnc b2s4 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2E b2s4 vbnc b2s5 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2F b2s5 vbnc b2s6 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2G b2s6 vbnc b2s7 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2H b2s7 vbnc b2s8 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2I b2s8 vbnc b2s9 vss sg13_lv_nmos w=1.375u l=9.45u
+XMB2J b2s9 vbnc vss vss sg13_lv_nmos w=1.375u l=9.45u
 * branch 4 (vbpc): 250 nA sink (uncascoded: vbpc is only 0.23 V at ss_cold) pulls the PMOS cascode
 * replica (0.4 um x 2 um, 1:6 of the OTA's load cascode) over a triode PMOS with its gate on vbpc
 * (sized by simulation: load-mirror VSD 0.25 V tt, 0.24 V ss_cold, 0.27 V ff_hot)
