@@ -10,8 +10,8 @@
 * vbn reaches its gates through a 100 kOhm rhigh (no DC current), which with the sinks' gate
 * capacitance low-passes the reference noise. Three 250 nA branches (1:2 of the diode) make vbp
 * (PMOS diode, 1:32 of the tail), vbnc and vbpc.
-* - Branch 3 (vbp): a sink stack of one OTA-sink finger under a cascode on vbnc, its drain a little above
-*   the folding nodes and well in saturation, so that the tail's 1:32 copies the sinks' own current.
+* - Branch 3 (vbp): a sink stack of one OTA-sink finger under a cascode on vbnc at the OTA cascode's
+*   density, its drain near the folding nodes, so that the tail's 1:32 copies the sinks' own current.
 * - Branch 2 (vbnc): a cascode replica at the OTA cascode's density over ten series segments of the sink's
 *   1.375 um finger with their gates on vbnc (a Sooch stack built of the sink's own segment). Its drop
 *   scales with the sinks' VDSsat over process and temperature, so the folding nodes sit 33 to 49 mV
@@ -33,17 +33,16 @@ XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
 * 100 kOhm rhigh (73 squares at about 1.36 kOhm/sq) from the diode to the vbn gate line
 XRB iref vbn vss rhigh w=0.5e-6 l=36e-6 b=0 m=1
 * branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail (3.75 um finger)
-* cascode 3.47 um / 10 um (half the OTA cascode's density): a3 sits 10 to 40 mV over the folding nodes
-* and the stack below keeps 55 to 72 mV over VDSsat, so the branch copies the sinks' current and does
-* not hang on vbnc. At 1.733 um (the OTA's density) the stack kept only 14 to 24 mV, vbp then leant on
-* vbnc (branch 2 feeds on vbp: a loop), and the op deck at ss, 1.32 V, 70 C fell back to the transient
-* start; at 0.25 um / 5 um a3 sat 50 mV under the folding nodes and the tail ran 3 to 5 % low at 1.08 V
-XMC3 vbp vbnc a3 vss sg13_lv_nmos w=3.47u l=10u
+* cascode at the OTA cascode's density (1:6 of 10.4 um / 10 um at 1:6 of its 1.5 uA): a3 sits 10 to
+* 30 mV under the folding nodes and the stack below keeps 14 to 24 mV over VDSsat, so the branch copies
+* the sinks' current at about their own VDS (at 0.25 um / 5 um a3 sat 50 mV lower and the tail ran 3 to
+* 5 % under 32 x 250 nA at 1.08 V)
+XMC3 vbp vbnc a3 vss sg13_lv_nmos w=1.733u l=10u
 * start-up: bypasses the cascode when a3 is low. vbp, vbnc and branch 3 form a loop with a zero-current
 * state (vbp at vdd, vbnc 0.07 V; the simulator's operating point ended there at ss_cold, design log
-* item 13). There vbn is still set by iref, so this device pulls vbp down. In operation a3 sits 0.16 V
-* (ss_cold) to 0.03 V (ff_hot) below vbn: it takes a few nA at most beside the cascode, and the sink
-* stack still sets the branch current. 1 um / 1 um: strong enough to leave the zero state at ss_cold
+* item 13). There vbn is still set by iref, so this device pulls vbp down. In operation a3 sits 0.20 V
+* (ss, 1.08 V, 0 C) to 0.06 V (ff, 1.32 V, 70 C) below vbn: it takes a few nA at most beside the
+* cascode, and the sink stack still sets the branch current. 1 um / 1 um: strong enough to leave the zero state at ss_cold
 * (0.15 um / 10 um was not)
 XMS3 vbp vbn a3 vss sg13_lv_nmos w=1u l=1u
 XMN3A a3 vbn n3a vss sg13_lv_nmos w=1.375u l=10u
