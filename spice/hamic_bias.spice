@@ -12,12 +12,12 @@
 * (PMOS diode, 1:32 of the tail), vbnc and vbpc.
 * - Branch 3 (vbp): a sink stack of one OTA-sink finger under a cascode on vbnc at the OTA cascode's
 *   density, its drain near the folding nodes, so that the tail's 1:32 copies the sinks' own current.
-* - Branch 2 (vbnc): a cascode replica at the OTA cascode's density over ten series segments of the sink's
-*   1.375 um finger with their gates on vbnc (a Sooch stack built of the sink's own segment). Its drop
-*   scales with the sinks' VDSsat over process and temperature, so the folding nodes sit 33 to 49 mV
-*   above the sinks' saturation edge at every point of the range, and the output cascode keeps 41 to
-*   140 mV under vref (design log: the replica of 0.23 um triode devices tracked neither the sinks'
-*   VDSsat over process nor the window's centre over temperature, design review R19).
+* - Branch 2 (vbnc): a cascode replica at the OTA cascode's density over ten series segments of the
+*   sink's 1.375 um finger with their gates on vbnc (a Sooch stack built of the sink's own segment).
+*   Its drop scales with the sinks' VDSsat over process and temperature: the sinks keep 32 to 47 mV
+*   and the output cascode 44 to 142 mV over VDSsat (op bench, 29 of the 30 range points; ss at 1.32 V, 70 C
+*   falls back to the transient start). The replica of 0.23 um triode devices it replaces followed
+*   neither the sinks' VDSsat over process nor the room's centre over temperature (design review R19).
 * - Branch 4 (vbpc): a PMOS cascode replica over a triode PMOS (Sooch) for the load mirror's room.
 * idac is one 1.375 um segment wide and 38 segments of 9.45 um long against the diode's 2 x 3 of 10 um:
 * 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
@@ -26,13 +26,15 @@
 * Own current: 500 nA iref + 3 x 250 nA + 21 nA (idac) + 15 nA (vbpr) = 1.29 uA (the pseudo-resistors'
 * six follower sinks add 45 nA).
 .subckt hamic_bias iref vbp vbn vbnc vbpc idac vbpr vdd vss
-* iref diode: nmos_tt L=10: 0.5 uA in 2 x 1.375 um, 3 in series: ID/W=5.5e-7 A/um a segment, gm/ID 10, VDSsat 0.19 V
+* iref diode: nmos_tt L=10: 0.5 uA in 2 x 1.375 um, 3 in series: ID/W=5.5e-7 A/um a segment, gm/ID 10,
+* VDSsat 0.19 V
 XMN0A iref iref n0a vss sg13_lv_nmos w=2.75u l=10u ng=2
 XMN0B n0a iref n0b vss sg13_lv_nmos w=2.75u l=10u ng=2
 XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
 * 100 kOhm rhigh (73 squares at about 1.36 kOhm/sq) from the diode to the vbn gate line
 XRB iref vbn vss rhigh w=0.5e-6 l=36e-6 b=0 m=1
-* branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail (3.75 um finger)
+* branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail
+* (3.75 um finger)
 * cascode at the OTA cascode's density (1:6 of 10.4 um / 10 um at 1:6 of its 1.5 uA): a3 sits 10 to
 * 30 mV under the folding nodes and the stack below keeps 14 to 24 mV over VDSsat, so the branch copies
 * the sinks' current at about their own VDS (at 0.25 um / 5 um a3 sat 50 mV lower and the tail ran 3 to
@@ -42,8 +44,8 @@ XMC3 vbp vbnc a3 vss sg13_lv_nmos w=1.733u l=10u
 * state (vbp at vdd, vbnc 0.07 V; the simulator's operating point ended there at ss_cold, design log
 * item 13). There vbn is still set by iref, so this device pulls vbp down. In operation a3 sits 0.20 V
 * (ss, 1.08 V, 0 C) to 0.06 V (ff, 1.32 V, 70 C) below vbn: it takes a few nA at most beside the
-* cascode, and the sink stack still sets the branch current. 1 um / 1 um: strong enough to leave the zero state at ss_cold
-* (0.15 um / 10 um was not)
+* cascode, and the sink stack still sets the branch current. 1 um / 1 um: strong enough to leave the
+* zero state at ss_cold (0.15 um / 10 um was not)
 XMS3 vbp vbn a3 vss sg13_lv_nmos w=1u l=1u
 XMN3A a3 vbn n3a vss sg13_lv_nmos w=1.375u l=10u
 XMN3B n3a vbn n3b vss sg13_lv_nmos w=1.375u l=10u
@@ -54,9 +56,10 @@ XMPB vbp vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
 * of the OTA cascode at 1:6 of its current, same L: the same VGS) over a Sooch stack of ten segments of
 * the sink's finger (1.375 um), gates on vbnc. The stack's drop b2 is the folding nodes' level; built
 * from the sink's own segment it follows the sinks' VDSsat over process (within 7 mV from ss to ff) and
-* temperature. Its length sets the folding nodes: 10 x 10 um put them 5 mV under the window's centre
-* at ss, 70 C, 11 x 10 um 13 mV over it; 10 x 9.45 um (idac's segment) leaves the sinks 33 to 49 mV and
-* the output cascode 41 to 140 mV over VDSsat at every corner, 1.08 and 1.32 V, 0 to 70 C
+* temperature. Its length sets the folding nodes (with the half-density branch-3 cascode, on the bias
+* and the OTA's schematic alone, out held at vref): 10 x 10 um put them 5 mV under the room's centre
+* at ss, 70 C, 11 x 10 um 13 mV over it; 10 x 9.45 um (idac's segment) puts them near the centre there
+* (sinks 44 mV, output cascode 44 mV over VDSsat at ss_hot, signoff sim signoff/hamic.toml op)
 XMP2 vbnc vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
 XMCB vbnc vbnc b2 vss sg13_lv_nmos w=1.733u l=10u
 XMB2A b2 vbnc b2s1 vss sg13_lv_nmos w=1.375u l=9.45u
@@ -77,7 +80,8 @@ XMN4B n4a vbn n4b vss sg13_lv_nmos w=1.375u l=10u
 XMN4C n4b vbn vss vss sg13_lv_nmos w=1.375u l=10u
 XMPCB vbpc vbpc b4 vdd sg13_lv_pmos w=0.4u l=2u
 XMPB4 b4 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u
-* idac, about 20.6 nA: cascode on vbnc over 38 x (1.375 um x 9.45 um) in series on vbn (W/L 1:23.9 of the diode)
+* idac, about 20.6 nA: cascode on vbnc over 38 x (1.375 um x 9.45 um) in series on vbn (W/L 1:23.9 of
+* the diode)
 XMIC idac vbnc ai0 vss sg13_lv_nmos w=0.3u l=2u
 XMI1 ai0 vbn ai1 vss sg13_lv_nmos w=1.375u l=9.45u
 XMI2 ai1 vbn ai2 vss sg13_lv_nmos w=1.375u l=9.45u
