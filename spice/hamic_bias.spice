@@ -16,8 +16,9 @@
 *   sink's 1.375 um finger with their gates on vbnc (a Sooch stack built of the sink's own segment).
 *   Its drop scales with the sinks' VDSsat over process and temperature: the sinks keep 32 to 47 mV
 *   and the output cascode 44 to 142 mV over VDSsat (op bench, 29 of the 30 range points; ss at
-*   1.32 V, 70 C falls back to the transient start). The replica of 0.23 um triode devices it replaces followed
-*   neither the sinks' VDSsat over process nor the room's centre over temperature (design review R19).
+*   1.32 V, 70 C falls back to the transient start). The replica of 0.23 um triode devices it
+*   replaces followed neither the sinks' VDSsat over process nor the room's centre over temperature
+*   (design review R19).
 * - Branch 4 (vbpc): a PMOS cascode replica over a triode PMOS (Sooch) for the load mirror's room.
 * idac is one 1.375 um segment wide and 38 segments of 9.45 um long against the diode's 2 x 3 of 10 um:
 * 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
