@@ -36,8 +36,7 @@ XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
 * Open: vbn reaches DC only through this resistor, and with this revision two decks converged to a
 * false operating point with vbn near -1e12 V and the bias off (op at tt, mismatch sample 15; loop at
 * ff_hot). A 7 Ohm rsil in its place cleared the op deck's (its loop deck not judged), but four of 18
-* range points of the op bench then fell
-* back to the transient start; not resolved in this revision
+* range points of the op bench then fell back to the transient start; not resolved in this revision
 XRB iref vbn vss rhigh w=0.5e-6 l=36e-6 b=0 m=1
 * branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail
 * (3.75 um finger)
