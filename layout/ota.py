@@ -1,7 +1,7 @@
 """hamic_ota drawn: the folded-cascode OTA of spice/hamic_ota.spice, placed and wired by hand.
 
 Imported by layout/hamic_layout.py (`make gds`). Every size comes from the netlist; each device is the
-kit's PCell (sg13_lv nmos or pmos, ntap1, ptap1), made once a size by the kit's KLayout Python.
+kit's PCell (sg13_lv nmos or pmos, cap_cmim, ntap1, ptap1), made once a size by the kit's KLayout Python.
 
 Floor plan, bottom to top (x to the right):
   vss rail (ptap1 ties)
@@ -17,6 +17,10 @@ Floor plan, bottom to top (x to the right):
   channel with the d1 and vbpc straps
   vdd row in the vdd n-well: P4, tail, load mirror P1B P2B P2A P1A (its halves interdigitated), P3
   channel with the q1, q2, p1, p2 straps; vdd rail (ntap1 ties)
+  Cc (common-mode feedforward, t to d1): two cap_cmim units of hamic_caps' size side by side above
+  the vdd n-well, with a Metal5 bar (t, the bottom plates) and a TopMetal1 bar (d1, the top plates)
+  under them; t rises on Metal5 from a Via4 on the pair's first t trunk, d1 on TopMetal1 from a Via4
+  and a TopVia1 on the first mirror device's d1 trunk (the rest of the cell uses Metal1 to Metal4)
 
 Every multi-finger device is wired the same way (its own 'terminals'):
 - its gates joined by a poly bar under the Activ, contacted at each finger, with a Metal1 bus over it;
@@ -33,7 +37,8 @@ import os
 import gdstk
 
 import netlist
-from geom import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, NWELL, PSD, pin, rect, snap
+from geom import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, TOPMETAL1,
+                  VIA4, cut_array, pin, rect, snap)
 
 # vertical offsets from a device's Activ bottom (0) and top (h), um
 BAR = (-0.55, -0.17)      # poly bar joining the gates (Gat.d: 0.17 from the Activ)
@@ -58,6 +63,9 @@ DUMMY_FINGERS = 2         # fingers of each end dummy of the pair's rows (design
 WELL_GAP = 4.0            # n-well of the pair (t) to the vdd n-well (NW.b1 1.8, NBL.d 2.2)
 SPACE = {METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}     # M2.b, M3.b, M4.b
 EXT = 2.0                 # a single-finger device's bands reach this far beyond its strips
+CC_WIRE = 2.0             # Metal5 (t) and TopMetal1 (d1) wires to Cc (TopMetal1 at least 1.64, TM1.a)
+CC_PAD = 1.8              # Metal5 pad of d1's TopVia1 (0.42 cut enclosed 0.10 and 0.42, TV1.c, TV1.d)
+CC_GAP = 3.0              # between Cc's two units' bottom plates
 
 
 class Route:
@@ -204,6 +212,11 @@ def ota_plan(devices):
     second row's four taken as B A A B), sink rows bottom to top (1C 2C 2B 1B 1A 2A: side 1 drains
     f1), the vdd row's mirror order (P1B P2B P2A P1A), the tail, the cascodes."""
     by = {d["name"]: d for d in devices}
+    caps = [d for d in devices if d["model"] == "cap_cmim"]
+    if len(caps) != 2 or any(d["nets"] != ["d1", "t"] for d in caps) \
+            or len({(d["w"], d["l"]) for d in caps}) != 1:
+        raise ValueError("hamic_ota: Cc is drawn as two equal cap_cmim units, top plate d1, bottom t")
+    devices = [d for d in devices if d["model"] != "cap_cmim"]
 
     def nets(d):
         return dict(zip("dgsb", d["nets"]))
@@ -249,11 +262,12 @@ def ota_plan(devices):
     p2 = mchain(nets(by[casp["out"]])["s"])
     if len(p1) != 2 or len(p2) != 2 or len(tail) != 1:
         raise ValueError("hamic_ota: the load mirror is drawn as two stacks of two, with one tail")
-    placed = sum(rows, []) + sink_rows + list(casn.values()) + list(casp.values()) + p1 + p2 + tail
+    placed = sum(rows, []) + sink_rows + list(casn.values()) + list(casp.values()) + p1 + p2 + tail \
+        + [d["name"] for d in caps]
     if sorted(placed) != sorted(by):
         raise ValueError(f"hamic_ota: devices not placed: {sorted(set(by) - set(placed))}")
     return {"pair_rows": rows, "sink_rows": sink_rows, "mirror": [p1[1], p2[1], p2[0], p1[0]],
-            "tail": tail[0], "casn": casn, "casp": casp}
+            "tail": tail[0], "casn": casn, "casp": casp, "cc": [d["name"] for d in caps]}
 
 
 # ---------------------------------------------------------------------------------------------------
@@ -273,6 +287,8 @@ def draw_ota(root, out_dir, make_pcells, write):
     # one PCell a size
     kinds, items = {}, []
     for d in devices:
+        if d["model"] == "cap_cmim":
+            continue
         key = ("nmos" if "nmos" in d["model"] else "pmos", d["w"], d["l"], int(d.get("ng", 1)))
         if int(d.get("m", 1)) != 1:
             raise ValueError(f"{d['name']}: drawn for m = 1")
@@ -283,6 +299,8 @@ def draw_ota(root, out_dir, make_pcells, write):
     a0 = by[plan["pair_rows"][0][0]]
     items.append(("hamic_ota_dummy", "pmos", {"w": um(a0["w"] / a0["ng"] * DUMMY_FINGERS),
                                               "l": um(a0["l"]), "ng": DUMMY_FINGERS}))
+    cc0 = by[plan["cc"][0]]
+    items.append(("hamic_ota_cc", "cmim", {"w": um(cc0["w"]), "l": um(cc0["l"])}))
     items += [("hamic_ota_ntap", "ntap1", {"w": "1u", "l": "0.78u"}),
               ("hamic_ota_ptap", "ptap1", {"w": "0.78u", "l": "0.78u"})]
     pc = make_pcells(items)
@@ -499,6 +517,48 @@ def draw_ota(root, out_dir, make_pcells, write):
     # the tail's gate: vbp, a trunk up to a port
     gx = tail.x + 3.0
     go("vbp", gx, [tail.term["g"]])
+    # ---- Cc: two cap_cmim units above the vdd rail, bottom plates (Metal5) on t, top plates
+    # (TopMetal1) on d1; the OTA's own wiring stays on Metal1 to Metal4, so t rises on Metal5 and d1
+    # on TopMetal1, each from a Via4 on one of its Metal4 trunks, to a bar under the units ----
+    ccu = pc["hamic_ota_cc"]
+    ext = {}
+    for layer in (METAL5, TOPMETAL1):
+        bb = [q.bounding_box() for q in ccu.polygons if (q.layer, q.datatype) == layer]
+        ext[layer] = (min(b[0][0] for b in bb), min(b[0][1] for b in bb),
+                      max(b[1][0] for b in bb), max(b[1][1] for b in bb))
+    m5, tm = ext[METAL5], ext[TOPMETAL1]
+    # t: the trunk left of the pair's first column, between the upper row's band and the tie rail
+    t_x = slot_x[1] - gap / 2
+    t_y = (rows[1][0].term["row"][1][3] + rail_t1[1][1]) / 2
+    cut(top, VIA4, t_x, t_y)
+    # d1: the first mirror device's d1 trunk, between the d1 and vbpc straps
+    d1_x = mir_x[0]
+    d1_y = y_d1 + TRACK / 2
+    cut(top, VIA4, d1_x, d1_y)
+    rect(top, METAL5, d1_x - CC_PAD / 2, d1_y - 0.3, d1_x + CC_PAD / 2, d1_y + 0.6 + CC_PAD)
+    cut_array(top, "topvia1", d1_x - CC_PAD / 2, d1_y + 0.6, d1_x + CC_PAD / 2, d1_y + 0.6 + CC_PAD)
+    if abs(t_x - d1_x) < CC_PAD / 2 + CC_WIRE / 2 + 0.5:
+        raise ValueError("hamic_ota: the t and d1 risers to Cc are too close")
+    y0 = well_v[3] + 2.0                                # the bars above the vdd n-well
+    bar_t = (y0, y0 + CC_WIRE)
+    bar_d = (y0 + CC_WIRE + 2.0, y0 + 2 * CC_WIRE + 2.0)
+    u_y = bar_d[1] + 2.0 - m5[1]                        # units' origin: plates 2 um above the d1 bar
+    u_w = m5[2] - m5[0]
+    ux0 = snap((X0 + X1) / 2 - (2 * u_w + CC_GAP) / 2 - m5[0])
+    u_x = [ux0, snap(ux0 + u_w + CC_GAP)]
+    for ux in u_x:
+        top.add(gdstk.Reference(ccu, (ux, snap(u_y))))
+    rect(top, METAL5, t_x - CC_WIRE / 2, t_y - 0.3, t_x + CC_WIRE / 2, bar_t[1])
+    rect(top, TOPMETAL1, d1_x - CC_WIRE / 2, d1_y + 0.6, d1_x + CC_WIRE / 2, bar_d[1])
+    tabs_t = [ux + m5[0] + u_w / 4 for ux in u_x]
+    tabs_d = [ux + m5[0] + 3 * u_w / 4 for ux in u_x]
+    rect(top, METAL5, min([t_x] + tabs_t) - CC_WIRE / 2, bar_t[0], max([t_x] + tabs_t) + CC_WIRE / 2,
+         bar_t[1])
+    rect(top, TOPMETAL1, min([d1_x] + tabs_d) - CC_WIRE / 2, bar_d[0],
+         max([d1_x] + tabs_d) + CC_WIRE / 2, bar_d[1])
+    for ux, xt, xd in zip(u_x, tabs_t, tabs_d):
+        rect(top, METAL5, xt - CC_WIRE / 2, bar_t[0], xt + CC_WIRE / 2, u_y + m5[1] + 0.01)
+        rect(top, TOPMETAL1, xd - CC_WIRE / 2, bar_d[0], xd + CC_WIRE / 2, u_y + tm[1] + 0.01)
     # ---- ports ----
     h = 0.25
     pin(top, METAL3, "inn", 0.0, y_inn - h, 0.5, y_inn + h)
