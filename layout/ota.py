@@ -17,10 +17,11 @@ Floor plan, bottom to top (x to the right):
   channel with the d1 and vbpc straps
   vdd row in the vdd n-well: P4, tail, load mirror P1B P2B P2A P1A (its halves interdigitated), P3
   channel with the q1, q2, p1, p2 straps; vdd rail (ntap1 ties)
-  Cc (common-mode feedforward, t to d1): two cap_cmim units of hamic_caps' size side by side above
-  the vdd n-well, with a Metal5 bar (t, the bottom plates) and a TopMetal1 bar (d1, the top plates)
-  under them; t rises on Metal5 from a Via4 on the pair's first t trunk, d1 on TopMetal1 from a Via4
-  and a TopVia1 on the first mirror device's d1 trunk (the rest of the cell uses Metal1 to Metal4)
+  Cc (common-mode feedforward, t to f1): two cap_cmim units of hamic_caps' size side by side above
+  the vdd n-well, with a Metal5 bar (t, the bottom plates) and a TopMetal1 bar (f1, the top plates)
+  under them; t rises on Metal5 from a Via4 on the pair's first t trunk, f1 on TopMetal1 from a Via4
+  and a TopVia1 on the drain trunk of the upper pair row's first device (the rest of the cell uses
+  Metal1 to Metal4)
 
 Every multi-finger device is wired the same way (its own 'terminals'):
 - its gates joined by a poly bar under the Activ, contacted at each finger, with a Metal1 bus over it;
@@ -63,8 +64,8 @@ DUMMY_FINGERS = 2         # fingers of each end dummy of the pair's rows (design
 WELL_GAP = 4.0            # n-well of the pair (t) to the vdd n-well (NW.b1 1.8, NBL.d 2.2)
 SPACE = {METAL2: 0.21, METAL3: 0.21, METAL4: 0.21}     # M2.b, M3.b, M4.b
 EXT = 2.0                 # a single-finger device's bands reach this far beyond its strips
-CC_WIRE = 2.0             # Metal5 (t) and TopMetal1 (d1) wires to Cc (TopMetal1 at least 1.64, TM1.a)
-CC_PAD = 1.8              # Metal5 pad of d1's TopVia1 (0.42 cut enclosed 0.10 and 0.42, TV1.c, TV1.d)
+CC_WIRE = 2.0             # Metal5 (t) and TopMetal1 (f1) wires to Cc (TopMetal1 at least 1.64, TM1.a)
+CC_PAD = 1.8              # Metal5 pad of f1's TopVia1 (0.42 cut enclosed 0.10 and 0.42, TV1.c, TV1.d)
 CC_GAP = 3.0              # between Cc's two units' bottom plates
 
 
@@ -213,9 +214,9 @@ def ota_plan(devices):
     f1), the vdd row's mirror order (P1B P2B P2A P1A), the tail, the cascodes."""
     by = {d["name"]: d for d in devices}
     caps = [d for d in devices if d["model"] == "cap_cmim"]
-    if len(caps) != 2 or any(d["nets"] != ["d1", "t"] for d in caps) \
+    if len(caps) != 2 or any(d["nets"] != ["f1", "t"] for d in caps) \
             or len({(d["w"], d["l"]) for d in caps}) != 1:
-        raise ValueError("hamic_ota: Cc is drawn as two equal cap_cmim units, top plate d1, bottom t")
+        raise ValueError("hamic_ota: Cc is drawn as two equal cap_cmim units, top plate f1, bottom t")
     devices = [d for d in devices if d["model"] != "cap_cmim"]
 
     def nets(d):
@@ -518,7 +519,7 @@ def draw_ota(root, out_dir, make_pcells, write):
     gx = tail.x + 3.0
     go("vbp", gx, [tail.term["g"]])
     # ---- Cc: two cap_cmim units above the vdd rail, bottom plates (Metal5) on t, top plates
-    # (TopMetal1) on d1; the OTA's own wiring stays on Metal1 to Metal4, so t rises on Metal5 and d1
+    # (TopMetal1) on f1; the OTA's own wiring stays on Metal1 to Metal4, so t rises on Metal5 and f1
     # on TopMetal1, each from a Via4 on one of its Metal4 trunks, to a bar under the units ----
     ccu = pc["hamic_ota_cc"]
     ext = {}
@@ -531,34 +532,37 @@ def draw_ota(root, out_dir, make_pcells, write):
     t_x = slot_x[1] - gap / 2
     t_y = (rows[1][0].term["row"][1][3] + rail_t1[1][1]) / 2
     cut(top, VIA4, t_x, t_y)
-    # d1: the first mirror device's d1 trunk, between the d1 and vbpc straps
-    d1_x = mir_x[0]
-    d1_y = y_d1 + TRACK / 2
-    cut(top, VIA4, d1_x, d1_y)
-    rect(top, METAL5, d1_x - CC_PAD / 2, d1_y - 0.3, d1_x + CC_PAD / 2, d1_y + 0.6 + CC_PAD)
-    cut_array(top, "topvia1", d1_x - CC_PAD / 2, d1_y + 0.6, d1_x + CC_PAD / 2, d1_y + 0.6 + CC_PAD)
-    if abs(t_x - d1_x) < CC_PAD / 2 + CC_WIRE / 2 + 0.5:
-        raise ValueError("hamic_ota: the t and d1 risers to Cc are too close")
+    # f1: the upper pair row's first device (inp, drain f1), its drain trunk under its Metal2 band
+    f1_dev = rows[1][1]
+    if f1_dev.nets["m2"] != "f1":
+        raise ValueError("hamic_ota: the upper row's first pair device does not drain into f1")
+    f1_x = f1_dev.x + 20.6 + 4.0
+    f1_y = (f1_dev.term["m2"][1][1] + f1_dev.term["m2"][1][3]) / 2 - 1.2 - CC_PAD
+    cut(top, VIA4, f1_x, f1_y)
+    rect(top, METAL5, f1_x - CC_PAD / 2, f1_y - 0.3, f1_x + CC_PAD / 2, f1_y + 0.6 + CC_PAD)
+    cut_array(top, "topvia1", f1_x - CC_PAD / 2, f1_y + 0.6, f1_x + CC_PAD / 2, f1_y + 0.6 + CC_PAD)
+    if abs(t_x - f1_x) < CC_PAD / 2 + CC_WIRE / 2 + 0.5:
+        raise ValueError("hamic_ota: the t and f1 risers to Cc are too close")
     y0 = well_v[3] + 2.0                                # the bars above the vdd n-well
     bar_t = (y0, y0 + CC_WIRE)
-    bar_d = (y0 + CC_WIRE + 2.0, y0 + 2 * CC_WIRE + 2.0)
-    u_y = bar_d[1] + 2.0 - m5[1]                        # units' origin: plates 2 um above the d1 bar
+    bar_f = (y0 + CC_WIRE + 2.0, y0 + 2 * CC_WIRE + 2.0)
+    u_y = bar_f[1] + 2.0 - m5[1]                        # units' origin: plates 2 um above the f1 bar
     u_w = m5[2] - m5[0]
     ux0 = snap((X0 + X1) / 2 - (2 * u_w + CC_GAP) / 2 - m5[0])
     u_x = [ux0, snap(ux0 + u_w + CC_GAP)]
     for ux in u_x:
         top.add(gdstk.Reference(ccu, (ux, snap(u_y))))
     rect(top, METAL5, t_x - CC_WIRE / 2, t_y - 0.3, t_x + CC_WIRE / 2, bar_t[1])
-    rect(top, TOPMETAL1, d1_x - CC_WIRE / 2, d1_y + 0.6, d1_x + CC_WIRE / 2, bar_d[1])
+    rect(top, TOPMETAL1, f1_x - CC_WIRE / 2, f1_y + 0.6, f1_x + CC_WIRE / 2, bar_f[1])
     tabs_t = [ux + m5[0] + u_w / 4 for ux in u_x]
-    tabs_d = [ux + m5[0] + 3 * u_w / 4 for ux in u_x]
+    tabs_f = [ux + m5[0] + 3 * u_w / 4 for ux in u_x]
     rect(top, METAL5, min([t_x] + tabs_t) - CC_WIRE / 2, bar_t[0], max([t_x] + tabs_t) + CC_WIRE / 2,
          bar_t[1])
-    rect(top, TOPMETAL1, min([d1_x] + tabs_d) - CC_WIRE / 2, bar_d[0],
-         max([d1_x] + tabs_d) + CC_WIRE / 2, bar_d[1])
-    for ux, xt, xd in zip(u_x, tabs_t, tabs_d):
+    rect(top, TOPMETAL1, min([f1_x] + tabs_f) - CC_WIRE / 2, bar_f[0],
+         max([f1_x] + tabs_f) + CC_WIRE / 2, bar_f[1])
+    for ux, xt, xd in zip(u_x, tabs_t, tabs_f):
         rect(top, METAL5, xt - CC_WIRE / 2, bar_t[0], xt + CC_WIRE / 2, u_y + m5[1] + 0.01)
-        rect(top, TOPMETAL1, xd - CC_WIRE / 2, bar_d[0], xd + CC_WIRE / 2, u_y + tm[1] + 0.01)
+        rect(top, TOPMETAL1, xd - CC_WIRE / 2, bar_f[0], xd + CC_WIRE / 2, u_y + tm[1] + 0.01)
     # ---- ports ----
     h = 0.25
     pin(top, METAL3, "inn", 0.0, y_inn - h, 0.5, y_inn + h)

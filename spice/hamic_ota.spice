@@ -19,14 +19,16 @@
 * Noise reasoning after "A 16-Channel CMOS Reconfigurable Recording Unit ..." section 2.3.1: pair in
 * weak inversion, current sources in strong inversion, noise gain (Cs+Cf+Cin)/Cs; sizes are new.
 * Supply: tail 8 uA + 2 x 1.5 uA = 11 uA (10.8 uA simulated at tt).
-* - Common-mode feedforward Cc, t to d1 (design review R22). In the channel a common mode on both
+* - Common-mode feedforward Cc, t to f1 (design review R22). In the channel a common mode on both
 *   inputs moves x and y together (0.95 of it), and Cf, from x to out, draws jw Cf x from out, while
 *   y's Cf goes to vref: the OTA must sink that current, with x - y = jw Cf x / gm (5.3e-4 of the
 *   common mode at 1 kHz, 61.5 dB of CMRR at tt, rising 20 dB a decade). The tail node t follows the
 *   inputs' common mode (0.946 of it) and stays still for a differential signal; Cc from t into the
-*   mirror's input d1 takes jw Cc t out of the mirror's branch, which the mirror repeats at out
-*   against the current through Cf. Cc = Cf: two of hamic_caps' own 5 pF cap_cmim units, so that the
-*   two track over the MIM's corners; bottom plate (its parasitic) on the low-impedance t.
+*   mirror branch's folding node f1 takes jw Cc t out of that branch's cascode, and the mirror repeats
+*   it at out against the current through Cf. Cc = Cf: two of hamic_caps' own 5 pF cap_cmim units, so
+*   that the two track over the MIM's corners; bottom plate (its parasitic) on the low-impedance t.
+*   f1 and not the mirror's input d1: d1 follows vdd, and Cc from t to d1 took jw Cc vdd into the
+*   mirror (PSRR at 1 kHz 74.7 -> 63.1 dB at ss_cold); f1 sits below vbnc, away from vdd.
 .subckt hamic_ota inp inn out vdd vss vbp vbn vbnc vbpc
 * tail: pmos_tt L=1 gm/ID=25: ID/W=7.6e-8 A/um, VDSsat=0.11 V -> 105 um; 120 um = 32 x 3.75 um fingers (1:32 of the bias diode)
 XMT t vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=32
@@ -64,7 +66,7 @@ XMP1A p1 d1 q1 vdd sg13_lv_pmos w=23u l=10u ng=4
 XMP1B q1 d1 vdd vdd sg13_lv_pmos w=23u l=10u ng=4
 XMP2A p2 d1 q2 vdd sg13_lv_pmos w=23u l=10u ng=4
 XMP2B q2 d1 vdd vdd sg13_lv_pmos w=23u l=10u ng=4
-* common-mode feedforward, t to d1 (top plate, PLUS, on d1): 2 x 5.000 pF at cap_typ, hamic_caps' unit
-XCC1 d1 t cap_cmim w=57.68u l=57.68u
-XCC2 d1 t cap_cmim w=57.68u l=57.68u
+* common-mode feedforward, t to f1 (top plate, PLUS, on f1): 2 x 5.000 pF at cap_typ, hamic_caps' unit
+XCC1 f1 t cap_cmim w=57.68u l=57.68u
+XCC2 f1 t cap_cmim w=57.68u l=57.68u
 .ends hamic_ota

@@ -108,8 +108,15 @@ def test_ota_pair_is_common_centroid_in_both_directions():
 def test_ota_plan_places_every_device_once():
     devices, plan = ota_plan()
     placed = sum(plan["pair_rows"], []) + plan["sink_rows"] + plan["mirror"] + [plan["tail"]] \
-        + list(plan["casn"].values()) + list(plan["casp"].values())
+        + list(plan["casn"].values()) + list(plan["casp"].values()) + plan["cc"]
     assert sorted(placed) == sorted(d["name"] for d in devices)
+
+
+def test_ota_cc_is_two_equal_units_from_t_to_f1():
+    devices, plan = ota_plan()
+    cc = [d for d in devices if d["name"] in plan["cc"]]
+    assert len(cc) == 2 and all(d["model"] == "cap_cmim" and d["nets"] == ["f1", "t"] for d in cc)
+    assert cc[0]["w"] == cc[1]["w"] and cc[0]["l"] == cc[1]["l"]
 
 
 def test_ota_mirror_halves_interdigitated():
