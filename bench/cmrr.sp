@@ -4,7 +4,8 @@ HAMIC cmrr: common-mode rejection, MEA mode, one source on the mea and ref pins 
 * on cm through the 0 V meter Vr, mea on cm through Vd. Two AC runs on one operating point:
 * - cmrr_dm.dat: Vd AC 1 (mea alone moves): the differential gain from the pins, as the ac bench reads it;
 * - cmrr_cm.dat: Vcm AC 1 (both pins move together): the channel's common-mode gain.
-* Each writes v(col) and the currents into the two pins. measure/cmrr.py prints cmrr_50hz_db and
+* Each writes v(col) and the currents into the two pins; the common-mode run also writes inn and inp,
+* the capacitors' side of the input switches (S_MEA, S_REF), whose difference is the switches' share. measure/cmrr.py prints cmrr_50hz_db and
 * cmrr_1khz_db (differential gain over common-mode gain), only if the operating point was found without
 * ngspice's transient fallback.
 * The bath's common mode reaches the pins through the fixtures' electrodes (1 nF MEA, 100 nF reference),
@@ -37,6 +38,6 @@ wrdata cmrr_dm.dat v(col) i(Vd) i(Vr)
 alter Vd acmag = 0
 alter Vcm acmag = 1
 ac dec 20 10 100k
-wrdata cmrr_cm.dat v(col) i(Vd) i(Vr) i(Vzm) i(Vzr)
+wrdata cmrr_cm.dat v(col) i(Vd) i(Vr) i(Vzm) i(Vzr) v(xdut.xafe.xch.inn) v(xdut.xafe.xch.inp)
 .endc
 .end

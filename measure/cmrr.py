@@ -17,7 +17,8 @@ with the pins and the bath at 1 V, the pins solve
 and col = H_m v_m + H_r v_r; cmrr_el is the differential gain over |col|.
 
 The cmrr bench also prints the common-mode error's terms (terms() below), with no row: cmrr_e_pct,
-cmrr_dfhp_hz and cmrr_w1k_pct, so that a run over mismatch shows which one limits each figure.
+cmrr_dfhp_hz and cmrr_w1k_pct, and of the last the input switches' share, cmrr_sw1k_pct (21 |inn - inp|
+at 1 kHz), so that a run over mismatch shows which one limits each figure.
 
 Figures are printed only if the run's log shows the operating point found without ngspice's transient
 fallback (measure/dc.py); otherwise the post prints none and fails.
@@ -34,6 +35,8 @@ COL = "v(col)"
 # current meters of bench/cmrr.sp (ngspice's i(V) flows from the + node through the source; each
 # pin's meter has its + node on the pin, so the current into the pin is -i(V))
 PIN_M, PIN_R, EL_M, EL_R = "i(vd)", "i(vr)", "i(vzm)", "i(vzr)"
+# the input switches' far side (hamic_afe's nets inn and inp)
+INN, INP = "v(xdut.xafe.xch.inn)", "v(xdut.xafe.xch.inp)"
 
 
 def _checked(f, *responses):
@@ -116,6 +119,11 @@ def cmrr_figures(dm, cm):
         out[f"cmrr_el_{tag}_db"] = ratio_db_at(f, dm[COL], el, at)
     e, d_fhp, w_1k = terms(f, dm[COL], cm[COL])
     out.update({"cmrr_e_pct": 100 * e, "cmrr_dfhp_hz": d_fhp, "cmrr_w1k_pct": 100 * w_1k})
+    # the input switches' share of the rising term: their R C difference puts inn - inp between the
+    # capacitors, which the channel amplifies as a differential input (21 (inn - inp) in these units)
+    f, (sw,) = _checked(f, cm[INN] - cm[INP])
+    out["cmrr_sw1k_pct"] = 100 * 21 * float(np.interp(np.log10(1e3), np.log10(f), np.abs(sw)))
+    return out
     return out
 
 

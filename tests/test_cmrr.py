@@ -58,14 +58,17 @@ def test_post_prints_cmrr_and_the_electrodes_figure(tmp_path, capsys, monkeypatc
     # ngspice's i(V) of a pin's meter is minus the current into the pin
     write(tmp_path / "cmrr_dm.dat", ["v(col)", "i(vd)", "i(vr)"],
           [a * np.ones_like(W), -W * c_pin, 0 * W])
-    write(tmp_path / "cmrr_cm.dat", ["v(col)", "i(vd)", "i(vr)", "i(vzm)", "i(vzr)"],
-          [g_cm, -W * c_pin, -W * c_pin, W * c_em, W * c_er])
+    sw = 1e-5 * F / 1e3                     # inn - inp: 0.021 % in the terms' units at 1 kHz
+    write(tmp_path / "cmrr_cm.dat", ["v(col)", "i(vd)", "i(vr)", "i(vzm)", "i(vzr)",
+                                     "v(xdut.xafe.xch.inn)", "v(xdut.xafe.xch.inp)"],
+          [g_cm, -W * c_pin, -W * c_pin, W * c_em, W * c_er, 1 + 1j * sw, np.ones_like(W)])
     assert cmrr.main(["cmrr"]) == 0
     values = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
     assert values["cmrr_1khz_db"] == pytest.approx(80, abs=1e-3)
     assert values["cmrr_50hz_db"] == pytest.approx(80 + 20 * np.log10(20), abs=1e-3)
     conv = abs(c_em / (c_em + c_pin) - c_er / (c_er + c_pin))
     assert values["cmrr_el_50hz_db"] == pytest.approx(-20 * np.log10(conv), abs=0.05)
+    assert values["cmrr_sw1k_pct"] == pytest.approx(100 * 21 * 1e-5, rel=1e-6)
 
 
 def test_post_prints_psrr(tmp_path, capsys, monkeypatch):
