@@ -491,7 +491,7 @@ def generate(corner, folder, schematic):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", action="append", choices=list(sweep.CORNERS),
-                    help="corner (repeatable); default all three")
+                    help="corner (repeatable); default all five")
     ap.add_argument("--rundir", help="folder for decks and logs (kept); default a temporary one")
     ap.add_argument("--schematic", action="store_true",
                     help="every leaf from its schematic (default: the drawn leaves' extractions)")
