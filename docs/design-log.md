@@ -807,3 +807,50 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     on a copy of the run's deck: 6,707 Newton iterations in the dynamic gmin stepping over some 970 PSP
     instances, the extracted OTA's fingers each one), so shorter transients save little more. `make
     drawn` now runs the nine leaves' configurations side by side (69 s on 8 cores).
+81. **The output cascode's room at slow and hot (R19).** At dfdbaf8 `signoff sim signoff/hamic.toml op
+    --corner ss_hot --samples 0` printed margin_casc_out_mv 5.6 (1.4 at 1.32 V). Cause: the vbnc
+    replica's triode part, two 0.23 um devices, dropped about 0.7 mV/K more with temperature and 20 mV
+    more at ss than at ff, while the folding nodes' best level is nearly fixed (about 0.29 V: the output
+    floor is the fixed vref). Fix (00be771): the triode part rebuilt of ten 1.375 um / 9.45 um segments
+    of the sinks' own finger, which follow the sinks' VDSsat within 7 mV from ss to ff; branch 3's
+    cascode at the OTA cascode's density (1.733 um / 10 um), so the tail copies the sinks' current at
+    their own VDS. On the merged channel (5882cb8, `signoff sim signoff/hamic.toml op --corner C
+    --samples 0` with the range rows, run folders build/signoff/i1): output cascode 44 to 144 mV, sinks
+    32 to 49 mV over the 30 range points that converged. Not kept: a wider cascode replica (moved the
+    level, not its slope); branch 3's cascode at half density (cured the fallback at ss, 1.32 V, 70 C
+    and made four fast range points fall back); a 7 Ohm rsil in place of the vbn filter resistor XRB.
+    Left open: at ss, 1.32 V, 70 C the op and ac decks fall back (R21), and XRB (vbn's only DC path)
+    let one mismatch deck at tt converge to a false point with vbn far below vss; the op rows show
+    such a sample as a failed value (out 457 mV from vref), not as a pass.
+82. **CMRR and PSRR (R22).** bench/cmrr.sp drives mea and ref from one source with equal pads (a
+    differential and a common-mode run on one operating point), bench/psrr.sp puts the AC on vdd;
+    measure/cmrr.py prints the ratios and the terms of the common-mode error. At b297be1 (`signoff sim
+    signoff/hamic.toml cmrr psrr --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`): CMRR at 1 kHz
+    61.5 / 59.1 / 59.7 / 64.2 / 62.5 dB. Cause: not the tail's n-wells (the extraction has none on t) but
+    Cf: under a common mode x and y follow the input, the y side's Cf goes to vref and the x side's to
+    out, so the OTA must sink jw Cf x, which needs x - y = jw Cf x / gm (5.3e-4 at 1 kHz at tt). Fix:
+    Cc, two 5 pF cap_cmim units (as Cf, tracking its MIM corner) from t into the mirror branch, which
+    draws the same current there; on d1 it cost PSRR at 1 kHz (63.1 dB at ss_cold, d1 follows vdd), on
+    the folding node f1 (6a0d52b) PSRR came back to 74.4 dB. After: CMRR at 1 kHz 71.2 / 65.7 / 67.0 /
+    75.8 / 74.5 dB, PSRR 71.9 dB or more at both frequencies. What is left: at 1 kHz the input switches
+    (S_MEA, a T-switch, has twice S_REF's Ron: cmrr_sw1k_pct 0.570 of the 0.582 % term at tt); 20
+    samples at ss_cold read 62.2 to 71.9 dB (`signoff sim signoff/hamic.toml cmrr --corner ss_cold
+    --samples 20`). At 50 Hz the two pseudo-resistors' mismatch d: d f_hp reached 1.61 Hz at ss_cold and
+    2.46 Hz at ff_cold (56.4 and 52.7 dB). Equal switches (S_REF as a T-switch) double the gate current
+    into ref, which the hold row (item 78) cannot afford; a capacitance on inp that equals the two
+    sides' Ron x C products, or a switch pair of equal structure with less gate current, is the next
+    step. The electrodes' own conversion (1 nF against 100 nF) reads about 40 dB (cmrr_el_50hz_db), not
+    the plan's 16 dB: under a common mode each pin sees only some 12 pF.
+83. **A pseudo-resistor retuned for slow-hot and fast-cold (R18, R20), not kept.** Branch h_pr (64576f3):
+    half 3's follower of 7.5 um / 0.15 um units holds its If flat over temperature at ss (35.5 pA at 0 C
+    and 70 C, against 28 and 50 pA), halves 1 and 2 at 0.6 um. On the bias of dfdbaf8: f_hp at ss_hot
+    7.21 Hz nominal and 5.90 to 8.06 Hz over 20 samples, x at ff_cold 80.2 mV; but the op and ac decks
+    at ff_hot fell back on the drawn cell, and pr_r at ff_hot read 1.75 GOhm. The pr bench there takes
+    its test current from the OTA's own gate current at the cell's node (02f6de3) instead of a table by
+    temperature. Merged with the bias of item 81 (`signoff sim signoff/hamic.toml noise ac loop op
+    --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, run folders build/signoff/i2 on a merge not
+    kept), eleven of the 60 op and ac range decks fell back and one converged to a false point (gain
+    -74.8 dB at tt, 35 C, 1.08 V); without it (build/signoff/i1, the same command on 5882cb8) only ss,
+    70 C, 1.32 V fell back. The retune stays recorded in main's history (1b38952), not in its files.
+    The channel's operating point is the open cause behind R18, R20 and R21 alike: each of the three
+    changes moved which range points converge.
