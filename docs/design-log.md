@@ -816,7 +816,7 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     cascode at the OTA cascode's density (1.733 um / 10 um), so the tail copies the sinks' current at
     their own VDS. On the merged channel (5882cb8, `signoff sim signoff/hamic.toml op --corner C
     --samples 0` with the range rows, run folders build/signoff/i1): output cascode 44 to 144 mV, sinks
-    32 to 49 mV over the 30 range points that converged. Not kept: a wider cascode replica (moved the
+    32 to 47 mV over the 28 of 30 range points that converged. Not kept: a wider cascode replica (moved the
     level, not its slope); branch 3's cascode at half density (cured the fallback at ss, 1.32 V, 70 C
     and made four fast range points fall back); a 7 Ohm rsil in place of the vbn filter resistor XRB.
     Left open: at ss, 1.32 V, 70 C the op and ac decks fall back (R21), and XRB (vbn's only DC path)
