@@ -19,7 +19,7 @@ and stimulus without electrodes.
   |              |      |    +-- Cf, hamic_pr and S_RY to vref
  iout      hamic_rtest  inp --[S_REF]--o ref
   |        100k to vss  inp --[S_TREF]-- vss
- hamic_dac <-- t1..t15 (thermometer)       hamic_bias <-- iref: biases the OTA and the DAC units
+ hamic_dac <-- t1..t15 (thermometer)       hamic_bias <-- iref: biases the OTA, the DAC, the PR followers
  S_HN, S_HW, S_HP (en_hld): inn to ref and we, inp to ref, in IDLE and every dead time
 ```
 
@@ -173,7 +173,7 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
   noise_density.png, step.png, dac.png, modes.png) and `docs/datasheet.md` (`measure/datasheet.py`) from
   the run folders of `RUN` (default `build/signoff/hamic/spec`, the whole run's) and the schematic run of
   `make datasheet-schematic`; neither simulates. `make datasheet-runs` runs the benches they read at the
-  three corners, without mismatch, for use as `RUN=build/signoff/hamic.datasheet/spec`.
+  five corners, without mismatch, for use as `RUN=build/signoff/hamic.datasheet/spec`.
 
 ## Where the design departs from the plan or the specification's wording
 
@@ -189,16 +189,19 @@ command (it runs the kit's KLayout DRC, Magic and Netgen). Its last line is the 
 - hamic_afe has an eighth enable, en_hld, for the hold switches of the second design review (R11):
   S_HN and S_HP hold inn and inp at ref, and S_HW holds inn at we as well, so that a cell's seal, not
   the reference electrode's 1 GOhm, sets the level that inn meets at the CC make (design log, item 76).
+- The OTA carries Cc, two 5 pF MIM units from its tail node to the folding node f1: under a common mode
+  it draws from the mirror branch the current that Cf draws from out (design review R22; design log,
+  item 82).
 
 ## Contents
 
 | path | what |
 |---|---|
 | `spice/` | one block a file: hamic_ota, hamic_pr, hamic_caps, hamic_tg, hamic_tg_lk, hamic_tgt and hamic_tgt_lk (T-switches), hamic_tgs, hamic_tgk (switch with keeper), hamic_bias, hamic_dac, hamic_rtest; hamic_afe (the channel) |
-| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, pr, cosim (the sequencer's RTL through d_cosim, with its wrapper hamic_seq_cosim.v); the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
+| `bench/` | plain ngspice decks: noise, ac, loop, step, power, inl, leak, modes, electrode, hold (the break after a long recording), cmrr, psrr, pr, cosim (the sequencer's RTL through d_cosim, with its wrapper hamic_seq_cosim.v); the drawn leaves' own benches (caps, ron_*, ota_dc); fixtures.sp (electrodes, cell, pads, references) |
 | `measure/` | Python that reduces the benches' waveforms (steps, corners, INL, loop gain, modes, noise split, electrode), the op bench (op_bench.py), the power split by block (power_split.py), the model bench (model_bench.py), the operating-point guard (dc.py), the results table, the datasheet's curves and generator (plots.py, datasheet.py; runs.py reads the runs) |
-| `layout/` | the gdstk script of the drawn leaves and its helpers (PCells, netlist sizes, KLayout LVS, plots) |
-| `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos at the three corners (tables committed with their generator); switch_sweep.py, the switches' device figures |
+| `layout/` | the gdstk script of the drawn leaves (hamic_layout.py, with ota.py, pr.py, switches.py and tg.py) and its helpers (kit.py: PCells and GDS; netlist sizes, KLayout LVS, plots) |
+| `gmid/` | gm/ID sweeps of sg13_lv nmos and pmos (tables of the first three corners committed with their generator; sweep.py holds all five corners' model sections, which model/params.py reads); switch_sweep.py, the switches' device figures |
 | `model/` | the channel's Verilog-A model (hamic.va), its parameter generator (params.py) and one parameter table a corner |
 | `rtl/`, `tb/` | the sequencer (SystemVerilog) and its Verilator cycle bench |
 | `flow/` | the sequencer's OpenROAD flow on sg13g2_stdcell: config.mk, constraint.sdc, tracks, global routing, the kit's LVS (lvs.py) |

@@ -41,3 +41,19 @@ Figures of R18 to R25 name their own run.
 | R15 | pseudo-resistor devices longer than the models' range | spice/hamic_pr.spice: every device at most 10 um | 10 um at most | met (item 40) |
 | R16 | f_hp and the pseudo-resistor's limit have no mismatch margin | f_hp_mismatch over 20 samples at each corner; pr bench prints each half's load I/If | f_hp 6.84 / 6.03 / 5.60 Hz nominal at tt / ss_cold / ff_hot; 2.8 to 7.8 Hz over the 60 samples; loads at most 0.63 (pr bench, `signoff run signoff/hamic_pr.toml`) | met (items 40, 75) |
 | R17 | the OTA's output floor at ss_cold | op_sink_margin over 20 samples at each corner | 22.7 mV at least over the 60 samples (at ff_hot) | met (item 25) |
+
+## Third review: the range between the corners (R18 to R25)
+
+Figures from the whole run `signoff run signoff/hamic.toml` at 43c0ace (five corners, the range rows
+at vdd 1.08 and 1.32 V and 0, 35 and 70 C at each corner's process), unless a run is named.
+
+| # | finding | run or row that shows it | figure now | state |
+|---|---|---|---|---|
+| R18 | f_hp fails at slow and hot | rows f_hp and f_hp_mismatch at ss_hot, f_hp_range | f_hp at ss_hot 12.70 Hz nominal (10.40 and 10.21 Hz at ss, 35 C; 10.40 Hz at ss, 70 C, 1.08 V with the MIM's largest capacitance); over 20 samples at ss_hot up to 12.85 Hz; the other corners 3.0 to 7.2 Hz | open (signoff/pending); a retune of hamic_pr that met it made the operating point fall back elsewhere and was not kept (design log, item 83) |
+| R19 | the output cascode's room vanishes at slow and hot | op_sink_margin over 20 samples at each corner, op_sink_margin_range | output cascode 5.6 mV at dfdbaf8, now 44 to 144 mV over the 28 range points that converged; least sink margin over 20 samples 22.8 / 23.1 / 26.8 / 22.2 mV at tt / ss_cold / ss_hot / ff_hot; at ff_cold three samples go negative (to -38.1 mV) where x and out leave their room (R20) and two have no operating point | fixed at the cause (vbnc's replica of the sinks' own segments, design log, item 81); the range row waits on R21's point |
+| R20 | x leaves its room at fast and cold | op_x over 20 samples at ff_cold, op_x_range | x at ff_cold nominal 96.5 mV at 1.32 V, 0 C (was 101.6); over 20 samples at ff_cold up to 125.0 mV, out up to 167.7 mV | open (signoff/pending): the pseudo-resistor's cold limit; the retune that met it nominal was not kept (design log, item 83) |
+| R21 | an operating point not found inside the range | op and ac at every range point; measure/op_bench.py and measure/dc.py print nothing for a fallback | the op and ac decks fall back at ss, 1.32 V, 70 C (both ss corners' range points), and two of 20 op samples at ff_cold; every other range point and sample converged | open: the point moved (ss, 1.32 V, 70 C now; ff, 1.08 V, 70 C converges), design log items 79, 81, 83 |
+| R22 | CMRR not designed | cmrr and psrr benches: rows cmrr_50hz, cmrr_1khz (20 samples at each corner), psrr_50hz, psrr_1khz | CMRR at 1 kHz before / after the OTA's Cc 61.5 / 71.2 dB at tt (`signoff sim signoff/hamic.toml cmrr --corner tt --samples 0` at b297be1 and 6a0d52b); the rows' figures in the README's table | the OTA's term fixed (Cc, design log item 82); the input switches' Ron (1 kHz) and the pseudo-resistors' d (50 Hz) left, in signoff/pending |
+| R23 | ref after a long recording is estimated, not simulated | hold bench, row hold_we_step | we_step 4.90 / 7.54 / 1.56 / 9.75 / 5.04 mV at tt / ss_cold / ss_hot / ff_cold / ff_hot (at most 5); 24.5 mV at ff_hot on the 0.3 um input switches (design log, item 78) | simulated; open (signoff/pending): the fix needs a hold enable of its own for S_HW (design log, item 78) |
+| R24 | five corners cost 5/3 of the run | the whole run's time; step bench 5.1 ms; `make drawn` side by side | the step bench 75 s a run against 89 s; the whole run's time in the README | open: the operating point is most of every run (design log, item 80) |
+| R25 | added corners that the rows never reach | every corners list at five, every leaf configuration at five, model/params_CORNER.txt at five, the range rows | report.json lists every row at the five corners and each range point | met |
