@@ -854,3 +854,15 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     70 C, 1.32 V fell back. The retune stays recorded in main's history (1b38952), not in its files.
     The channel's operating point is the open cause behind R18, R20 and R21 alike: each of the three
     changes moved which range points converge.
+84. **The whole run at five corners.** `signoff run signoff/hamic.toml` at 43c0ace (the bias of item 81,
+    the OTA's Cc of item 82, the input switches of item 78, the pseudo-resistor of 1b1fd7f): @VERDICT@
+    in @MIN@ minutes on 8 cores. Met at every corner: noise, gain, f_lp, phase margin, step ratio,
+    power, model_noise, the DAC rows, the electrode rows, the power split. Not met, each in
+    signoff/pending with its figure: f_hp at ss_hot (R18), the op rows over mismatch at ff_cold (R20:
+    x to 125 mV, and two samples without an operating point), every range row at ss, 1.32 V, 70 C (R21:
+    the op and ac decks fall back), f_hp_range at ss from 35 C (R18), hold_we_step at ss_cold, ff_cold
+    and ff_hot (R23), and the rows the run's report lists beside them. Next, in this order: the
+    channel's operating point at every range point and sample (the pseudo-resistor's chain and the vbn
+    filter's false point, items 81 and 83), which each of R18, R20 and R21 ran into; then the
+    pseudo-resistor at slow-hot and fast-cold; the hold enable of S_HW (item 78); the input switches'
+    Ron balance (item 82).
