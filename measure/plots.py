@@ -282,13 +282,44 @@ def main(argv=None):
                         help=f"a spec folder, optionally with the run's name (default {DEFAULT_RUN})")
     parser.add_argument("--out", default="docs")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS))
+    parser.add_argument("--config", default="signoff/hamic.toml")
+    parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
     run_list = [runs.parse_run_option(text) for text in (args.run or [DEFAULT_RUN])]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    pending = pending_rows(args.pending)
     for name in args.only or PLOTS:
-        PLOTS[name](run_list, out)
+        try:
+            PLOTS[name](run_list, out)
+        except (OSError, ValueError, KeyError) as err:
+            # a curve is left out only where every row of its bench is listed in signoff/pending (its
+            # run is then a known miss, written down there with its cause); any other error fails
+            listed = bench_rows_pending(args.config, BENCH_OF[name], pending)
+            if not listed:
+                raise
+            print(f"plots: {name}.png not drawn: {err}; its bench's rows are in signoff/pending "
+                  f"({', '.join(listed)})")
     return 0
+
+
+# the bench each curve reads
+BENCH_OF = {"ac_gain": "ac", "noise_density": "noise", "step": "step", "dac": "inl", "modes": "modes"}
+
+
+def pending_rows(path):
+    """Keys of signoff/pending's rows (the first word of each line that is not a comment)."""
+    return [line.split()[0] for line in Path(path).read_text().splitlines()
+            if line.strip() and not line.lstrip().startswith("#")]
+
+
+def bench_rows_pending(config, bench, pending):
+    """The names of the configuration's rows on `bench`, if every one is a pending key
+    (hamic:spec:ROW); an empty list otherwise, or when the bench has no row."""
+    from measure.table import rows
+    names = [r["name"] for r in rows(config) if r["figure"].split(".")[0] == bench]
+    keys = {k.split(":")[-1] for k in pending if k.count(":") == 2 and k.split(":")[1] == "spec"}
+    return names if names and all(n in keys for n in names) else []
 
 
 if __name__ == "__main__":

@@ -193,3 +193,12 @@ def test_power_section_reads_the_split(tmp_path):
     assert "row at tt only | not in this run" in cold
     hot = next(line for line in lines if line.startswith("| ff_hot |"))
     assert "no value (the bench printed p_total_uw)" in hot
+
+
+def test_plots_leave_out_a_curve_only_when_its_bench_rows_are_all_pending(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "a"\nfigure = "modes.x"\nmax = 1\n'
+                      '[[spec]]\nname = "b"\nfigure = "modes.y"\nmax = 1\n')
+    assert plots.bench_rows_pending(str(config), "modes", ["hamic:spec:a", "hamic:spec:b"]) == ["a", "b"]
+    assert plots.bench_rows_pending(str(config), "modes", ["hamic:spec:a"]) == []
+    assert plots.bench_rows_pending(str(config), "ac", ["hamic:spec:a", "hamic:spec:b"]) == []
