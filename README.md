@@ -27,7 +27,8 @@ and stimulus without electrodes.
 
 The five-corner run (`signoff run signoff/hamic.toml` at 43c0ace, the lock's five corners and the range
 rows) does not meet every row yet: what it missed is listed, row by row with its figure and cause, in
-`signoff/pending` (design review R18 and R20 to R24; design log, items 78 to 84). The table and figures
+`signoff/pending` (design review R18 and R20 to R24; design log, items 78 to 84), read from the run's
+finished bench folders: the run was stopped before its end, and its verdict was not seen. The table and figures
 below are still those of the three-corner run at e636143, before the changes of items 78 to 83.
 
 Figures of `signoff run signoff/hamic.toml` at commit e636143 (the clean-clone CI run; the run at c5ff4cd gave the same values), tabled by `python3 -m measure.results`.

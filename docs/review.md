@@ -44,8 +44,10 @@ Figures of R18 to R25 name their own run.
 
 ## Third review: the range between the corners (R18 to R25)
 
-Figures from the whole run `signoff run signoff/hamic.toml` at 43c0ace (five corners, the range rows
-at vdd 1.08 and 1.32 V and 0, 35 and 70 C at each corner's process), unless a run is named.
+Figures from the bench runs of `signoff run signoff/hamic.toml` at 43c0ace (five corners, the range
+rows at vdd 1.08 and 1.32 V and 0, 35 and 70 C at each corner's process) that had finished when the
+run was stopped unfinished (its report was not written), unless a run is named. Runs whose operating
+point fell back print no figure and count as misses.
 
 | # | finding | run or row that shows it | figure now | state |
 |---|---|---|---|---|
