@@ -8,8 +8,8 @@ HAMIC ota_dc: open-loop gain of hamic_ota alone at DC, in unity feedback through
 * a0_db: |v(out) / v(inp)| at 1 Hz, below the output pole; the operating point must be found without
 * ngspice's transient fallback (its log would show "Transient op started").
 .include spice/hamic_bias.spice
-Xbias iref vbp vbn vbnc vbpc idac vbpr vdd 0 hamic_bias
-Xdut inp inn out vdd 0 vbp vbn vbnc vbpc hamic_ota
+Xbias iref vbp vbnc vbpc idac vbpr vdd 0 hamic_bias
+Xdut inp inn out vdd 0 vbp iref vbnc vbpc hamic_ota
 Vdd   vdd  0 {vdd}
 Iref  vdd  iref 500n
 Vidac idac 0 {vdd - 0.4}

@@ -20,7 +20,7 @@ HAMIC pr: the pseudo-resistor alone at a DC test current near the gate current i
 Vdd  vdd 0 {vdd}
 Iref vdd iref 500n
 Vid  idac 0 {vdd-0.4}
-Xb   iref vbp vbn vbnc vbpc idac vbpr vdd 0 hamic_bias
+Xb   iref vbp vbnc vbpc idac vbpr vdd 0 hamic_bias
 Vb   b 0 0.5
 Ia   b a dc 0 ac 1
 * the test current in pA as a voltage, and a transconductor that draws it from b into a

@@ -91,7 +91,7 @@ TR_DAC = """Vdd  vdd 0 {vdd}
 Iref vdd iref 500n
 Vcd  code 0 0
 Xth  code t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fx_thermo
-Xb   iref vbp vbn vbnc vbpc idac vbpr vdd 0 hamic_bias
+Xb   iref vbp vbnc vbpc idac vbpr vdd 0 hamic_bias
 Xdac t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 iout 0 idac vdd 0 hamic_dac
 * iout held at the bath level, where the CC mode's working electrode sits
 Vio  iout 0 0.2

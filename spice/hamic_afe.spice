@@ -15,11 +15,11 @@
 .subckt hamic_afe_open vdd vss iref vref mea we ref col oo out
 + en_mea en_we en_cc en_ref en_tst en_col en_rst en_hld
 + t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-* bias: iref into its NMOS diode; gates for the OTA; about 20 nA sunk from the DAC's reference; vbpr,
-* the gate line of the pseudo-resistors' 7.5 nA follower sinks
-Xbias iref vbp vbn vbnc vbpc idac vbpr vdd vss hamic_bias
-* amplifier: inp = y (reference side), inn = x (feedback side)
-Xota  y x oo vdd vss vbp vbn vbnc vbpc hamic_ota
+* bias: iref into its NMOS diode, whose gate line is the OTA's vbn; gates for the OTA; about 20 nA sunk
+* from the DAC's reference; vbpr, the gate line of the pseudo-resistors' 7.5 nA follower sinks
+Xbias iref vbp vbnc vbpc idac vbpr vdd vss hamic_bias
+* amplifier: inp = y (reference side), inn = x (feedback side); its sinks' gates (vbn) on the iref diode
+Xota  y x oo vdd vss vbp iref vbnc vbpc hamic_ota
 Xcaps inn x out inp y vref hamic_caps
 Xprx  x out vbpr vdd vss hamic_pr
 Xpry  y vref vbpr vdd vss hamic_pr

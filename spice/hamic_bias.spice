@@ -1,14 +1,19 @@
 * hamic_bias: bias of the HAMIC channel from the bench reference current.
-* Ports: iref (500 nA pushed in from vdd by the bench, into an NMOS diode), vbp (tail gate, plain
-*        PMOS mirror), vbn (sink gate line of the cascoded NMOS mirrors), vbnc (NMOS cascode gate),
+* Ports: iref (500 nA pushed in from vdd by the bench, into an NMOS diode; the diode's gate is the
+*        sink gate line of the cascoded NMOS mirrors, vbn in the OTA), vbp (tail gate, plain PMOS
+*        mirror), vbnc (NMOS cascode gate),
 *        vbpc (gate of the OTA's PMOS load cascodes), idac (cascoded NMOS mirror output: sinks
 *        about 20 nA from the DAC's PMOS reference diode, 0.3 to 0.5 V below vdd), vbpr (NMOS gate
 *        line of the pseudo-resistors' 7.5 nA follower sinks), vdd, vss.
 * Design: the iref diode is a replica of the OTA sinks (3 x 10 um in series, 1.375 um fingers, 1:11);
 * every vbn mirror uses the same 1.375 um wide segment, 10 um long (idac's 9.45 um, below), so the
 * ratios hold across corners.
-* vbn reaches its gates through a 100 kOhm rhigh (no DC current), which with the sinks' gate
-* capacitance low-passes the reference noise. Three 250 nA branches (1:2 of the diode) make vbp
+* The sinks' gates sit on the diode's own node. A 100 kOhm rhigh between them (a filter of the
+* reference noise) had vbn's only DC path through the resistor, and the simulator found a false operating
+* point there (vbn near -1e12 V, the bias off, the r3_cmc resistor past its vmax: modes at tt; and the op
+* at ss, 1.32 V, 70 C fell back to the transient start): taken out (design log, item 85). Its corner with
+* the gate line's capacitance was in the MHz, far above the band, and the sinks' common noise leaves the
+* OTA's output through its mirror. Three 250 nA branches (1:2 of the diode) make vbp
 * (PMOS diode, 1:32 of the tail), vbnc and vbpc.
 * - Branch 3 (vbp): a sink stack of one OTA-sink finger under a cascode on vbnc at the OTA cascode's
 *   density, its drain near the folding nodes, so that the tail's 1:32 copies the sinks' own current.
@@ -26,18 +31,12 @@
 * vbpr: gate line of the hamic_pr follower sinks, 15 nA from vbp (see below).
 * Own current: 500 nA iref + 3 x 250 nA + 21 nA (idac) + 15 nA (vbpr) = 1.29 uA (the pseudo-resistors'
 * six follower sinks add 45 nA).
-.subckt hamic_bias iref vbp vbn vbnc vbpc idac vbpr vdd vss
+.subckt hamic_bias iref vbp vbnc vbpc idac vbpr vdd vss
 * iref diode: nmos_tt L=10: 0.5 uA in 2 x 1.375 um, 3 in series: ID/W=5.5e-7 A/um a segment, gm/ID 10,
 * VDSsat 0.19 V
 XMN0A iref iref n0a vss sg13_lv_nmos w=2.75u l=10u ng=2
 XMN0B n0a iref n0b vss sg13_lv_nmos w=2.75u l=10u ng=2
 XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
-* 100 kOhm rhigh (73 squares at about 1.36 kOhm/sq) from the diode to the vbn gate line
-* Open: vbn reaches DC only through this resistor, and with this revision two decks converged to a
-* false operating point with vbn near -1e12 V and the bias off (op at tt, mismatch sample 15; loop at
-* ff_hot). A 7 Ohm rsil in its place cleared the op deck's (its loop deck not judged), but four of 18
-* range points of the op bench then fell back to the transient start; not resolved in this revision
-XRB iref vbn vss rhigh w=0.5e-6 l=36e-6 b=0 m=1
 * branch 3 (vbp): cascoded 250 nA sink (one 1.375 um segment wide) pulls a PMOS diode, 1:32 of the tail
 * (3.75 um finger)
 * cascode at the OTA cascode's density (1:6 of 10.4 um / 10 um at 1:6 of its 1.5 uA): a3 sits 10 to
@@ -51,10 +50,10 @@ XMC3 vbp vbnc a3 vss sg13_lv_nmos w=1.733u l=10u
 * (ss, 1.08 V, 0 C) to 0.06 V (ff, 1.32 V, 70 C) below vbn: it takes a few nA at most beside the
 * cascode, and the sink stack still sets the branch current. 1 um / 1 um: strong enough to leave the
 * zero state at ss_cold (0.15 um / 10 um was not)
-XMS3 vbp vbn a3 vss sg13_lv_nmos w=1u l=1u
-XMN3A a3 vbn n3a vss sg13_lv_nmos w=1.375u l=10u
-XMN3B n3a vbn n3b vss sg13_lv_nmos w=1.375u l=10u
-XMN3C n3b vbn vss vss sg13_lv_nmos w=1.375u l=10u
+XMS3 vbp iref a3 vss sg13_lv_nmos w=1u l=1u
+XMN3A a3 iref n3a vss sg13_lv_nmos w=1.375u l=10u
+XMN3B n3a iref n3b vss sg13_lv_nmos w=1.375u l=10u
+XMN3C n3b iref vss vss sg13_lv_nmos w=1.375u l=10u
 * pmos_tt L=1 gm/ID=25 (same density as the tail)
 XMPB vbp vbp vdd vdd sg13_lv_pmos w=3.75u l=1u
 * branch 2 (vbnc): 250 nA from a PMOS on vbp (1:1 of the diode) into an NMOS cascode replica (W/L 1:6
@@ -80,52 +79,52 @@ XMB2J b2s9 vbnc vss vss sg13_lv_nmos w=1.375u l=9.45u
 * branch 4 (vbpc): 250 nA sink (uncascoded: vbpc is only 0.23 V at ss_cold) pulls the PMOS cascode
 * replica (0.4 um x 2 um, 1:6 of the OTA's load cascode) over a triode PMOS with its gate on vbpc
 * (sized by simulation: load-mirror VSD 0.25 V tt, 0.24 V ss_cold, 0.27 V ff_hot)
-XMN4A vbpc vbn n4a vss sg13_lv_nmos w=1.375u l=10u
-XMN4B n4a vbn n4b vss sg13_lv_nmos w=1.375u l=10u
-XMN4C n4b vbn vss vss sg13_lv_nmos w=1.375u l=10u
+XMN4A vbpc iref n4a vss sg13_lv_nmos w=1.375u l=10u
+XMN4B n4a iref n4b vss sg13_lv_nmos w=1.375u l=10u
+XMN4C n4b iref vss vss sg13_lv_nmos w=1.375u l=10u
 XMPCB vbpc vbpc b4 vdd sg13_lv_pmos w=0.4u l=2u
 XMPB4 b4 vbpc vdd vdd sg13_lv_pmos w=0.25u l=10u
 * idac, about 20.6 nA: cascode on vbnc over 38 x (1.375 um x 9.45 um) in series on vbn (W/L 1:23.9 of
 * the diode)
 XMIC idac vbnc ai0 vss sg13_lv_nmos w=0.3u l=2u
-XMI1 ai0 vbn ai1 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI2 ai1 vbn ai2 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI3 ai2 vbn ai3 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI4 ai3 vbn ai4 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI5 ai4 vbn ai5 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI6 ai5 vbn ai6 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI7 ai6 vbn ai7 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI8 ai7 vbn ai8 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI9 ai8 vbn ai9 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI10 ai9 vbn ai10 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI11 ai10 vbn ai11 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI12 ai11 vbn ai12 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI13 ai12 vbn ai13 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI14 ai13 vbn ai14 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI15 ai14 vbn ai15 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI16 ai15 vbn ai16 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI17 ai16 vbn ai17 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI18 ai17 vbn ai18 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI19 ai18 vbn ai19 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI20 ai19 vbn ai20 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI21 ai20 vbn ai21 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI22 ai21 vbn ai22 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI23 ai22 vbn ai23 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI24 ai23 vbn ai24 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI25 ai24 vbn ai25 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI26 ai25 vbn ai26 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI27 ai26 vbn ai27 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI28 ai27 vbn ai28 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI29 ai28 vbn ai29 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI30 ai29 vbn ai30 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI31 ai30 vbn ai31 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI32 ai31 vbn ai32 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI33 ai32 vbn ai33 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI34 ai33 vbn ai34 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI35 ai34 vbn ai35 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI36 ai35 vbn ai36 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI37 ai36 vbn ai37 vss sg13_lv_nmos w=1.375u l=9.45u
-XMI38 ai37 vbn vss vss sg13_lv_nmos w=1.375u l=9.45u
+XMI1 ai0 iref ai1 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI2 ai1 iref ai2 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI3 ai2 iref ai3 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI4 ai3 iref ai4 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI5 ai4 iref ai5 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI6 ai5 iref ai6 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI7 ai6 iref ai7 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI8 ai7 iref ai8 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI9 ai8 iref ai9 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI10 ai9 iref ai10 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI11 ai10 iref ai11 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI12 ai11 iref ai12 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI13 ai12 iref ai13 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI14 ai13 iref ai14 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI15 ai14 iref ai15 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI16 ai15 iref ai16 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI17 ai16 iref ai17 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI18 ai17 iref ai18 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI19 ai18 iref ai19 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI20 ai19 iref ai20 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI21 ai20 iref ai21 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI22 ai21 iref ai22 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI23 ai22 iref ai23 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI24 ai23 iref ai24 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI25 ai24 iref ai25 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI26 ai25 iref ai26 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI27 ai26 iref ai27 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI28 ai27 iref ai28 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI29 ai28 iref ai29 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI30 ai29 iref ai30 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI31 ai30 iref ai31 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI32 ai31 iref ai32 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI33 ai32 iref ai33 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI34 ai33 iref ai34 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI35 ai34 iref ai35 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI36 ai35 iref ai36 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI37 ai36 iref ai37 vss sg13_lv_nmos w=1.375u l=9.45u
+XMI38 ai37 iref vss vss sg13_lv_nmos w=1.375u l=9.45u
 * vbpr: gate line of the pseudo-resistors' follower sinks (hamic_pr: three sinks of 7.5 nA a cell, two
 * cells). 16 units of the vbp diode (3.75 um / 1 um) in series: 1:16 of its 250 nA, about 15 nA at every
 * corner; into an NMOS diode of four 0.3 um (2 x 0.15 um fingers) / 10 um in series, twice the hamic_pr
