@@ -9,7 +9,7 @@ of the kit diode's four parts). Any figure missing or not finite fails.
 
 Wells as drawn (layout/pr.py, make gds): one n-well rectangle a well net, over its PMOS and the ntap1
 ties beside each of them; w is its height and l its length along the row, in um. m1 holds the opposite
-half's PMOS and half 1's (two 0.3 um / 10 um, three ties), m2 half 2's (one, two ties), m3 half 3's four
+half's PMOS and half 1's (two 0.6 um / 10 um, three ties), m2 half 2's (one, two ties), m3 half 3's four
 0.15 um / 10 um fingers (five ties). make gds refuses a drawing whose wells differ from these.
 """
 import argparse
