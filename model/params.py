@@ -74,8 +74,8 @@ OUT_GROUPS = {
     "out_n": (("vbnc", "vbn"), "out", ("vss", "d1")),
     "out_p": (("vbpc", "d1"), "out", ("vdd",)),
 }
-# hamic_ota's ports as the channel's nets (hamic_afe: Xota y x oo ...)
-OTA_PORTS = {"inp": "y", "inn": "x", "out": "out", "vbp": "vbp", "vbn": "vbn", "vbnc": "vbnc",
+# hamic_ota's ports as the channel's nets (hamic_afe: Xota y x oo ...; its vbn is the iref diode's node)
+OTA_PORTS = {"inp": "y", "inn": "x", "out": "out", "vbp": "vbp", "vbn": "iref", "vbnc": "vbnc",
              "vbpc": "vbpc"}
 OTA_INNER = ["t", "f1", "f2", "d1", "p1", "p2"]
 UNIT = r"xmu1[a-z]\w*"            # hamic_dac's unit 1: XMU1S1 .. XMU1IN (not XMU10 .. XMU15)
@@ -183,7 +183,7 @@ def op_deck(corner, schematic):
     """The channel's operating point in MEA mode; writes `name = value` lines to op_raw.txt."""
     nets = {"vref": "xdut.vref", "iref": "xdut.iref", "out": "xdut.xafe.out", "vdd": "vdd",
             "bath": "bath"}
-    for n in ("x", "y", "inn", "inp", "vbp", "vbn", "vbnc", "vbpc", "vbpr", "idac"):
+    for n in ("x", "y", "inn", "inp", "vbp", "vbnc", "vbpc", "vbpr", "idac"):
         nets[n] = f"{P}.{n}"
     for n in OTA_INNER:
         nets["ota_" + n] = f"{OTA}.{n}"

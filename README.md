@@ -25,100 +25,113 @@ and stimulus without electrodes.
 
 ## Results
 
-The five-corner run (`signoff run signoff/hamic.toml` at 43c0ace, the lock's five corners and the range
-rows) does not meet every row yet: what it missed is listed, row by row with its figure and cause, in
-`signoff/pending` (design review R18 and R20 to R24; design log, items 78 to 84), read from the run's
-finished bench folders: the run was stopped before its end, and its verdict was not seen. The table and figures
-below are still those of the three-corner run at e636143, before the changes of items 78 to 83.
+Figures of `signoff run signoff/hamic.toml` at commit f9617e6 (a clean clone; the lock's five corners,
+20 mismatch samples where a row asks for them, and the range rows at 1.08 and 1.32 V, 0, 35 and 70 C),
+tabled by `python3 -m measure.results`. Its verdict was SIGNOFF FAIL: model_fhp failed (the model's
+tables were still those of the pseudo-resistor before f9617e6) and rows that it met were still listed
+as open. The tables were remade since (`make model-params`), and `signoff sim signoff/hamic.toml model
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on them meets every model row: model_fhp 0.21 to 2.22 %,
+model_flp 0.34 to 4.53 %, model_noise 0.81 to 1.34 % (the table below keeps the run's own figures). What
+the run did not meet is in `signoff/pending`, row by row with its figure and cause: the op rows at
+ff_cold in two of 20 samples (R20), the range rows at ff, 35 C, 1.32 V, where the operating point falls
+back to the simulator's transient start (R21), hold_we_step (R23), both CMRR rows (R22), and one
+planted bug that its row does not catch at every corner. Only SIGNOFF PASS is signed off; this design is
+not yet.
 
-Figures of `signoff run signoff/hamic.toml` at commit e636143 (the clean-clone CI run; the run at c5ff4cd gave the same values), tabled by `python3 -m measure.results`.
 hamic_caps, hamic_ota, hamic_pr and the switches are simulated from their drawn and extracted layouts;
 hamic_bias, hamic_dac and hamic_rtest, not drawn, from their schematics, so signoff calls every row "on
-the schematic" (netlist column). Rows with "(20)" give the range over 20 mismatch samples. Every row
-is met at every corner it runs at, and the run's verdict is SIGNOFF PASS. The same run's faults: each of its six [[fault]] entries (five deliberate test bugs in `tests/faults/`)
-is caught by the row it aims at.
+the schematic" (netlist column). A row with "(N)" gives the range over N values: 20 mismatch samples,
+or the range points of an `at` row; "no value" marks a corner where a run gave none.
 
-| row | limit | tt | ss_cold | ff_hot | netlist |
-|---|---|---|---|---|---|
-| noise | <= 8 uVrms | 5.069 | 4.791 | 6.286 | schematic |
-| gain | 25 to 27 dB | 25.99 | 25.99 | 25.97 | schematic |
-| f_hp | <= 10 Hz | 6.842 | 6.03 | 5.603 | schematic |
-| f_lp | >= 10 kHz | 38.54 | 28.21 | 42.18 | schematic |
-| phase_margin | >= 60 deg | 114.2 | 142.1 | 103.7 | schematic |
-| step_ratio | 14.25 to 15.75 | 15.04 | 15.1 | 14.99 | schematic |
-| power | <= 20 uW | 14.61 |  |  | schematic |
-| model_noise | <= 15 % | 0.9055 | 0.8386 | 0.7405 | schematic |
-| dac_inl (stretch) | <= 0.5 LSB | 0.007337 to 0.03108 (20) |  |  | schematic |
-| dac_leak (stretch) | <= 200 pA |  |  | 43.41 | schematic |
-| op_x | <= 100 mV | 48.13 to 60.98 (20) | 22.36 to 29.33 (20) | 61.95 to 93.97 (20) | schematic |
-| op_y | <= 100 mV | 48.18 to 61.28 (20) | 22.35 to 29.42 (20) | 61.97 to 94.03 (20) | schematic |
-| op_out | <= 100 mV | 0.202 to 9.993 (20) | 0.418 to 10.59 (20) | 1.218 to 24.99 (20) | schematic |
-| op_tail_margin | >= 0 mV | 236.2 to 252.2 (20) | 89.63 to 98.66 (20) | 393.2 to 430.6 (20) | schematic |
-| op_sink_margin | >= 0 mV | 40.91 to 70.92 (20) | 54.72 to 83.14 (20) | 22.72 to 60.97 (20) | schematic |
-| power_ota_current | <= 11 uA | 10.83 | 10.81 | 10.77 | schematic |
-| modes_gain_mea | 25 to 27 dB | 25.94 | 25.92 | 25.99 | schematic |
-| modes_gain_cc | 25 to 27 dB | 26.08 | 26.07 | 26.14 | schematic |
-| modes_gain_test | 25 to 27 dB | 25.91 | 25.94 | 25.88 | schematic |
-| modes_icc1 | 1.8 to 2.2 nA | 2.032 | 2.01 | 2.071 | schematic |
-| modes_icc2 | 3 to 5 nA | 4.03 | 4.004 | 4.041 | schematic |
-| modes_icc15 | 29 to 31 nA | 29.98 | 29.96 | 29.58 | schematic |
-| modes_cc_step1 | >= 30 mV | 35.44 | 36.17 | 34.6 | schematic |
-| modes_cc_step2 | >= 30 mV | 32.92 | 34.72 | 32.24 | schematic |
-| modes_kick_cc | <= 5 mV | 0.132 | 0.04183 | 0.1432 | schematic |
-| modes_rec_cc15 | <= 50 ms | 16.3 | 7.697 | 23.67 | schematic |
-| modes_recovery | <= 1 ms | 0 | 0 | 0 | schematic |
-| el_i_mea | <= 100 pA | 3.022 | 0.2813 | 31.53 | schematic |
-| el_i_mea_tt | <= 20 pA | 3.022 |  |  | schematic |
-| el_i_ref | <= 100 pA | 1.578 | 0.1504 | 17.16 | schematic |
-| el_i_ref_tt | <= 20 pA | 1.578 |  |  | schematic |
-| el_i_we | <= 100 pA | 4.384 | 0.5965 | 43.4 | schematic |
-| el_i_we_tt | <= 20 pA | 4.384 |  |  | schematic |
-| el_i_ref_cc | <= 100 pA | 1.835 | 0.1739 | 19.75 | schematic |
-| el_i_ref_cc_tt | <= 20 pA | 1.835 |  |  | schematic |
-| f_hp_mismatch | <= 10 Hz | 4.968 to 6.627 (20) | 3.823 to 7.812 (20) | 2.798 to 6.219 (20) | schematic |
-| step_ratio_mismatch | 14.25 to 15.75 | 14.81 to 15.21 (20) | 14.86 to 15.31 (20) | 14.83 to 15.17 (20) | schematic |
-| model_gain | <= 0.3 dB | 0.001197 | 0.001375 | 0.0186 | schematic |
-| model_fhp | <= 20 % | 0.56 | 0.6743 | 2.539 | schematic |
-| model_flp | <= 20 % | 0.9053 | 0.2076 | 1.985 | schematic |
-| model_dac1 | <= 2 % | 0.4028 | 0.1473 | 1.273 | schematic |
-| model_dac15 | <= 2 % | 0.4079 | 0.1316 | 1.292 | schematic |
-| seq_failures | <= 0 | 0 |  |  | configured |
-| seq_setup_slack | >= 0 ns | 797 |  |  | configured |
-| seq_hold_slack | >= 0 ns | 0.0851 |  |  | configured |
-| seq_drc | <= 0 | 0 |  |  | configured |
-| seq_route_drc | <= 0 | 0 |  |  | configured |
-| seq_lvs | <= 0 | 0 |  |  | configured |
-| seq_area | <= 42000 um2 | 3.087e+04 |  |  | configured |
-| cosim_step_ratio | 14.25 to 15.75 | 14.91 |  |  | schematic |
-| cosim_kick_cc | <= 5 mV | 0.04203 |  |  | schematic |
-| cosim_kick_mea | <= 5 mV | 0.016 |  |  | schematic |
-| cosim_dead | >= 2 us | 52 |  |  | schematic |
-| cosim_mixed_sets | <= 0 ns | 0 |  |  | schematic |
-| cosim_hold_overlap | <= 0 ns | 0 |  |  | schematic |
-| cosim_rst_at_make | <= 0 | 0 |  |  | schematic |
-| cosim_code_in_reset | <= 0.5 | 0 |  |  | schematic |
-| klvs_mismatches | <= 0 | 0 |  |  | configured |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | netlist |
+|---|---|---|---|---|---|---|---|
+| noise | <= 8 uVrms | 5.095 | 4.802 | 5.695 | 5.588 | 6.422 | schematic |
+| gain | 25 to 27 dB | 26 | 26 | 25.99 | 25.99 | 25.99 | schematic |
+| f_hp | <= 10 Hz | 4.087 | 6.453 | 7.578 | 5.357 | 7.428 | schematic |
+| f_lp | >= 10 kHz | 37.89 | 26.77 | 28.6 | 50.14 | 41.08 | schematic |
+| phase_margin | >= 60 deg | 115.2 | 129.2 | 132 | 106.4 | 105 | schematic |
+| step_ratio | 14.25 to 15.75 | 15.03 | 15.04 | 14.95 | 15.01 | 15.05 | schematic |
+| power | <= 20 uW | 14.61 |  |  |  |  | schematic |
+| model_noise | <= 15 % | 1.24 | 0.688 | 0.4855 | 1.898 | 2.499 | schematic |
+| dac_inl (stretch) | <= 0.5 LSB | 0.007927 to 0.0294 (20) |  |  |  |  | schematic |
+| dac_leak (stretch) | <= 200 pA |  |  |  |  | 31.27 | schematic |
+| op_x | <= 100 mV | 59.29 to 72.7 (20) | 25.68 to 30.59 (20) | 25.66 to 31.75 (20) | 74.97 to 96.28 (20) | 63.16 to 87.31 (20) | schematic |
+| op_y | <= 100 mV | 59.33 to 72.64 (20) | 25.74 to 30.55 (20) | 25.71 to 31.7 (20) | 75.25 to 96.1 (20) | 63.44 to 87.23 (20) | schematic |
+| op_out | <= 100 mV | 0.146 to 10.24 (20) | 0.112 to 4.01 (20) | 0.096 to 3.685 (20) | 0.514 to 197.7 (20) | 0.179 to 14.26 (20) | schematic |
+| op_tail_margin | >= 0 mV | 220.7 to 238.1 (20) | 84.84 to 93.76 (20) | 118.9 to 129.1 (20) | 352.6 to 378.4 (20) | 398.4 to 427.1 (20) | schematic |
+| op_sink_margin | >= 0 mV | 25.04 to 74.85 (20) | 25.29 to 73.58 (20) | 19.78 to 41.39 (20) | -79.43 to 53.93 (20) | 24.59 to 50.52 (20) | schematic |
+| op_x_range | <= 100 mV | no value | no value | no value | no value | no value | none |
+| op_out_range | <= 100 mV | no value | no value | no value | no value | no value | none |
+| op_tail_margin_range | >= 0 mV | no value | no value | no value | no value | no value | none |
+| op_sink_margin_range | >= 0 mV | no value | no value | no value | no value | no value | none |
+| f_hp_range | <= 10 Hz | no value | no value | no value | no value | no value | none |
+| power_ota_current | <= 11 uA | 10.82 | 10.76 | 10.86 | 10.77 | 10.81 | schematic |
+| modes_gain_mea | 25 to 27 dB | 25.95 | 25.94 | 25.93 | 25.98 | 25.99 | schematic |
+| modes_gain_cc | 25 to 27 dB | 26.08 | 26.07 | 26.06 | 26.14 | 26.17 | schematic |
+| modes_gain_test | 25 to 27 dB | 25.94 | 25.95 | 25.9 | 25.89 | 25.88 | schematic |
+| modes_icc1 | 1.8 to 2.2 nA | 2.035 | 2.009 | 2.04 | 2.046 | 2.074 | schematic |
+| modes_icc2 | 3 to 5 nA | 4.035 | 4.003 | 4.059 | 4.018 | 4.053 | schematic |
+| modes_icc15 | 29 to 31 nA | 30.04 | 29.96 | 30.31 | 29.62 | 29.7 | schematic |
+| modes_cc_step1 | >= 30 mV | 36.31 | 36.3 | 36.14 | 34.16 | 34.13 | schematic |
+| modes_cc_step2 | >= 30 mV | 34.38 | 34.45 | 33.73 | 31.55 | 31.48 | schematic |
+| modes_kick_cc | <= 5 mV | 0.131 | 0.04183 | 0.1182 | 0.1386 | 0.1378 | schematic |
+| modes_rec_cc15 | <= 50 ms | 14.03 | 10.72 | 13.26 | 17.79 | 20.96 | schematic |
+| modes_recovery | <= 1 ms | 0 | 0 | 0 | 0 | 0 | schematic |
+| hold_we_step | <= 5 mV | 6.831 | 8.8 | 2.388 | 7.132 | 5.046 | schematic |
+| el_i_mea | <= 100 pA | 0.666 | 0.07174 | 0.5544 | 3.222 | 7.243 | schematic |
+| el_i_mea_tt | <= 20 pA | 0.666 |  |  |  |  | schematic |
+| el_i_ref | <= 100 pA | 0.3998 | 0.04554 | 0.814 | 1.829 | 5.011 | schematic |
+| el_i_ref_tt | <= 20 pA | 0.3998 |  |  |  |  | schematic |
+| el_i_we | <= 100 pA | 3.206 | 0.4917 | 6.905 | 12.24 | 31.27 | schematic |
+| el_i_we_tt | <= 20 pA | 3.206 |  |  |  |  | schematic |
+| el_i_ref_cc | <= 100 pA | 0.6575 | 0.06922 | 0.8481 | 3.178 | 7.611 | schematic |
+| el_i_ref_cc_tt | <= 20 pA | 0.6575 |  |  |  |  | schematic |
+| f_hp_mismatch | <= 10 Hz | 2.927 to 4.674 (20) | 5.503 to 7.321 (20) | 6.602 to 8.347 (20) | 0.4616 to 7.791 (20) | 5.562 to 7.991 (20) | schematic |
+| step_ratio_mismatch | 14.25 to 15.75 | 14.93 to 15.26 (20) | 14.94 to 15.29 (20) | 14.91 to 15.2 (20) | 14.93 to 15.27 (20) | 14.93 to 15.22 (20) | schematic |
+| model_gain | <= 0.3 dB | 0.005583 | 0.0101 | 0.01161 | 0.01002 | 0.003074 | schematic |
+| model_fhp | <= 20 % | 74.71 | 2.463 | 67.34 | 45.6 | 24.81 | schematic |
+| model_flp | <= 20 % | 2.703 | 0.3543 | 0.6633 | 4.839 | 4.086 | schematic |
+| model_dac1 | <= 2 % | 0.4694 | 0.1735 | 0.1897 | 1.013 | 1.394 | schematic |
+| model_dac15 | <= 2 % | 0.4709 | 0.1707 | 0.1842 | 1.012 | 1.394 | schematic |
+| seq_failures | <= 0 | 0 |  |  |  |  | configured |
+| seq_setup_slack | >= 0 ns | 797 |  |  |  |  | configured |
+| seq_hold_slack | >= 0 ns | 0.0851 |  |  |  |  | configured |
+| seq_drc | <= 0 | 0 |  |  |  |  | configured |
+| seq_route_drc | <= 0 | 0 |  |  |  |  | configured |
+| seq_lvs | <= 0 | 0 |  |  |  |  | configured |
+| seq_area | <= 42000 um2 | 3.087e+04 |  |  |  |  | configured |
+| cosim_step_ratio | 14.25 to 15.75 | 15.11 |  |  |  |  | schematic |
+| cosim_kick_cc | <= 5 mV | 0.0397 |  |  |  |  | schematic |
+| cosim_kick_mea | <= 5 mV | 0.00762 |  |  |  |  | schematic |
+| cosim_dead | >= 2 us | 52 |  |  |  |  | schematic |
+| cosim_mixed_sets | <= 0 ns | 0 |  |  |  |  | schematic |
+| cosim_hold_overlap | <= 0 ns | 0 |  |  |  |  | schematic |
+| cosim_rst_at_make | <= 0 | 0 |  |  |  |  | schematic |
+| cosim_code_in_reset | <= 0.5 | 0 |  |  |  |  | schematic |
+| klvs_mismatches | <= 0 | 0 |  |  |  |  | configured |
+| cmrr_50hz | >= 60 dB | 58 to 92.89 (20) | 59.61 to 88.61 (20) | 60.31 to 96.47 (20) | 46.16 to 70.47 (20) | 55.06 to 82.73 (20) | schematic |
+| cmrr_1khz | >= 70 dB | 68.59 to 72.27 (20) | 62.27 to 67.49 (20) | 63.75 to 68.4 (20) | 68.03 to 81.05 (20) | 70.85 to 76.38 (20) | schematic |
+| psrr_50hz | >= 60 dB | 76.99 | 75.18 | 73.3 | 78.47 | 74.44 | schematic |
+| psrr_1khz | >= 60 dB | 76.93 | 74.88 | 73.13 | 79.64 | 77.81 | schematic |
 
-The datasheet (`docs/datasheet.md`, generated by `make datasheet` from the same run) gives each row with
-its limit and state, the binding rows on the schematics as well, and the curves below.
+The datasheet (`docs/datasheet.md`, generated by `make datasheet`) is still that of the three-corner run
+at e636143: it names its runs, and has not been remade on this design.
 
-![gain against frequency at the three corners](docs/ac_gain.png)
+![gain against frequency at the five corners](docs/ac_gain.png)
 
-`docs/ac_gain.png` (`make plots`, from the run above): MEA-mode gain from the mea pin to col at tt,
-ss_cold and ff_hot, with the -3 dB corners.
+`docs/ac_gain.png` (`make plots`, from the run above): MEA-mode gain from the mea pin to col at the five
+corners, with the -3 dB corners. `docs/noise_density.png`, `docs/step.png`, `docs/dac.png` and
+`docs/modes.png` come from the same run.
 
-Electrode figures (stated, no row; the electrode bench of the same run, tt / ss_cold / ff_hot): gain
-from behind the 1 nF electrode 24.39 / 24.24 / 24.51 dB and noise referred to it 5.25 / 4.92 / 6.63
-uVrms; behind a 200 pF electrode 19.92 / 19.50 / 20.34 dB and 6.14 / 5.56 / 8.65 uVrms (the 200 pF input
-divides the electrode's signal: R13).
-Power by block (the power_split bench of the same run, at tt): OTA 12.99, bias 0.90, pseudo-resistors
-0.053, DAC 0.060, switches 0.0001 uW, and the bench's 500 nA reference 0.60 uW, of 14.61 uW in all.
-Drawn leaves (`make drawn`): every leaf's own configuration ends SIGNOFF PASS but hamic_caps (OPEN: the
-kit's recommended MIM area per chip); `make klvs` reports 0 mismatches.
-
-The Verilog-A model (`model/hamic.va`, milestone 3) against the transistors, same fixture (the model
-bench of the same run, on the tables of `make model-params`): model_noise 0.91 / 0.84 / 0.74 % (at most
-15) at tt / ss_cold / ff_hot; the other model rows are in the table above.
+Electrode figures (stated, no row; the electrode bench of the same run, tt / ss_cold / ss_hot /
+ff_cold / ff_hot): noise referred to a 1 nF electrode 5.27 / 4.93 / 5.83 / 5.90 / 6.77 uVrms, to a
+200 pF electrode 6.15 / 5.52 / 6.47 / 7.48 / 8.72 uVrms (the 200 pF input divides the electrode's
+signal: R13).
+Power by block (the power_split bench of the same run, at tt): OTA 12.98, bias 0.91, pseudo-resistors
+0.054, DAC 0.060, switches 0.0001 uW, and the bench's 500 nA reference 0.60 uW, of 14.61 uW in all.
+Drawn leaves (`make drawn` at f9617e6): every leaf's own configuration ends SIGNOFF PASS but hamic_caps
+(OPEN: the kit's recommended MIM area per chip) and hamic_pr (OPEN: pr_r at ff_hot, 1.71 GOhm against
+1.8); `make klvs` reports 0 mismatches (row klvs_mismatches).
 
 ### The sequencer
 
@@ -127,7 +140,7 @@ break-before-make: code to 0; a cycle later the break (every mode switch open, S
 hold switches on from the next cycle to a cycle before the make, after a programmable dead time (at least
 3 cycles); the make under a programmable reset window; then the code, or in TEST the 0 / code toggle at a
 programmable half period. Figures from the whole run above (`signoff run signoff/hamic.toml` at
-e636143); `make seq` and `make flow` give the same figures alone:
+f9617e6); `make seq` and `make flow` give the same figures alone:
 
 | figure | limit | value |
 |---|---|---|
@@ -135,8 +148,8 @@ e636143); `make seq` and `make flow` give the same figures alone:
 | worst setup / hold slack at 1 MHz, slow and fast Liberty (flow bench) | >= 0 ns | 797.0 / 0.085 ns |
 | kit DRC markers (density at chip level), router violations, kit LVS mismatches | 0 | 0, 0, 0 |
 | die area | <= 42,000 um2 | 30,869 um2 |
-| TEST step ratio, code 15 to 1, RTL driving the channel (cosim bench) | 14.25 to 15.75 | 14.91 |
-| kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.042 / 0.016 mV |
+| TEST step ratio, code 15 to 1, RTL driving the channel (cosim bench) | 14.25 to 15.75 | 15.11 |
+| kick at the CC make on we / at the MEA make on mea | <= 5 mV | 0.040 / 0.0076 mV |
 | dead time on the channel's enables; two sets on together; hold with an input switch; code in reset | >= 2 us; 0; 0; 0 | 52 us; 0 ns; 0 ns; 0 |
 
 ![the sequencer driving the channel](docs/seq_cosim.png)

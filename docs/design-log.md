@@ -855,8 +855,9 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     The channel's operating point is the open cause behind R18, R20 and R21 alike: each of the three
     changes moved which range points converge.
 84. **The whole run at five corners.** `signoff run signoff/hamic.toml` at 43c0ace (the bias of item 81,
-    the OTA's Cc of item 82, the input switches of item 78, the pseudo-resistor of 1b1fd7f): @VERDICT@
-    in @MIN@ minutes on 8 cores. Met at every corner: noise, gain, f_lp, phase margin, step ratio,
+    the OTA's Cc of item 82, the input switches of item 78, the pseudo-resistor of 1b1fd7f) had run 72
+    minutes on 8 cores and not ended when it was read; its verdict was not seen, and what follows is
+    read from the run folders it had finished. Met at every corner: noise, gain, f_lp, phase margin, step ratio,
     power, model_noise, the DAC rows, the electrode rows, the power split. Not met, each in
     signoff/pending with its figure: f_hp at ss_hot (R18), the op rows over mismatch at ff_cold (R20:
     x to 125 mV, and two samples without an operating point), every range row at ss, 1.32 V, 70 C (R21:
@@ -866,3 +867,47 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     filter's false point, items 81 and 83), which each of R18, R20 and R21 ran into; then the
     pseudo-resistor at slow-hot and fast-cold; the hold enable of S_HW (item 78); the input switches'
     Ron balance (item 82).
+85. **A false operating point through the vbn filter resistor (R21).** With the bias of item 81 the
+    modes deck at tt stopped 2.3 us into its transient ("timestep too small"): its operating point had
+    iref at -2.1 V and vbn at -3.5e11 V, the bias off, and the log held 134,505 of the r3_cmc model's
+    warnings that XRB (100 kOhm rhigh from the iref diode to the sinks' gate line, vbn's only DC path)
+    was past its vmax (`signoff sim signoff/hamic.toml modes --corner tt --samples 0` at e89db64). The
+    op deck at ss, 1.32 V, 70 C fell back to the transient start; a copy of it with XRB replaced by
+    1 Ohm converged (37 s of gmin stepping; 0.2 s from a starting guess of 150 nodes from the 35 C
+    point), the same copy with XRB kept did not, from the same guess or with gmin at 1e-15, reltol
+    1e-3 or the default iteration limits. Cause: once the resistor saturates, vbn is free, and a state
+    with the bias off satisfies the equations. Fix: XRB taken out; the OTA's sinks, the idac mirror and
+    branches 3 and 4 have their gates on the iref diode's own node (hamic_bias has no vbn port now).
+    The filter's corner with the gate line's capacitance was in the MHz, far above the band, and the
+    sinks' common noise leaves the OTA's output through its mirror, so it filtered nothing that the
+    channel's noise rows see. After (at the commit that made the change): modes at tt met every row
+    (5.7 minutes, against 12 minutes to the stop before); op at ss, 1.32 V over 0, 35, 70 C converged
+    (x 18.4 to 25.9 mV from vref, output cascode 40.9 mV over VDSsat at 70 C).
+86. **The pseudo-resistor retune of item 83, kept on the bias without XRB (R18, R20).** With item 85's
+    bias, branch h_pr's cell (64576f3, with its pr bench of 02f6de3) on the drawn and extracted cell:
+    f_hp at ss_hot 7.58 Hz and 7.11 to 7.88 Hz over the six range points (`signoff sim
+    signoff/hamic.toml ac --corner ss_hot --samples 0`; 12.49 Hz at 1.32 V, 70 C with the old cell);
+    the op deck at ff_hot converged at five of its six range points (x 69.1 mV from vref at 1.32 V,
+    70 C), and fell back at 35 C, 1.32 V. pr_r (`signoff run signoff/hamic_pr.toml --only spec`) 1.98 /
+    2.12 / 2.83 / 2.15 / 1.71 GOhm at ss_cold / ss_hot / tt / ff_cold / ff_hot: at ff_hot under its 1.8
+    (half 3's If, 44 pA there against 27 pA carried, sets it; signoff/pending).
+    The fallback at ff, 35 C, 1.32 V, read on a copy of its deck: Newton did not converge within 200
+    iterations even from a starting guess of every node at the transient start's end, with pivtol
+    1e-20 or pivrel 0.1 as well, nor from the 70 C point's guess with a gminfactor of 3 or 1.5, source stepping
+    alone, reltol 1e-3, gmin 1e-15 or abstol 1e-15; from the same guess it converged at 34, 35.5, 36 and
+    40 C and not at 30, 34.9, 35 and 35.1 C, the converged points' out in two groups 4 mV apart (0.5037
+    and 0.5078 V) at nearly the same x. So the open cause is a loop whose out is set to millivolts by
+    femtoamperes in the chain, not a basin that a better starting guess reaches; KLU takes no .nodeset
+    and did no better without one.
+87. **The whole run at f9617e6.** `signoff run signoff/hamic.toml` on a clean clone at f9617e6 (items 85
+    and 86): SIGNOFF FAIL after 82 minutes on 8 cores (spec 71, faults 11). Met, beside the rows met
+    before: f_hp and f_hp_mismatch at every corner (R18), op_x, op_y and op_tail_margin over every
+    sample, every modes row at every corner. Failed and not listed: model_fhp (74.7 % at tt: the
+    model's tables, model/params_CORNER.txt, were those of the old pseudo-resistor); remade with `make
+    model-params` (model/params.py now reads the OTA's vbn on the iref node), `signoff sim
+    signoff/hamic.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` meets every model row
+    (model_fhp 0.21 to 2.22 %). The fault check missed one planted bug: with the OTA's inputs swapped
+    the gain row reads 26.1 dB at ss_hot and has no value at ss_cold and ff_hot (the ac deck falls back
+    on the latched channel), so signoff counts the row as an error, not a new failure; it stays a
+    listed miss in signoff/pending beside its caught step-ratio entry. The rest of what failed is in
+    signoff/pending with its figures.

@@ -51,11 +51,11 @@ point fell back print no figure and count as misses.
 
 | # | finding | run or row that shows it | figure now | state |
 |---|---|---|---|---|
-| R18 | f_hp fails at slow and hot | rows f_hp and f_hp_mismatch at ss_hot, f_hp_range | f_hp at ss_hot 12.70 Hz nominal (10.40 and 10.21 Hz at ss, 35 C; 10.40 Hz at ss, 70 C, 1.08 V with the MIM's largest capacitance); over 20 samples at ss_hot up to 12.85 Hz; the other corners 3.0 to 7.2 Hz | open (signoff/pending); a retune of hamic_pr that met it made the operating point fall back elsewhere and was not kept (design log, item 83) |
-| R19 | the output cascode's room vanishes at slow and hot | op_sink_margin over 20 samples at each corner, op_sink_margin_range | output cascode 5.6 mV at dfdbaf8, now 44 to 144 mV over the 28 range points that converged; least sink margin over 20 samples 22.8 / 23.1 / 26.8 / 22.2 mV at tt / ss_cold / ss_hot / ff_hot; at ff_cold three samples go negative (to -38.1 mV) where x and out leave their room (R20) and two have no operating point | fixed at the cause (vbnc's replica of the sinks' own segments, design log, item 81); the range row waits on R21's point |
-| R20 | x leaves its room at fast and cold | op_x over 20 samples at ff_cold, op_x_range | x at ff_cold nominal 96.5 mV at 1.32 V, 0 C (was 101.6); over 20 samples at ff_cold up to 125.0 mV, out up to 167.7 mV | open (signoff/pending): the pseudo-resistor's cold limit; the retune that met it nominal was not kept (design log, item 83) |
-| R21 | an operating point not found inside the range | op and ac at every range point; measure/op_bench.py and measure/dc.py print nothing for a fallback | the op and ac decks fall back at ss, 1.32 V, 70 C (both ss corners' range points), and two of 20 op samples at ff_cold; every other range point and sample converged | open: the point moved (ss, 1.32 V, 70 C now; ff, 1.08 V, 70 C converges), design log items 79, 81, 83 |
+| R18 | f_hp fails at slow and hot | rows f_hp and f_hp_mismatch at ss_hot, f_hp_range | at 43c0ace f_hp at ss_hot 12.70 Hz; in the whole run at f9617e6 (hamic_pr retuned, design log item 86) f_hp 4.09 to 7.58 Hz at the five corners, f_hp_mismatch 0.46 to 8.35 Hz over 100 samples | met (f_hp, f_hp_mismatch); f_hp_range waits on R21's point at ff, 35 C, 1.32 V; the cell's own pr_r reads 1.71 GOhm at ff_hot (signoff/pending) |
+| R19 | the output cascode's room vanishes at slow and hot | op_sink_margin over 20 samples at each corner, op_sink_margin_range | output cascode 5.6 mV at dfdbaf8; in the whole run at f9617e6 the least sink margin over 20 samples is 19.8 mV or more at every corner but one ff_cold sample (-79.4 mV, where out has left its room: R20) | fixed at the cause (vbnc's replica of the sinks' own segments, design log, item 81); the range row waits on R21's point |
+| R20 | x leaves its room at fast and cold | op_x over 20 samples at ff_cold, op_x_range | in the whole run at f9617e6 x at ff_cold 75.0 to 96.3 mV over 20 samples (was up to 125.0), but out 166 and 198 mV in two samples where x nears the chain's cold limit | open (signoff/pending: op_out, op_sink_margin) |
+| R21 | an operating point not found inside the range | op and ac at every range point; measure/op_bench.py and measure/dc.py print nothing for a fallback | the false point through the vbn filter resistor (modes at tt, ss at 1.32 V, 70 C) removed with the resistor (design log, item 85); in the whole run at f9617e6 every sample and 28 of 30 range points converge; ff, 35 C, 1.32 V falls back in the op and ac decks | open: Newton fails at that point even from the fallback's end values (design log, item 86) |
 | R22 | CMRR not designed | cmrr and psrr benches: rows cmrr_50hz, cmrr_1khz (20 samples at each corner), psrr_50hz, psrr_1khz | CMRR at 1 kHz before / after the OTA's Cc 61.5 / 71.2 dB at tt (`signoff sim signoff/hamic.toml cmrr --corner tt --samples 0` at b297be1 and 6a0d52b); the rows' figures in the README's table | the OTA's term fixed (Cc, design log item 82); the input switches' Ron (1 kHz) and the pseudo-resistors' d (50 Hz) left, in signoff/pending |
-| R23 | ref after a long recording is estimated, not simulated | hold bench, row hold_we_step | we_step 4.90 / 7.54 / 1.56 / 9.75 / 5.04 mV at tt / ss_cold / ss_hot / ff_cold / ff_hot (at most 5); 24.5 mV at ff_hot on the 0.3 um input switches (design log, item 78) | simulated; open (signoff/pending): the fix needs a hold enable of its own for S_HW (design log, item 78) |
-| R24 | five corners cost 5/3 of the run | the whole run's time; step bench 5.1 ms; `make drawn` side by side | the step bench 75 s a run against 89 s; the whole run's time in the README | open: the operating point is most of every run (design log, item 80) |
+| R23 | ref after a long recording is estimated, not simulated | hold bench, row hold_we_step | we_step 6.83 / 8.80 / 2.39 / 7.13 / 5.05 mV at tt / ss_cold / ss_hot / ff_cold / ff_hot in the whole run at f9617e6 (at most 5; 4.90 to 9.75 mV at 43c0ace) | simulated; open (signoff/pending): the fix needs a hold enable of its own for S_HW (design log, item 78) |
+| R24 | five corners cost 5/3 of the run | the whole run's time; step bench 5.1 ms; `make drawn` side by side | the whole run at f9617e6 on a clean clone took 82 minutes on 8 cores (spec 71, faults 11) | open (signoff/pending, signoff_time): the operating point's gmin stepping is most of every run (design log, items 80 and 86) |
 | R25 | added corners that the rows never reach | every corners list at five, every leaf configuration at five, model/params_CORNER.txt at five, the range rows | report.json lists every row at the five corners and each range point | met |
