@@ -36,7 +36,9 @@ the run did not meet is in `signoff/pending`, row by row with its figure and cau
 ff_cold in two of 20 samples (R20), the range rows at ff, 35 C, 1.32 V, where the operating point falls
 back to the simulator's transient start (R21), hold_we_step (R23), both CMRR rows (R22), and one
 planted bug that its row does not catch at every corner. Only SIGNOFF PASS is signed off; this design is
-not yet.
+not yet. `.ci/run` on a clean clone at f195224 (the tables remade) ended SIGNOFF OPEN after 88 minutes
+on 8 cores: every row and figure as above but the model rows, met, and all that failed is listed in
+`signoff/pending`.
 
 hamic_caps, hamic_ota, hamic_pr and the switches are simulated from their drawn and extracted layouts;
 hamic_bias, hamic_dac and hamic_rtest, not drawn, from their schematics, so signoff calls every row "on

@@ -911,3 +911,6 @@ model-params`) and the model bench (measure/model_bench.py: `signoff sim signoff
     on the latched channel), so signoff counts the row as an error, not a new failure; it stays a
     listed miss in signoff/pending beside its caught step-ratio entry. The rest of what failed is in
     signoff/pending with its figures.
+    `.ci/run` on a clean clone at f195224 (the remade tables, the pending list of this item): SIGNOFF OPEN
+    in 88 minutes (spec 76, faults 11), exit 0; the figures of every row equal those at f9617e6 but the
+    model rows, which are met.
