@@ -6,24 +6,23 @@
 *        about 20 nA from the DAC's PMOS reference diode, 0.3 to 0.5 V below vdd), vbpr (NMOS gate
 *        line of the pseudo-resistors' 7.5 nA follower sinks), vdd, vss.
 * Design: the iref diode is a replica of the OTA sinks (3 x 10 um in series, 1.375 um fingers, 1:11);
-* every vbn mirror uses the same 1.375 um wide segment, 10 um long (idac's 9.45 um, below), so the
-* ratios hold across corners.
-* The sinks' gates sit on the diode's own node. A 100 kOhm rhigh between them (a filter of the
-* reference noise) had vbn's only DC path through the resistor, and the simulator found a false operating
-* point there (vbn near -1e12 V, the bias off, the r3_cmc resistor past its vmax: modes at tt; and the op
-* at ss, 1.32 V, 70 C fell back to the transient start): taken out (design log, item 85). Its corner with
-* the gate line's capacitance was in the MHz, far above the band, and the sinks' common noise leaves the
-* OTA's output through its mirror. Three 250 nA branches (1:2 of the diode) make vbp
-* (PMOS diode, 1:32 of the tail), vbnc and vbpc.
+* every mirror on the iref node uses the same 1.375 um wide segment, 10 um long (idac's 9.45 um, below),
+* so the ratios hold across corners. The sinks' gates sit on the diode's own node. A 100 kOhm rhigh
+* between them (a filter of the reference noise) had vbn's only DC path through the resistor, and the
+* simulator found a false operating point there (vbn near -1e12 V, the bias off, the r3_cmc resistor
+* past its vmax: modes at tt; and the op at ss, 1.32 V, 70 C fell back to the transient start): taken
+* out (design log, item 85). Its corner with the gate line's capacitance was in the MHz, far above the
+* band, and the sinks' common noise leaves the OTA's output through its mirror. Three 250 nA branches
+* (1:2 of the diode) make vbp (PMOS diode, 1:32 of the tail), vbnc and vbpc.
 * - Branch 3 (vbp): a sink stack of one OTA-sink finger under a cascode on vbnc at the OTA cascode's
 *   density, its drain near the folding nodes, so that the tail's 1:32 copies the sinks' own current.
 * - Branch 2 (vbnc): a cascode replica at the OTA cascode's density over ten series segments of the
 *   sink's 1.375 um finger with their gates on vbnc (a Sooch stack built of the sink's own segment).
-*   Its drop scales with the sinks' VDSsat over process and temperature: the sinks keep 32 to 47 mV
-*   and the output cascode 44 to 142 mV over VDSsat (op bench, 29 of the 30 range points; ss at
-*   1.32 V, 70 C falls back to the transient start). The replica of 0.23 um triode devices it
-*   replaces followed neither the sinks' VDSsat over process nor the room's centre over temperature
-*   (design review R19).
+*   Its drop scales with the sinks' VDSsat over process and temperature: the sinks keep 33 to 49 mV
+*   and the output cascode 41 to 141 mV over VDSsat (op bench, `signoff run signoff/hamic.toml` at
+*   f195224: the 28 of 30 range points that converge; ff at 35 C, 1.32 V falls back to the transient
+*   start). The replica of 0.23 um triode devices it replaces followed neither the sinks' VDSsat over
+*   process nor the room's centre over temperature (design review R19).
 * - Branch 4 (vbpc): a PMOS cascode replica over a triode PMOS (Sooch) for the load mirror's room.
 * idac is one 1.375 um segment wide and 38 segments of 9.45 um long against the diode's 2 x 3 of 10 um:
 * 1:23.9 by W/L, trimmed by simulation so that the DAC's unit is 2.0 nA at tt (at 1:25.3 it was 1.94 nA,
@@ -46,10 +45,11 @@ XMN0C n0b iref vss vss sg13_lv_nmos w=2.75u l=10u ng=2
 XMC3 vbp vbnc a3 vss sg13_lv_nmos w=1.733u l=10u
 * start-up: bypasses the cascode when a3 is low. vbp, vbnc and branch 3 form a loop with a zero-current
 * state (vbp at vdd, vbnc 0.07 V; the simulator's operating point ended there at ss_cold, design log
-* item 13). There vbn is still set by iref, so this device pulls vbp down. In operation a3 sits 0.20 V
-* (ss, 1.08 V, 0 C) to 0.06 V (ff, 1.32 V, 70 C) below vbn: it takes a few nA at most beside the
-* cascode, and the sink stack still sets the branch current. 1 um / 1 um: strong enough to leave the
-* zero state at ss_cold (0.15 um / 10 um was not)
+* item 13). There the iref node (the sinks' gate line) is still set by the reference current, so this
+* device pulls vbp down. In operation a3 sits 0.20 V (ss, 1.08 V, 0 C) to 0.06 V (ff, 1.32 V, 70 C)
+* below the iref node: it takes a few nA at most beside the cascode, and the sink stack still sets the
+* branch current. 1 um / 1 um: strong enough to leave the zero state at ss_cold (0.15 um / 10 um was
+* not)
 XMS3 vbp iref a3 vss sg13_lv_nmos w=1u l=1u
 XMN3A a3 iref n3a vss sg13_lv_nmos w=1.375u l=10u
 XMN3B n3a iref n3b vss sg13_lv_nmos w=1.375u l=10u
