@@ -25,20 +25,15 @@ and stimulus without electrodes.
 
 ## Results
 
-Figures of `signoff run signoff/hamic.toml` at commit f9617e6 (a clean clone; the lock's five corners,
-20 mismatch samples where a row asks for them, and the range rows at 1.08 and 1.32 V, 0, 35 and 70 C),
-tabled by `python3 -m measure.results`. Its verdict was SIGNOFF FAIL: model_fhp failed (the model's
-tables were still those of the pseudo-resistor before f9617e6) and rows that it met were still listed
-as open. The tables were remade since (`make model-params`), and `signoff sim signoff/hamic.toml model
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on them meets every model row: model_fhp 0.21 to 2.22 %,
-model_flp 0.34 to 4.53 %, model_noise 0.81 to 1.34 % (the table below keeps the run's own figures). What
-the run did not meet is in `signoff/pending`, row by row with its figure and cause: the op rows at
-ff_cold in two of 20 samples (R20), the range rows at ff, 35 C, 1.32 V, where the operating point falls
-back to the simulator's transient start (R21), hold_we_step (R23), both CMRR rows (R22), and one
-planted bug that its row does not catch at every corner. Only SIGNOFF PASS is signed off; this design is
-not yet. `.ci/run` on a clean clone at f195224 (the tables remade) ended SIGNOFF OPEN after 88 minutes
-on 8 cores: every row and figure as above but the model rows, met, and all that failed is listed in
-`signoff/pending`.
+Figures of `signoff run signoff/hamic.toml` at commit f195224, run by `.ci/run` on a clean clone (the
+lock's five corners, 20 mismatch samples where a row asks for them, and the range rows at 1.08 and
+1.32 V, 0, 35 and 70 C; 88 minutes on 8 cores), tabled by `python3 -m measure.results`. Its verdict is
+SIGNOFF OPEN: all that failed is listed in `signoff/pending`, row by row with its figure and cause: the
+op rows at ff_cold in two of 20 samples (R20), the range rows at ff, 35 C, 1.32 V, where the operating
+point falls back to the simulator's transient start (R21), hold_we_step (R23), both CMRR rows (R22),
+and one planted bug that its row does not catch at every corner. Only SIGNOFF PASS is signed off; this
+design is not yet. The whole run at f9617e6 (the same circuit, the model's tables not yet remade) gave
+the same figures in every row but the model rows, where model_fhp failed (design log, item 87).
 
 hamic_caps, hamic_ota, hamic_pr and the switches are simulated from their drawn and extracted layouts;
 hamic_bias, hamic_dac and hamic_rtest, not drawn, from their schematics, so signoff calls every row "on
@@ -54,7 +49,7 @@ or the range points of an `at` row; "no value" marks a corner where a run gave n
 | phase_margin | >= 60 deg | 115.2 | 129.2 | 132 | 106.4 | 105 | schematic |
 | step_ratio | 14.25 to 15.75 | 15.03 | 15.04 | 14.95 | 15.01 | 15.05 | schematic |
 | power | <= 20 uW | 14.61 |  |  |  |  | schematic |
-| model_noise | <= 15 % | 1.24 | 0.688 | 0.4855 | 1.898 | 2.499 | schematic |
+| model_noise | <= 15 % | 1.097 | 1.337 | 1.316 | 0.8083 | 1.169 | schematic |
 | dac_inl (stretch) | <= 0.5 LSB | 0.007927 to 0.0294 (20) |  |  |  |  | schematic |
 | dac_leak (stretch) | <= 200 pA |  |  |  |  | 31.27 | schematic |
 | op_x | <= 100 mV | 59.29 to 72.7 (20) | 25.68 to 30.59 (20) | 25.66 to 31.75 (20) | 74.97 to 96.28 (20) | 63.16 to 87.31 (20) | schematic |
@@ -90,11 +85,11 @@ or the range points of an `at` row; "no value" marks a corner where a run gave n
 | el_i_ref_cc_tt | <= 20 pA | 0.6575 |  |  |  |  | schematic |
 | f_hp_mismatch | <= 10 Hz | 2.927 to 4.674 (20) | 5.503 to 7.321 (20) | 6.602 to 8.347 (20) | 0.4616 to 7.791 (20) | 5.562 to 7.991 (20) | schematic |
 | step_ratio_mismatch | 14.25 to 15.75 | 14.93 to 15.26 (20) | 14.94 to 15.29 (20) | 14.91 to 15.2 (20) | 14.93 to 15.27 (20) | 14.93 to 15.22 (20) | schematic |
-| model_gain | <= 0.3 dB | 0.005583 | 0.0101 | 0.01161 | 0.01002 | 0.003074 | schematic |
-| model_fhp | <= 20 % | 74.71 | 2.463 | 67.34 | 45.6 | 24.81 | schematic |
-| model_flp | <= 20 % | 2.703 | 0.3543 | 0.6633 | 4.839 | 4.086 | schematic |
-| model_dac1 | <= 2 % | 0.4694 | 0.1735 | 0.1897 | 1.013 | 1.394 | schematic |
-| model_dac15 | <= 2 % | 0.4709 | 0.1707 | 0.1842 | 1.012 | 1.394 | schematic |
+| model_gain | <= 0.3 dB | 0.005599 | 0.01014 | 0.01148 | 0.01002 | 0.002925 | schematic |
+| model_fhp | <= 20 % | 0.7746 | 0.2064 | 0.2927 | 1.677 | 2.224 | schematic |
+| model_flp | <= 20 % | 2.662 | 0.343 | 0.6796 | 4.534 | 3.801 | schematic |
+| model_dac1 | <= 2 % | 0.263 | 0.06549 | 0.1129 | 0.5943 | 0.9181 | schematic |
+| model_dac15 | <= 2 % | 0.2642 | 0.06267 | 0.1071 | 0.5912 | 0.9129 | schematic |
 | seq_failures | <= 0 | 0 |  |  |  |  | configured |
 | seq_setup_slack | >= 0 ns | 797 |  |  |  |  | configured |
 | seq_hold_slack | >= 0 ns | 0.0851 |  |  |  |  | configured |
@@ -116,8 +111,10 @@ or the range points of an `at` row; "no value" marks a corner where a run gave n
 | psrr_50hz | >= 60 dB | 76.99 | 75.18 | 73.3 | 78.47 | 74.44 | schematic |
 | psrr_1khz | >= 60 dB | 76.93 | 74.88 | 73.13 | 79.64 | 77.81 | schematic |
 
-The datasheet (`docs/datasheet.md`, generated by `make datasheet`) is still that of the three-corner run
-at e636143: it names its runs, and has not been remade on this design.
+The datasheet (`docs/datasheet.md`, generated by `python3 -m measure.datasheet`, as `make datasheet`)
+gives each row of the same run with its limit and state, the binding rows on the schematics (`signoff
+sim signoff/hamic.toml noise ac loop step power --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic
+--samples 0` at f195224), and the curves below.
 
 ![gain against frequency at the five corners](docs/ac_gain.png)
 
@@ -131,7 +128,7 @@ ff_cold / ff_hot): noise referred to a 1 nF electrode 5.27 / 4.93 / 5.83 / 5.90 
 signal: R13).
 Power by block (the power_split bench of the same run, at tt): OTA 12.98, bias 0.91, pseudo-resistors
 0.054, DAC 0.060, switches 0.0001 uW, and the bench's 500 nA reference 0.60 uW, of 14.61 uW in all.
-Drawn leaves (`make drawn` at f9617e6): every leaf's own configuration ends SIGNOFF PASS but hamic_caps
+Drawn leaves (`make drawn` in the same CI run): every leaf's own configuration ends SIGNOFF PASS but hamic_caps
 (OPEN: the kit's recommended MIM area per chip) and hamic_pr (OPEN: pr_r at ff_hot, 1.71 GOhm against
 1.8); `make klvs` reports 0 mismatches (row klvs_mismatches).
 
@@ -142,7 +139,7 @@ break-before-make: code to 0; a cycle later the break (every mode switch open, S
 hold switches on from the next cycle to a cycle before the make, after a programmable dead time (at least
 3 cycles); the make under a programmable reset window; then the code, or in TEST the 0 / code toggle at a
 programmable half period. Figures from the whole run above (`signoff run signoff/hamic.toml` at
-f9617e6); `make seq` and `make flow` give the same figures alone:
+f195224); `make seq` and `make flow` give the same figures alone:
 
 | figure | limit | value |
 |---|---|---|
